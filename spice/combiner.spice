@@ -1,0 +1,72 @@
+* Parallel-series output combiner after Liu et al., "A Ka-Band Doherty-Like Non-Load Modulated Power Amplifier",
+* Section II. R_opt is 100 ohm differential for Main and Aux1, so TL2 is 50 ohm. Every quarter-wave line is a C-L-C
+* section with L = Zo/w and C = 1/(Zo w) at 28 GHz. The device capacitances are taken out of the section capacitors
+* that they sit on: cmain and caux1 per side for the 20-unit pairs, caux2 for the 40-unit pair.
+.subckt combiner main_p main_n a1_p a1_n a2_p a2_n rfout vcc gnd
++ cmain=45f caux1=40f caux2=80f k1=0.8 k2=0.8 xmag=0.4
+.param w0 = {2*3.14159265*28e9}
+.param ropt = 100
+.param ltl1 = {ropt/w0/2}               $ per side
+.param ctl1 = {2/(ropt*w0)}             $ per side to ground
+.param ltl2 = {ropt/2/w0/2}
+.param ctl2 = {2/(ropt/2*w0)}
+
+* Baluns. A lossless balun with Ls/Lp = 0.5 k^2 reflects the 50 ohm load as R_opt, but the Q = 12 windings add
+* about 40 ohm in the string, which alone moves the Main load by 30% from back-off to peak. So the ratio is set to
+* reflect R_opt with the winding loss included. The magnetizing reactance k^2 w Lp is 0.4 R_opt (xmag), resonated
+* across the secondary: a larger primary loses more in its own resistance than it saves in magnetizing current.
+.param rload = 50
+.param a2 = {ropt/rload*(1 - 2/qind - 2*xmag/(qind*k1*k1))}
+.param lp1 = {xmag*ropt/(w0*k1*k1)}
+.param ls1 = {k1*k1*lp1/a2}
+.param lp2 = {xmag*ropt/(w0*k2*k2)}
+.param ls2 = {k2*k2*lp2/a2}
+.param cm1 = {1/(w0*w0*ls1)}
+.param cm2 = {1/(w0*w0*ls2)}
+.param xleak = {w0*((1-k1*k1)*lp1 + (1-k2*k2)*lp2)/a2}
+.param cseries = {1/(w0*xleak)}         $ leakage of both baluns, seen from the string
+
+* TL1, Main to node A1
+XC1 main_p main_n gnd shunt_pair c={ctl1-cmain}
+L1P main_p t1p {ltl1}
+R1P t1p a1_p {rq(ltl1)}
+L1N main_n t1n {ltl1}
+R1N t1n a1_n {rq(ltl1)}
+XC2 a1_p a1_n gnd shunt_pair c={ctl1-caux1}
+
+* TL2, Aux2 to node C
+XC3 a2_p a2_n gnd shunt_pair c={ctl2-caux2}
+L2P a2_p t2p {ltl2}
+R2P t2p c_p {rq(ltl2)}
+L2N a2_n t2n {ltl2}
+R2N t2n c_n {rq(ltl2)}
+XC4 c_p c_n gnd shunt_pair c={ctl2}
+
+* B1: primary across A1 with its centre tap on VCC, halves uncoupled to each other
+LB1P a1_p b1p {lp1/2}
+RB1P b1p vcc {rq(lp1/2)}
+LB1N vcc b1n {lp1/2}
+RB1N b1n a1_n {rq(lp1/2)}
+LB1S rfout b1s {ls1}
+RB1S b1s mid {rq(ls1)}
+KB1P LB1P LB1S {k1/sqrt(2)}
+KB1N LB1N LB1S {k1/sqrt(2)}
+XCM1 rfout mid cap_cmim w={cmim_side(cm1)} l={cmim_side(cm1)} m=1
+
+* B2: primary across node C, secondary in series with B1's
+LB2P c_p b2p {lp2/2}
+RB2P b2p vcc {rq(lp2/2)}
+LB2N vcc b2n {lp2/2}
+RB2N b2n c_n {rq(lp2/2)}
+LB2S mid b2s {ls2}
+RB2S b2s string {rq(ls2)}
+KB2P LB2P LB2S {k2/sqrt(2)}
+KB2N LB2N LB2S {k2/sqrt(2)}
+XCM2 mid string cap_cmim w={cmim_side(cm2)} l={cmim_side(cm2)} m=1
+
+* Series capacitor that resonates the leakage of both baluns
+XCS string gnd cap_cmim w={cmim_side(cseries)} l={cmim_side(cseries)} m=1
+
+* VCC decoupling at the centre taps
+XCV vcc gnd cap_cmim w=40u l=40u m=1
+.ends combiner

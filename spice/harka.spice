@@ -1,0 +1,41 @@
+.include passives.spice
+.include splitter.spice
+.include combiner.spice
+.include interstage.spice
+
+* Device capacitance per side that the combiner sections absorb, off-state for the Aux pairs
+.param cout_main = 45f
+.param cout_aux1 = 40f
+.param cout_aux2 = 80f
+
+.subckt harka rfin rfout vcc vdd en gnd
+
+* INPUT SPLITTER
+Xsplit rfin in_main in_aux1 in_aux2 gnd splitter
+
+* PATHS
+Xmain in_main drv_main ct_main bm_p bm_n mc_p mc_n ib_md ib_mo gnd path_1x
+Xaux1 in_aux1 drv_aux1 ct_aux1 b1_p b1_n a1_dev_p a1_dev_n ib_a1d ib_a1o gnd path_1x
+Xaux2 in_aux2 drv_aux2 ct_aux2 b2_p b2_n a2_dev_p a2_dev_n ib_a2d ib_a2o gnd path_2x
+
+* INTERSTAGE BALUNS
+Xism drv_main vcc bm_p bm_n ct_main interstage_1x
+Xis1 drv_aux1 vcc b1_p b1_n ct_aux1 interstage_1x
+Xis2 drv_aux2 vcc b2_p b2_n ct_aux2 interstage_2x
+
+* COLLECTOR CURRENT PROBES
+V_main_c_p main_c_p mc_p 0
+V_main_c_n main_c_n mc_n 0
+V_aux1_c_p a1_p a1_dev_p 0
+V_aux1_c_n a1_n a1_dev_n 0
+V_aux2_c_p a2_p a2_dev_p 0
+V_aux2_c_n a2_n a2_dev_n 0
+
+* OUTPUT COMBINER
+Xcomb main_c_p main_c_n a1_p a1_n a2_p a2_n rfout vcc gnd combiner cmain={cout_main} caux1={cout_aux1} caux2={cout_aux2}
+
+* BIAS, with a probe on the Main output replica feed (five times the PTAT core current)
+Xbias en ib_md ib_mo_src ib_ref vdd gnd bias_gen
+V_ib_mo ib_mo_src ib_mo 0
+Xadapt in_main ib_ref en ib_a1d ib_a1o ib_a2d ib_a2o vdd gnd adaptive_bias
+.ends harka
