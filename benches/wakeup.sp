@@ -18,7 +18,7 @@ Rload rfout 0 50
 
 .control
 save v(rfout) v(src)
-tran 1p 42n 0 1p
+tran 1p 32n 0 1p
 write wakeup.raw
 .endc
 .end

@@ -48,7 +48,7 @@ def main(argv=None):
         if step <= 0 or stop < start:
             parser.error("--pin wants START:STEP:STOP with a positive step")
         overrides += [("pin_start", start), ("pin_step", step), ("steps", int(round((stop - start) / step)) + 1)]
-    folder = Path(args.folder or ROOT / "run" / args.bench)
+    folder = Path(args.folder or ROOT / "run" / args.bench).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(deck(args.bench, args.corner, overrides))
     init = folder / "ngspice"

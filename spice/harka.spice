@@ -3,10 +3,11 @@
 .include combiner.spice
 .include interstage.spice
 
-* Device capacitance per side that the combiner sections absorb, off-state for the Aux pairs
-.param cout_main = 45f
-.param cout_aux1 = 40f
-.param cout_aux2 = 80f
+* Device capacitance per side that the combiner sections absorb, off-state for the Aux pairs, as the path
+* block bench measures it at 28 GHz (Cbc, neutralization and wire loads included)
+.param cout_main = 99f
+.param cout_aux1 = 87f
+.param cout_aux2 = 175f
 
 .subckt harka rfin rfout vcc vdd en gnd
 

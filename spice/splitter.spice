@@ -5,7 +5,8 @@
 * at half the impedance, so its port takes twice the power. The default values come from spice/tune_splitter.py
 * with the path inputs as its loads.
 .subckt splitter rfin main aux1 aux2 gnd
-+ lin=159p lmain=122p laux=15p lport=166p cmain=406f caux=74f cmutm=8.6f cmuta=208f k=0.66
++ lin=365p lmain=425p laux=38p lport=135p cmain=100f caux=55f cmutm=51f cmuta=122f k=0.66
++ wterm_main=0.5u wterm_aux=0.65u
 .param w0 = {2*3.14159265*28e9}
 
 * Windings
@@ -39,7 +40,7 @@ XC6 aux1 isom cap_cmim w={cmim_side(cmutm)} l={cmim_side(cmutm)} m=1
 XC7 rfin aux2 cap_cmim w={cmim_side(cmuta)} l={cmim_side(cmuta)} m=1
 XC8 aux1 isoa cap_cmim w={cmim_side(cmuta)} l={cmim_side(cmuta)} m=1
 
-* Isolated-port terminations, 50 and 25 ohm
-XRM isom gnd gnd rppd w=4u l=0.5u b=0 m=1
-XRA isoa gnd gnd rppd w=8u l=0.5u b=0 m=1
+* Isolated-port terminations. The search drives them narrow, to a few hundred ohm, so little power is lost there.
+XRM isom gnd gnd rppd w={wterm_main} l=0.5u b=0 m=1
+XRA isoa gnd gnd rppd w={wterm_aux} l=0.5u b=0 m=1
 .ends splitter

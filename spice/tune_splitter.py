@@ -12,8 +12,8 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-NAMES = ["lin", "lmain", "laux", "lport", "cmain", "caux", "cmutm", "cmuta"]
-START = [159e-12, 122e-12, 30e-12, 166e-12, 406e-15, 74e-15, 8.6e-15, 208e-15]
+NAMES = ["lin", "lmain", "laux", "lport", "cmain", "caux", "cmutm", "cmuta", "wterm_main", "wterm_aux"]
+START = [365e-12, 425e-12, 38e-12, 135e-12, 100e-15, 55e-15, 51e-15, 122e-15, 0.5e-6, 0.65e-6]
 
 DECK = """splitter search
 .include {root}/build/models/tt.spice
@@ -60,19 +60,22 @@ def measure(values, loads, folder):
             ("share_main", "share_aux1", "share_aux2", "phase_main", "phase_aux1", "phase_aux2", "s11")}
 
 
-def cost(result):
+def cost(result, values):
     if any(np.isnan(value) for value in result.values()):
+        return 1e9
+    widths = values[-2:]
+    if min(widths) < 0.5e-6 or max(widths) > 40e-6:
         return 1e9
     total = result["share_main"] + result["share_aux1"] + result["share_aux2"]
     shares = np.array([result["share_main"], result["share_aux1"], result["share_aux2"]]) / total
     lag = ((result["phase_aux1"] - result["phase_main"] + 90 + 180) % 360) - 180
     skew = ((result["phase_aux2"] - result["phase_main"] + 180) % 360) - 180
-    return -total + 50 * np.sum((shares - [0.25, 0.25, 0.5]) ** 2) + (lag / 20) ** 2 + (skew / 20) ** 2 + 3 * result["s11"] ** 2
+    return -2 * total + 50 * np.sum((shares - [0.25, 0.25, 0.5]) ** 2) + (lag / 20) ** 2 + (skew / 20) ** 2 + 3 * result["s11"] ** 2
 
 
 def search(loads, iterations, folder):
     def objective(point):
-        return cost(measure(np.exp(point), loads, folder))
+        return cost(measure(np.exp(point), loads, folder), np.exp(point))
 
     start = np.log(START)
     simplex = [start] + [start + 0.3 * row for row in np.eye(len(start))]
@@ -103,10 +106,10 @@ def search(loads, iterations, folder):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--r1x", default="11.7", help="series resistance of a 1x path input at 28 GHz, ohm")
-    parser.add_argument("--c1x", default="217f", help="series capacitance of a 1x path input at 28 GHz")
-    parser.add_argument("--r2x", default="5.84")
-    parser.add_argument("--c2x", default="430f")
+    parser.add_argument("--r1x", default="7.8", help="series resistance of a 1x path input at 28 GHz, ohm")
+    parser.add_argument("--c1x", default="209f", help="series capacitance of a 1x path input at 28 GHz")
+    parser.add_argument("--r2x", default="3.9")
+    parser.add_argument("--c2x", default="418f")
     parser.add_argument("--iterations", type=int, default=400)
     args = parser.parse_args()
     loads = {"r1x": args.r1x, "c1x": args.c1x, "r2x": args.r2x, "c2x": args.c2x}

@@ -20,38 +20,38 @@ C {lab_pin.sym} 0 -270 0 0 {name=l2 lab=xb}
 T {1.1 pF: twice path_1x} 30 -350 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 200 -300 0 0 {name=Qd1 model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 220 -330 0 0 {name=l3 lab=drv_c}
-C {lab_pin.sym} 180 -300 0 0 {name=l4 lab=xb}
-C {lab_pin.sym} 220 -270 0 0 {name=l5 lab=gnd}
+C {lab_pin.sym} 180 -300 0 0 {name=l4 lab=xd}
+C {lab_pin.sym} 220 -270 0 0 {name=l5 lab=xe}
 C {lab_pin.sym} 220 -300 0 0 {name=l6 lab=gnd}
 T {60 units at 0.1 mA: 6 mA class A} 240 -350 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 400 -300 0 0 {name=Qd2 model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 420 -330 0 0 {name=l7 lab=drv_c}
-C {lab_pin.sym} 380 -300 0 0 {name=l8 lab=xb}
-C {lab_pin.sym} 420 -270 0 0 {name=l9 lab=gnd}
+C {lab_pin.sym} 380 -300 0 0 {name=l8 lab=xd}
+C {lab_pin.sym} 420 -270 0 0 {name=l9 lab=xe}
 C {lab_pin.sym} 420 -300 0 0 {name=l10 lab=gnd}
 T {driver unit} 440 -350 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 600 -300 0 0 {name=Qd3 model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 620 -330 0 0 {name=l11 lab=drv_c}
-C {lab_pin.sym} 580 -300 0 0 {name=l12 lab=xb}
-C {lab_pin.sym} 620 -270 0 0 {name=l13 lab=gnd}
+C {lab_pin.sym} 580 -300 0 0 {name=l12 lab=xd}
+C {lab_pin.sym} 620 -270 0 0 {name=l13 lab=xe}
 C {lab_pin.sym} 620 -300 0 0 {name=l14 lab=gnd}
 T {driver unit} 640 -350 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 800 -300 0 0 {name=Qd4 model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 820 -330 0 0 {name=l15 lab=drv_c}
-C {lab_pin.sym} 780 -300 0 0 {name=l16 lab=xb}
-C {lab_pin.sym} 820 -270 0 0 {name=l17 lab=gnd}
+C {lab_pin.sym} 780 -300 0 0 {name=l16 lab=xd}
+C {lab_pin.sym} 820 -270 0 0 {name=l17 lab=xe}
 C {lab_pin.sym} 820 -300 0 0 {name=l18 lab=gnd}
 T {driver unit} 840 -350 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1000 -300 0 0 {name=Qd5 model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 1020 -330 0 0 {name=l19 lab=drv_c}
-C {lab_pin.sym} 980 -300 0 0 {name=l20 lab=xb}
-C {lab_pin.sym} 1020 -270 0 0 {name=l21 lab=gnd}
+C {lab_pin.sym} 980 -300 0 0 {name=l20 lab=xd}
+C {lab_pin.sym} 1020 -270 0 0 {name=l21 lab=xe}
 C {lab_pin.sym} 1020 -300 0 0 {name=l22 lab=gnd}
 T {driver unit} 1040 -350 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1200 -300 0 0 {name=Qd6 model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 1220 -330 0 0 {name=l23 lab=drv_c}
-C {lab_pin.sym} 1180 -300 0 0 {name=l24 lab=xb}
-C {lab_pin.sym} 1220 -270 0 0 {name=l25 lab=gnd}
+C {lab_pin.sym} 1180 -300 0 0 {name=l24 lab=xd}
+C {lab_pin.sym} 1220 -270 0 0 {name=l25 lab=xe}
 C {lab_pin.sym} 1220 -300 0 0 {name=l26 lab=gnd}
 T {driver unit} 1240 -350 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 -600 0 0 {name=Rfd w=1e-6 l=2.3e-6 model=rppd body=gnd spiceprefix=X b=0 m=2}
@@ -61,7 +61,7 @@ T {300 ohm: feed RC under 0.8 ns} 30 -650 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 200 -600 0 0 {name=Qrd model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 220 -630 0 0 {name=l29 lab=ib_drv}
 C {lab_pin.sym} 180 -600 0 0 {name=l30 lab=rbd}
-C {lab_pin.sym} 220 -570 0 0 {name=l31 lab=gnd}
+C {lab_pin.sym} 220 -570 0 0 {name=l31 lab=xre}
 C {lab_pin.sym} 220 -600 0 0 {name=l32 lab=gnd}
 T {replica 2:60} 240 -650 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 -600 0 0 {name=Rbd w=0.5e-6 l=82e-6 model=rppd body=gnd spiceprefix=X b=0 m=2}
@@ -72,11 +72,11 @@ C {sg13g2_pr/rppd.sym} 600 -600 0 0 {name=Rpd w=0.5e-6 l=325e-6 model=rppd body=
 C {lab_pin.sym} 600 -630 0 0 {name=l35 lab=ib_drv}
 C {lab_pin.sym} 600 -570 0 0 {name=l36 lab=gnd}
 T {pull-down, about 10 uA} 630 -650 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 -600 0 0 {name=Cnd model=cap_cmim w=3.6e-6 l=3.6e-6 m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 -600 0 0 {name=Cnd model=cap_cmim w=6.98e-6 l=6.98e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} 800 -630 0 0 {name=l37 lab=b_n}
 C {lab_pin.sym} 800 -570 0 0 {name=l38 lab=xb}
-T {40 fF from inverted secondary: neutralizes driver Cbc} 830 -650 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 -600 0 0 {name=Cnb model=cap_cmim w=3.6e-6 l=3.6e-6 m=2 spiceprefix=X}
+T {160 fF: twice path_1x} 830 -650 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 -600 0 0 {name=Cnb model=cap_cmim w=6.98e-6 l=6.98e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} 1000 -630 0 0 {name=l39 lab=b_p}
 C {lab_pin.sym} 1000 -570 0 0 {name=l40 lab=gnd}
 T {matches Cnd on b_p to keep the pair balanced} 1030 -650 0 0 0.2 0.2 {}
@@ -150,14 +150,38 @@ C {sg13g2_pr/cap_cmim.sym} 800 400 0 0 {name=Cct model=cap_cmim w=14.1e-6 l=14.1
 C {lab_pin.sym} 800 370 0 0 {name=l83 lab=ct}
 C {lab_pin.sym} 800 430 0 0 {name=l84 lab=gnd}
 T {0.6 pF: even-mode bypass, kept small for wake-up} 830 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=Cnp model=cap_cmim w=3.2e-6 l=3.2e-6 m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=Cnp model=cap_cmim w=4.78e-6 l=4.78e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} 1000 -30 0 0 {name=l85 lab=c_p}
 C {lab_pin.sym} 1000 30 0 0 {name=l86 lab=b_n}
-T {32 fF cross-coupled: neutralizes Cbc of one side} 1030 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 200 0 0 {name=Cnn model=cap_cmim w=3.2e-6 l=3.2e-6 m=2 spiceprefix=X}
+T {70 fF cross-coupled: twice path_1x} 1030 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 200 0 0 {name=Cnn model=cap_cmim w=4.78e-6 l=4.78e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} 1000 170 0 0 {name=l87 lab=c_n}
 C {lab_pin.sym} 1000 230 0 0 {name=l88 lab=b_p}
 T {same as Cnp} 1030 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 -600 0 0 {name=Rin w=40e-6 l=0.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=2}
+C {lab_pin.sym} 1200 -630 0 0 {name=l201 lab=xb}
+C {lab_pin.sym} 1200 -570 0 0 {name=l202 lab=xd}
+T {2.5 ohm: damps the negative input resistance that the inductive driver load gives through Cbc} 1230 -650 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1400 -600 0 0 {name=Rdc w=2e-6 l=0.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=2}
+C {lab_pin.sym} 1400 -630 0 0 {name=l203 lab=drv_c}
+C {lab_pin.sym} 1400 -570 0 0 {name=l204 lab=dcr}
+T {50 ohm: lowers the driver load so an overdriven driver stays under 1.6 V, and damps the interstage} 1430 -650 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 -600 0 0 {name=Cdc model=cap_cmim w=25.8e-6 l=25.8e-6 m=2 spiceprefix=X}
+C {lab_pin.sym} 1600 -630 0 0 {name=l205 lab=dcr}
+C {lab_pin.sym} 1600 -570 0 0 {name=l206 lab=gnd}
+T {2 pF: DC block for Rdc} 1630 -650 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1800 -600 0 0 {name=Re w=5e-6 l=0.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=2}
+C {lab_pin.sym} 1800 -630 0 0 {name=l207 lab=xe}
+C {lab_pin.sym} 1800 -570 0 0 {name=l208 lab=gnd}
+T {20 ohm: half of path_1x} 1830 -650 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 -600 0 0 {name=Ce model=cap_cmim w=44.7e-6 l=44.7e-6 m=2 spiceprefix=X}
+C {lab_pin.sym} 2000 -630 0 0 {name=l209 lab=xe}
+C {lab_pin.sym} 2000 -570 0 0 {name=l210 lab=gnd}
+T {6 pF: twice path_1x} 2030 -650 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2200 -600 0 0 {name=Rre w=0.5e-6 l=2.4e-6 model=rppd body=gnd spiceprefix=X b=0 m=2}
+C {lab_pin.sym} 2200 -630 0 0 {name=l211 lab=xre}
+C {lab_pin.sym} 2200 -570 0 0 {name=l212 lab=gnd}
+T {680 ohm: half of path_1x} 2230 -650 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1200 700 0 0 {name=Cw1 model=cparasitic C=6f spiceprefix=X}
 C {lab_pin.sym} 1200 670 0 0 {name=l89 lab=rf_in}
 C {lab_pin.sym} 1200 730 0 0 {name=l90 lab=gnd}

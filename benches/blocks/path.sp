@@ -2,7 +2,7 @@ path_1x and path_2x at 28 GHz with interstage balun and TL1 load
 .include ../../spice/interstage.spice
 
 .param f0=28e9
-.param cout1=84f cout2=168f
+.param cout1=99f cout2=198f
 .param ibias1=100u ibias2=200u
 
 * SUPPLY
@@ -109,7 +109,7 @@ foreach c 1 2
   if $c = 1
     let rload = 100
     let dpin = 0
-    let cout = 84
+    let cout = 99
     let oc = oc1
     let os = os1
     let vcv = vc1
@@ -122,7 +122,7 @@ foreach c 1 2
   else
     let rload = 50
     let dpin = 3.0103
-    let cout = 168
+    let cout = 198
     let oc = oc2
     let os = os2
     let vcv = vc2

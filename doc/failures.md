@@ -1,0 +1,75 @@
+# Design failures
+
+Each entry gives what was seen, its cause and the fix. Figures name the bench and corner that showed them.
+
+## Output combiner
+
+- **Main load moved 31% with the planned balun ratio.** The combiner bench at tt showed 83 - j24 ohm at back-off and
+  57 - j39 ohm at peak, with 36% passive efficiency. Two causes. The magnetizing capacitor sat across the primary,
+  outside the leakage inductance, so it never resonated k^2 Lp. And with Q = 12 windings, Ls/Lp = 0.5 k^2 reflects
+  the load as R_opt only if the windings are lossless, while their resistance adds about 40 ohm in the string. Fix:
+  the magnetizing inductance is resonated across each secondary, one series capacitor in the string cancels the
+  leakage of both baluns, and the turns ratio includes the winding loss.
+- **Passive efficiency 36% at back-off.** A magnetizing reactance equal to R_opt puts a large primary, and its
+  resistance, in the current path. A sweep of the magnetizing reactance from 0.3 to 1.5 R_opt on the combiner bench
+  gave the best efficiency at the low end. We use 0.4 R_opt: 52% at back-off and 62% at peak, Main load
+  107 - j34 and 95 - j57 ohm.
+
+## Input splitter
+
+- **First cut split 13/48/16% with equal coupling capacitors.** With one coupling capacitor for both coupled
+  windings, the Aux1 through port took most of the power. Fix: separate coupling capacitors for the Main and Aux2
+  windings, and values searched by `spice/tune_splitter.py`.
+- **Path inputs are capacitive.** The path block bench gave 11.7 - j26 ohm at the 1x input, so a splitter tuned for
+  50 ohm ports delivered only 38% of the input power. Fix: shunt port inductors in the splitter, searched with the
+  other values against the path inputs.
+
+## Path cells
+
+- **Bias 7% low at 100 uA.** The feed-resistor base-current drops and the pull-down current starved the replicas
+  (2.83 mA driver, 3.78 mA output). Fix: a resistor in series with each replica base, sized to cancel both.
+- **Output pair oscillated.** A 48 fF cross-coupled neutralization capacitor overcompensated Cbc. Fix: 16 fF, below
+  the 20 fF Cbc of one side, and the driver neutralization at most 20 fF.
+- **Even-mode imbalance.** The driver neutralization capacitor loaded one output base only, so c_p ran 0.13 V above
+  c_n at saturation. Fix: a matching 20 fF from b_p to ground. About 60 mV remains.
+- **Second transient failed to start.** After an `alter`, the next transient of the block bench stopped with
+  "timestep too small". Fix: `reset` between the two transients.
+
+## Bias generator
+
+- **Core did not start on EN rising.** The kick release sensed a node that floats up to vdd while EN is low, so the
+  kick ended the moment EN rose. Fix: the release senses the VBE/R branch node, which is held at ground while EN is
+  low.
+- **Mirror gate settled too slowly (time constant 4.8 ns).** The 0.55 pF gate was driven by a 20 uA diode in
+  moderate inversion. Fix: smaller PMOS units and the diode branch at twice the core current.
+- **Wake-up 8.3 ns at slow_cold.** Miller feedthrough from the output drains lifted the mirror gate by about 10% as
+  the replica capacitors charged. Fix: narrower output units and a stronger kick release. Now 2.2 ns.
+- **ib_ref settled in over 100 ns.** A 0.6 pF compensation capacitor was slewed by 10 uA. Fix: 20 kohm of emitter
+  degeneration in the VBE/R loop, which lets the capacitor shrink to about 25 fF.
+- **Core current 14.7 uA at slow_cold.** Fix: the PTAT resistor set for 15.2 uA at slow_cold, which puts tt at
+  20.9 uA.
+
+## Adaptive bias
+
+- **Outputs came on at 20 mV.** Threshold current sinks at the output pins kept the ramp diode alive below
+  threshold, and with replica loads the pins sit near 0 V, where the short output PMOS leak through DIBL. Fix: the
+  whole threshold is subtracted at the ramp node, so the ramp diode is off below threshold, and the pin sinks are
+  gone.
+- **Soft full-scale clamp.** An NMOS follower clamp conducted in weak inversion well below full scale and took
+  current from the ramp. Fix: a current comparator against an 11 uA reference drives the clamp loop.
+- **Emitter clamp softened the ramp and delayed start-up by about 30 ns.** Its gate capacitance hung on ib_ref.
+  Fix: removed, the detector emitter is grounded.
+- **Turn-on spread first read as 22% over the corners.** The bench ramped the amplitude at 2.4 mV/ns, and near
+  threshold the ramp node slews at microamps and lags. Fix: a 0.5 mV/ns ramp on a second instance with its outputs
+  held at 0.75 V. The spread is 2.3%.
+- **Shutdown current 2.6 uA.** After EN falls the reference and detector bias nodes decay slowly, and the detector
+  kept drawing from vdd. Emitter switches forced gmin stepping at the operating point. Fix: a PMOS pull-down on the
+  reference node, gated by EN.
+
+## Planted faults
+
+- **A start-up kick left unconnected is not caught by the start-up row.** With the kick transistor's drain on a net
+  of its own, the core still started after the 10 us supply ramp at every corner (20.9 uA at tt), because the mirror
+  gate starts at ground and the PMOS conduct as the supply rises. The kick matters on EN rising with the supply up,
+  which the start-up row does not exercise. The planted fault is therefore the EN-gated pull-up with its gate on
+  ground, which holds the core off after power-up (0.00002 uA at tt).
