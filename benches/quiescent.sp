@@ -14,10 +14,11 @@ Rload rfout 0 50
 
 .control
 save i(vcc) i(vdd) i(ven)
-tran 20p 60n 0 100p
-meas tran icc avg i(vcc) from=50n to=60n
-meas tran idd avg i(vdd) from=50n to=60n
-meas tran ien avg i(ven) from=50n to=60n
+* The Aux replicas charge to their keep-alive level through a few uA, so the run is long
+tran 20p 600n 0 1n
+meas tran icc avg i(vcc) from=550n to=600n
+meas tran idd avg i(vdd) from=550n to=600n
+meas tran ien avg i(ven) from=550n to=600n
 let p_q_mw = -(icc*vcc_rail + idd*vdd_rail + ien*vdd_rail)*1e3
 let icc_ma = -icc*1e3
 let idd_ma = -idd*1e3

@@ -3,7 +3,7 @@
 * section with L = Zo/w and C = 1/(Zo w) at 28 GHz. The device capacitances are taken out of the section capacitors
 * that they sit on: cmain and caux1 per side for the 20-unit pairs, caux2 for the 40-unit pair.
 .subckt combiner main_p main_n a1_p a1_n a2_p a2_n rfout vcc gnd
-+ cmain=99f caux1=87f caux2=175f k1=0.8 k2=0.8 xmag=0.4
++ cmain=99f caux1=87f caux2=175f k1=0.8 k2=0.8 xmag=0.4 khalf=0.8
 .param w0 = {2*3.14159265*28e9}
 .param ropt = 100
 .param ltl1 = {ropt/w0/2}               $ per side
@@ -12,15 +12,17 @@
 .param ctl2 = {2/(ropt/2*w0)}
 
 * Baluns. A lossless balun with Ls/Lp = 0.5 k^2 reflects the 50 ohm load as R_opt, but the Q = 12 windings add
-* about 40 ohm in the string, which alone moves the Main load by 30% from back-off to peak. So the ratio is set to
-* reflect R_opt with the winding loss included. The magnetizing reactance k^2 w Lp is 0.4 R_opt (xmag), resonated
-* across the secondary: a larger primary loses more in its own resistance than it saves in magnetizing current.
-.param rload = 50
-.param a2 = {ropt/rload*(1 - 2/qind - 2*xmag/(qind*k1*k1))}
+* about 40 ohm in the string, which alone moves the Main load by 30% from back-off to peak. So the turns ratio
+* squared, a2, is lowered from 2 until the combiner bench shows the same real part at back-off and peak. The
+* magnetizing reactance k^2 w Lp is 0.4 R_opt (xmag), resonated across the secondary: a larger primary loses more in
+* its own resistance than it saves in magnetizing current.
+.param a2 = 1.57                        $ set on the combiner bench for the same Re(Z) at back-off and peak
 .param lp1 = {xmag*ropt/(w0*k1*k1)}
 .param ls1 = {k1*k1*lp1/a2}
 .param lp2 = {xmag*ropt/(w0*k2*k2)}
 .param ls2 = {k2*k2*lp2/a2}
+.param lhalf1 = {lp1/(2*(1 + khalf))}    $ halves in series aiding make Lp
+.param lhalf2 = {lp2/(2*(1 + khalf))}
 .param cm1 = {1/(w0*w0*ls1)}
 .param cm2 = {1/(w0*w0*ls2)}
 .param xleak = {w0*((1-k1*k1)*lp1 + (1-k2*k2)*lp2)/a2}
@@ -42,26 +44,29 @@ L2N a2_n t2n {ltl2}
 R2N t2n c_n {rq(ltl2)}
 XC4 c_p c_n gnd shunt_pair c={ctl2}
 
-* B1: primary across A1 with its centre tap on VCC, halves uncoupled to each other
-LB1P a1_p b1p {lp1/2}
-RB1P b1p vcc {rq(lp1/2)}
-LB1N vcc b1n {lp1/2}
-RB1N b1n a1_n {rq(lp1/2)}
+* B1: primary across A1 with its centre tap on VCC. The two halves of the primary are coupled with khalf, so
+* the even harmonics of the Main and Aux1 collectors see only the small common-mode inductance of the tap.
+LB1P a1_p b1p {lhalf1}
+RB1P b1p vcc {rq(lhalf1)}
+LB1N vcc b1n {lhalf1}
+RB1N b1n a1_n {rq(lhalf1)}
 LB1S rfout b1s {ls1}
 RB1S b1s mid {rq(ls1)}
-KB1P LB1P LB1S {k1/sqrt(2)}
-KB1N LB1N LB1S {k1/sqrt(2)}
+KB1H LB1P LB1N {khalf}
+KB1P LB1P LB1S {k1*sqrt((1 + khalf)/2)}
+KB1N LB1N LB1S {k1*sqrt((1 + khalf)/2)}
 XCM1 rfout mid cap_cmim w={cmim_side(cm1)} l={cmim_side(cm1)} m=1
 
 * B2: primary across node C, secondary in series with B1's
-LB2P c_p b2p {lp2/2}
-RB2P b2p vcc {rq(lp2/2)}
-LB2N vcc b2n {lp2/2}
-RB2N b2n c_n {rq(lp2/2)}
+LB2P c_p b2p {lhalf2}
+RB2P b2p vcc {rq(lhalf2)}
+LB2N vcc b2n {lhalf2}
+RB2N b2n c_n {rq(lhalf2)}
 LB2S mid b2s {ls2}
 RB2S b2s string {rq(ls2)}
-KB2P LB2P LB2S {k2/sqrt(2)}
-KB2N LB2N LB2S {k2/sqrt(2)}
+KB2H LB2P LB2N {khalf}
+KB2P LB2P LB2S {k2*sqrt((1 + khalf)/2)}
+KB2N LB2N LB2S {k2*sqrt((1 + khalf)/2)}
 XCM2 mid string cap_cmim w={cmim_side(cm2)} l={cmim_side(cm2)} m=1
 
 * Series capacitor that resonates the leakage of both baluns

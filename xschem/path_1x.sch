@@ -123,7 +123,7 @@ T {5 ohm: damps the negative input resistance that the inductive driver load giv
 C {sg13g2_pr/rppd.sym} 1400 -600 0 0 {name=Rdc w=2e-6 l=0.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 -630 0 0 {name=l203 lab=drv_c}
 C {lab_pin.sym} 1400 -570 0 0 {name=l204 lab=dcr}
-T {100 ohm: lowers the driver load so an overdriven driver stays under 1.6 V, and damps the interstage} 1430 -650 0 0 0.2 0.2 {}
+T {100 ohm: damps the interstage and lowers the driver load} 1430 -650 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 -600 0 0 {name=Cdc model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 -630 0 0 {name=l205 lab=dcr}
 C {lab_pin.sym} 1600 -570 0 0 {name=l206 lab=gnd}
@@ -131,7 +131,7 @@ T {1 pF: DC block for Rdc} 1630 -650 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1800 -600 0 0 {name=Re w=5e-6 l=0.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 -630 0 0 {name=l207 lab=xe}
 C {lab_pin.sym} 1800 -570 0 0 {name=l208 lab=gnd}
-T {40 ohm: the rectified driver current lifts the emitter, so drv_c saturates on a higher floor and peaks under 1.5 V} 1830 -650 0 0 0.2 0.2 {}
+T {40 ohm: the rectified driver current lifts the emitter, so drv_c saturates on a higher floor (1.46 V peak at tt)} 1830 -650 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2000 -600 0 0 {name=Ce model=cap_cmim w=44.7e-6 l=44.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 -630 0 0 {name=l209 lab=xe}
 C {lab_pin.sym} 2000 -570 0 0 {name=l210 lab=gnd}

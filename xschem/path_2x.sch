@@ -165,7 +165,7 @@ T {2.5 ohm: damps the negative input resistance that the inductive driver load g
 C {sg13g2_pr/rppd.sym} 1400 -600 0 0 {name=Rdc w=2e-6 l=0.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=2}
 C {lab_pin.sym} 1400 -630 0 0 {name=l203 lab=drv_c}
 C {lab_pin.sym} 1400 -570 0 0 {name=l204 lab=dcr}
-T {50 ohm: lowers the driver load so an overdriven driver stays under 1.6 V, and damps the interstage} 1430 -650 0 0 0.2 0.2 {}
+T {50 ohm: damps the interstage and lowers the driver load} 1430 -650 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 -600 0 0 {name=Cdc model=cap_cmim w=25.8e-6 l=25.8e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} 1600 -630 0 0 {name=l205 lab=dcr}
 C {lab_pin.sym} 1600 -570 0 0 {name=l206 lab=gnd}

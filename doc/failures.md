@@ -15,6 +15,11 @@ Each entry gives what was seen, its cause and the fix. Figures name the bench an
   gave the best efficiency at the low end. We use 0.4 R_opt: 52% at back-off and 62% at peak, Main load
   107 - j34 and 95 - j57 ohm.
 
+- **Aux1 collector at 1.98 V at tt (2.13 V at fast_hot).** Even harmonics at node A1 saw about 40 ohm of common-mode
+  impedance, because the two halves of each balun primary were modelled as uncoupled windings to VCC. Fix: the
+  halves are coupled (k = 0.8), as the halves of one centre-tapped winding are, so the tap presents only its small
+  common-mode inductance. The turns ratio was set again on the combiner bench. The tran bench then gave 1.57 V at tt.
+
 ## Input splitter
 
 - **First cut split 13/48/16% with equal coupling capacitors.** With one coupling capacitor for both coupled
@@ -32,6 +37,24 @@ Each entry gives what was seen, its cause and the fix. Figures name the bench an
   the 20 fF Cbc of one side, and the driver neutralization at most 20 fF.
 - **Even-mode imbalance.** The driver neutralization capacitor loaded one output base only, so c_p ran 0.13 V above
   c_n at saturation. Fix: a matching 20 fF from b_p to ground. About 60 mV remains.
+- **Gain peaked at 14 GHz and the amplifier was unstable there.** The whole-amplifier sp bench at tt gave K = -3.4
+  (quiescent) and |S22| = 2.49, K = -36 (Aux at class AB) near 14 GHz, with S21 +15.5 dB at 14 GHz against +5.4 dB
+  at 28 GHz. The wakeup bench showed the same as a strong line at 14 GHz, half the carrier. Cause: the interstage
+  balun was sized for about a quarter of the real output-pair input capacitance. Fix: primary 0.15 nH and secondary
+  halves 0.058 nH, which puts the gain peak at 28 to 29 GHz.
+- **Removing the cross-coupled neutralization made the class-AB state worse (K = -2400 at 13.5 GHz).** The loop runs
+  from Main through TL1 to node A1 and back through the unneutralized Cbc of Aux1 and the splitter. Cause of the
+  undersizing: the model's extrinsic base-collector capacitance (cjep) was left out of Cbc, and the driver
+  neutralization was fed from a node with half the swing. Fix: 35 fF cross-coupled and 80 fF driver neutralization.
+- **Negative input and output resistance of the path with inductive terminations.** Fix: 5 ohm in series with the
+  driver bases and a 100 ohm, 1 pF damping load from the driver collector to ground.
+- **Driver collector at 1.71 V at the top of the sweep.** The driver saturates in voltage, so a lower load only moved
+  the input power at which it reached twice VCC and cost 2 dB of gain. Fix: a 40 ohm emitter resistor with a 3 pF
+  bypass, whose rectified current raises the emitter and caps the swing, and a matching resistor in the replica
+  emitter. The driver peak fell to 1.47 V at tt.
+- **Device capacitance under-estimated.** The combiner first assumed 45 fF per side; the cells present 99 fF (on) and
+  87 fF (off) for path_1x, 198 and 175 fF for path_2x, because Cbc and the neutralization capacitors count too. The
+  first section capacitor had been detuned by about 55 fF a side. Fix: the measured values in the top level.
 - **Second transient failed to start.** After an `alter`, the next transient of the block bench stopped with
   "timestep too small". Fix: `reset` between the two transients.
 
@@ -65,6 +88,27 @@ Each entry gives what was seen, its cause and the fix. Figures name the bench an
 - **Shutdown current 2.6 uA.** After EN falls the reference and detector bias nodes decay slowly, and the detector
   kept drawing from vdd. Emitter switches forced gmin stepping at the operating point. Fix: a PMOS pull-down on the
   reference node, gated by EN.
+
+- **Aux paths came on about 10 ns after the envelope.** In the whole amplifier at a constant -2 dBm the Aux1 replica
+  nodes read 0.15 V 4 ns after the drive started and 0.70 V after 12 ns, because about 100 uA must lift roughly
+  1.2 pF of base network from ground. Fix: a keep-alive floor of 5 uA into each Aux1 input and 10 uA into each Aux2
+  input, from ib_ref, which holds the Aux replicas at about 0.67 V. The block bench then gives 1.5 ns at tt and
+  2.1 ns at slow_cold from an amplitude step to the replica node within 20 mV of final. The 0.3 ns of the detector is
+  not reached at the Aux bases.
+- **Floor gate too slow.** 8/1 um floor devices fed by a 5 uA diode left about 450 fF on the gate, which took over
+  60 ns to settle. Fix: 2/0.5 um units with a four-unit diode at 20 uA, settling in 3.8 ns.
+
+## Whole amplifier
+
+- **OP1dB reads 4.7 dBm at tt, under the 7 dBm of the specification.** The Main path compresses from about -8 dBm
+  input, and the Aux paths switch in a step later and all at once: from nothing at -6 dBm to more than Main's
+  current at -4 dBm, when the output jumps to 12 dBm. So the first 1 dB drop of gain comes before the Aux paths
+  help. Three settings of the adaptive-bias threshold resistor were run in the tran bench at tt: 18 um (turn-on at
+  60 mV at rf_sense in the block bench) gave 4.67 dBm, 11 um 4.67 dBm, and 7 um 4.75 dBm, each moving the Aux step
+  earlier by about one 2 dB step without filling the dip. The cause is the Aux gain at turn-on rather than the
+  threshold. With equal drive and the same cell, Aux1 delivers 27 mA against Main's 16 mA at -2 dBm, while Aux2,
+  voltage-limited at a load above its design value, delivers only 1.2 times Aux1. The row stays open, with the
+  threshold back at 18 um, whose corner spread the block bench has checked.
 
 ## Planted faults
 
