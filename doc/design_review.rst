@@ -107,7 +107,10 @@ Two more cases were found by reading the plan and the specification.
        (1 ns at slow_cold) they settle within 26 mV only after 2.8 to 3.5 ns, past the middle of a 5 ns peak, so
        Main clips alone. Every bench steps CW slowly enough to hide this.
      - The 0.3 ns limit of the detector carried through to the Aux bases, and a transient with a pulsed envelope.
-     - Not built yet, listed as pending.
+     - Partly built. A keep-alive floor from the adaptive bias now holds the Aux replicas just below conduction, and
+       the ``adaptive_block`` bench, loaded by the real replica networks, prints ``t_aux_on_ns``: 1.5 ns at tt and
+       2.1 ns at slow_cold, not yet 0.3 ns. The pulsed-envelope transient is not built. Both are listed as pending
+       under ``ofdm_envelope``.
    * - S2
      - medium
      - The Main load probes sit outside the device capacitance that TL1 absorbs, so they read Y = 1/R - jwC. With

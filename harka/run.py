@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 from . import corners
@@ -21,6 +22,12 @@ def cell_netlist(name):
     return re.sub(r"(?m)^\.end\s*$", "", text)
 
 
+def options():
+    """The simulator options that the sign-off configuration sets, so hand runs match it."""
+    with open(ROOT / "signoff" / "harka.toml", "rb") as handle:
+        return tomllib.load(handle).get("spice", {}).get("options", "")
+
+
 def deck(bench, corner, overrides):
     source = (ROOT / "benches" / f"{bench}.sp").read_text()
     title, _, body = source.partition("\n")
@@ -28,7 +35,7 @@ def deck(bench, corner, overrides):
     body = re.sub(r"(?m)^\.end\s*$", "", body)
     cells = "\n".join(cell_netlist(name) for name in CELLS)
     values = corners.corners()[corner]
-    header = corners.header(values)
+    header = corners.header(values) + f".option {options()}\n"
     tail = [f".param vdd={values['vdd']}", *(f".param {name}={value}" for name, value in values.get("params", {}).items())]
     tail += [f".param {name}={value}" for name, value in overrides]
     return "\n".join([title, header, cells, body, *tail, ".end", ""])
