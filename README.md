@@ -54,9 +54,9 @@ seeds that the sign-off tool draws. The figures of the model are not there yet, 
 The first circuit amplifies, is unconditionally stable in both bias states, and meets the bias, wake-up, shutdown
 and quiescent rows at every corner. Its large-signal behaviour is not right yet. The Main path compresses from about
 -8 dBm input, and the Aux paths switch in a step later and all at once, so the first 1 dB drop of gain, and with it
-OP1dB and the back-off point, comes before the Aux paths help. The tran bench reaches 13.6 dBm of output at 0 dBm input at tt.
-The Main load row is met only because OP1dB is read before the Aux paths turn on, so it says little yet. Every open
-row is on the pending list with its cause, and `doc/failures.md` records what was tried.
+OP1dB and the back-off point, comes before the Aux paths help. The tran bench reaches 13.6 dBm of output at 0 dBm
+input at tt. The Main load row is met only because OP1dB is read before the Aux paths turn on, so it says little
+yet. Every open row is on the pending list with its cause, and `doc/failures.md` records what was tried.
 
 ## Set-up and use
 
