@@ -1,7 +1,6 @@
 """Gain, band edges and stability from the sp bench, and its Touchstone file."""
 
 import argparse
-import math
 import sys
 from pathlib import Path
 

@@ -17,19 +17,8 @@ def dbm(watts):
 def crossing(xs, ys, level):
     """The first x where y falls to level, interpolated between points, or None."""
     for index in range(1, len(ys)):
-        if ys[index] <= level < ys[index - 1] or ys[index] <= level and index == 1 and ys[0] <= level:
-            if ys[index - 1] == ys[index]:
-                return xs[index]
+        if ys[index] <= level < ys[index - 1]:
             share = (ys[index - 1] - level) / (ys[index - 1] - ys[index])
-            return xs[index - 1] + share * (xs[index] - xs[index - 1])
-    return None
-
-
-def rising(xs, ys, level):
-    """The first x where y rises to level, interpolated, or None."""
-    for index in range(1, len(ys)):
-        if ys[index - 1] < level <= ys[index]:
-            share = (level - ys[index - 1]) / (ys[index] - ys[index - 1])
             return xs[index - 1] + share * (xs[index] - xs[index - 1])
     return None
 
