@@ -1,4 +1,4 @@
-"""Writes the raw files in tests/cases that the measurement tests read. Run from the project root."""
+"""Writes the raw files in tests/cases that the measurement tests read. pytest runs it first, from tests/conftest.py."""
 
 import math
 import sys
