@@ -34,11 +34,18 @@ def average(time, signal, start, stop):
 
 
 def _find(plot, kind, ending):
-    """The vector of that kind (voltage or current) whose name, in lower case, ends with ending."""
-    found = [index for index, name in enumerate(plot.names)
-             if plot.kinds[index] == kind and name.lower().rstrip(")").replace("#branch", "").endswith(ending)]
+    """The one vector of that kind (voltage or current) named ending, at the top or at the end of a hierarchical
+    name (xdut.ending). None or several such vectors is an error."""
+    found = []
+    for index, name in enumerate(plot.names):
+        bare = name.lower().replace("#branch", "")
+        bare = bare[2:-1] if bare[:2] in ("v(", "i(") and bare.endswith(")") else bare
+        if plot.kinds[index] == kind and (bare == ending or bare.endswith("." + ending)):
+            found.append(index)
     if not found:
-        raise raw.RawError(f"no {kind} ending in {ending!r} in the file; it holds {', '.join(plot.names[:12])}")
+        raise raw.RawError(f"no {kind} named {ending!r} in the file; it holds {', '.join(plot.names[:12])}")
+    if len(found) > 1:
+        raise raw.RawError(f"{len(found)} {kind} vectors end in {ending!r}: {', '.join(plot.names[i] for i in found)}")
     return plot.data[found[0]].real
 
 

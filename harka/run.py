@@ -65,7 +65,8 @@ def main(argv=None):
     with open(folder / "run.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, stdout=log, stderr=subprocess.STDOUT)
     text = (folder / "run.log").read_text(errors="replace")
-    failed = done.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", text)
+    failed = done.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
+                                               r"^\s*\.?meas\w*\s.*failed|^\w+\s*=\s*failed", text)
     for line in text.split("\n"):
         if re.match(r"^\w+ = \S+$", line.strip()):
             print(line.strip())

@@ -106,6 +106,11 @@ def analyse(folder, deck_path):
     top = pin_1db if pin_1db is not None else pin[-1]
 
     bo = step(backoff, wake + dwell - window, periods, f0, volts, shunt)
+    if pin_1db is not None:
+        wanted = crossing(list(pin), list(-pout), -(figures["op1db_dbm"] - 6))
+        if wanted is None or abs(dbm(bo["p_avail"]) - wanted) > 0.25:
+            raise ValueError(f"the back-off step ran at {dbm(bo['p_avail']):.2f} dBm, but the sweep puts 6 dB below OP1dB "
+                             f"at {wanted if wanted is None else round(wanted, 2)} dBm")
     figures["pae_bo_pct"] = 100 * (bo["p_out"] - bo["p_in"]) / bo["p_dc"]
     figures["pout_bo_dbm"] = dbm(bo["p_out"])
     figures["pin_bo_dbm"] = dbm(bo["p_avail"])

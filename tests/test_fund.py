@@ -97,3 +97,18 @@ def test_command_line_prints_the_load():
                           capture_output=True, text=True, cwd=Path(__file__).resolve().parents[1])
     assert done.returncode == 0
     assert "z = 100" in done.stdout
+
+
+def test_ambiguous_node_fails():
+    time = np.linspace(0, 4 / F0, 401)
+    names = ["time", "v(xdut.rfout)", "v(xtwo.rfout)"]
+    plot = raw.Plot("t", "Transient Analysis", False, names, np.array([time, time, time]), ["time", "voltage", "voltage"])
+    with pytest.raises(raw.RawError, match="2 voltage"):
+        fund._find(plot, "voltage", "rfout")
+
+
+def test_name_must_match_whole():
+    time = np.linspace(0, 4 / F0, 401)
+    plot = raw.Plot("t", "Transient Analysis", False, ["time", "v(xdut.ben)"], np.array([time, time]), ["time", "voltage"])
+    with pytest.raises(raw.RawError, match="no voltage"):
+        fund._find(plot, "voltage", "en")

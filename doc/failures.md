@@ -13,7 +13,8 @@ Each entry gives what was seen, its cause and the fix. Figures name the bench an
 - **Passive efficiency 36% at back-off.** A magnetizing reactance equal to R_opt puts a large primary, and its
   resistance, in the current path. A sweep of the magnetizing reactance from 0.3 to 1.5 R_opt on the combiner bench
   gave the best efficiency at the low end. We use 0.4 R_opt: 52% at back-off and 62% at peak, Main load
-  107 - j34 and 95 - j57 ohm.
+  107 - j34 and 95 - j57 ohm (combiner bench at tt, with the primary halves still uncoupled). With coupled halves
+  and the turns ratio set again, the same bench gives 55% and 66%, 106 - j35 and 94 - j59 ohm.
 
 - **Aux1 collector at 1.98 V at tt (2.13 V at fast_hot).** Even harmonics at node A1 saw about 40 ohm of common-mode
   impedance, because the two halves of each balun primary were modelled as uncoupled windings to VCC. Fix: the
@@ -106,7 +107,8 @@ Each entry gives what was seen, its cause and the fix. Figures name the bench an
   help. Three settings of the adaptive-bias threshold resistor were run in the tran bench at tt: 18 um (turn-on at
   60 mV at rf_sense in the block bench) gave 4.67 dBm, 11 um 4.67 dBm, and 7 um 4.75 dBm, each moving the Aux step
   earlier by about one 2 dB step without filling the dip. The cause is the Aux gain at turn-on rather than the
-  threshold. With equal drive and the same cell, Aux1 delivers 27 mA against Main's 16 mA at -2 dBm, while Aux2,
+  threshold. With equal drive and the same cell, Aux1 delivers 27 mA against Main's 16 mA at -2 dBm (tran bench at
+  tt, threshold at 11 um), while Aux2,
   voltage-limited at a load above its design value, delivers only 1.2 times Aux1. The row stays open, with the
   threshold back at 18 um, whose corner spread the block bench has checked.
 
