@@ -102,15 +102,15 @@ Each entry gives what was seen, its cause and the fix. Figures name the bench an
 ## Whole amplifier
 
 - **OP1dB reads 4.7 dBm at tt, under the 7 dBm of the specification.** The Main path compresses from about -8 dBm
-  input, and the Aux paths switch in a step later and all at once: from nothing at -6 dBm to more than Main's
-  current at -4 dBm, when the output jumps to 12 dBm. So the first 1 dB drop of gain comes before the Aux paths
-  help. Three settings of the adaptive-bias threshold resistor were run in the tran bench at tt: 18 um (turn-on at
-  60 mV at rf_sense in the block bench) gave 4.67 dBm, 11 um 4.67 dBm, and 7 um 4.75 dBm, each moving the Aux step
-  earlier by about one 2 dB step without filling the dip. The cause is the Aux gain at turn-on rather than the
-  threshold. With equal drive and the same cell, Aux1 delivers 27 mA against Main's 16 mA at -2 dBm (tran bench at
-  tt, threshold at 11 um), while Aux2,
-  voltage-limited at a load above its design value, delivers only 1.2 times Aux1. The row stays open, with the
-  threshold back at 18 um, whose corner spread the block bench has checked.
+  input, and the Aux paths switch in a step or two later and all at once. In the tran bench at tt they draw nothing
+  at -4 dBm and more than Main's current at -2 dBm, where the output jumps to 11.8 dBm. So the first 1 dB drop of
+  gain comes before the Aux paths help. Three settings of the adaptive-bias threshold resistor were run in the tran
+  bench at tt: 18 um (turn-on at 60 mV at rf_sense in the block bench) gave 4.67 dBm, 11 um 4.67 dBm, and 7 um
+  4.75 dBm, each moving the Aux step earlier by about one 2 dB step without filling the dip. The cause is the Aux
+  gain at turn-on rather than the threshold. With equal drive and the same cell, Aux1 delivers 27 mA against Main's
+  16 mA at -2 dBm (threshold at 11 um), while Aux2, voltage-limited at a load above its design value, delivers only
+  1.2 times Aux1. The row stays open, with the threshold back at 18 um, whose corner spread the block bench has
+  checked.
 
 ## Planted faults
 
