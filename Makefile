@@ -1,13 +1,16 @@
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := path_1x path_2x adaptive_bias bias_gen
+CELLS := path_1x path_2x base_feed adaptive_bias bias_gen
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 FREQ ?= 28e9
 PIN ?= -20:2:6
+CONFIG := signoff/harka.toml
 
-.PHONY: all setup netlists typ sweep test clean
+.PHONY: all setup netlists typ sweep corners crossed layout test clean
 
 all: typ
+
+include layout/Makefile
 
 # SET-UP
 setup: build/setup.done
@@ -17,31 +20,42 @@ build/setup.done: requirements.txt
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 	@touch $@
 
-# NETLISTS AND MODEL HEADERS
-netlists: setup $(NETLISTS) build/models/tt.spice
+# NETLISTS
+netlists: setup $(NETLISTS)
 
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem "$(HOME)/.xschem"
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_subckt 1' -o build/xschem $<
 	@grep -q '^\*\*\.subckt $*' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
-build/models/tt.spice: signoff/harka.limits.toml harka/corners.py
-	$(PYTHON) -m harka.corners
-
 # TYPICAL RUN
 typ: netlists
-	$(PYTHON) -m harka.run sp --corner tt
-	$(PYTHON) -m harka.sparams run/sp --s2p run/harka.s2p
-	$(PYTHON) -m harka.run tran --corner tt
-	$(PYTHON) -m harka.sweep run/tran --table
+	signoff sim $(CONFIG) sp tran --corner tt --samples 0 --out build/typ
+	@mkdir -p run
+	$(PYTHON) -m harka.sparams build/typ/spec/sp/tt --s2p run/harka.s2p
+	$(PYTHON) -m harka.sweep build/typ/spec/tran/tt --table
 
 sweep: netlists
-	$(PYTHON) -m harka.run tran --corner tt --folder run/sweep --param f0=$(FREQ) --pin $(PIN)
-	$(PYTHON) -m harka.sweep run/sweep --table
+	signoff sim $(CONFIG) tran --corner tt --samples 0 --out build/sweep --at f0=$(FREQ) \
+	  $$($(PYTHON) -m harka.sweep --levels=$(PIN))
+	$(PYTHON) -m harka.sweep build/sweep/spec/tran/tt_* --table
+
+# CORNER SWEEPS
+corners: netlists
+	signoff sim $(CONFIG) tran --corner tt,slow_cold,fast_hot --samples 0 --out build/corners \
+	  $$($(PYTHON) -m harka.sweep --levels=-20:2:6)
+	$(PYTHON) -m harka.record build/corners/spec/tran doc/corner_sweeps.md
+
+# CROSSED CORNERS, outside CI
+crossed: netlists
+	signoff sim benches/crossed.toml path_block adaptive_block bias_block turn_on startup quiescent \
+	  --corner fast_cold_low,slow_hot_high,fast_devices_slow_passives,slow_devices_fast_passives --out build/crossed
 
 # TESTS AND SIGN-OFF
-test: netlists
+test: netlists layout
 	$(PYTHON) -m pytest -q tests
+	signoff run signoff/path_1x.toml
+	signoff run signoff/path_2x.toml
 	signoff run signoff/harka.toml
 
 clean:

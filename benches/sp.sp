@@ -1,12 +1,10 @@
 harka S-parameters
 .include ../spice/harka.spice
 
-* Aux replica currents forced from the bench, for the class-AB state
+* Aux output replicas fed from the bench as at full scale of the adaptive bias, for the class-AB state
 .param force = 0
-Ia1d 0 xdut.ib_a1d dc {force*100u}
-Ia1o 0 xdut.ib_a1o dc {force*100u}
-Ia2d 0 xdut.ib_a2d dc {force*200u}
-Ia2o 0 xdut.ib_a2o dc {force*200u}
+Ia1 0 xdut.rep_a1 dc {force*100u}
+Ia2 0 xdut.rep_a2 dc {force*200u}
 
 Vcc vcc 0 {vcc}
 Vdd vdd 0 {vdd}

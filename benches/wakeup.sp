@@ -1,24 +1,36 @@
 harka wake-up from enable
 .include ../spice/harka.spice
 
+* EN rises at t_enable with the carrier already applied, first at pin, then at the back-off input pin_bo of the
+* tran bench at tt.
 .param f0 = 28e9
 .param pin = -10
+.param pin_bo = -6
+.param run_bo = 0
 .param t_enable = 2n
+.param t_stop = 30n
+.param t_step = 2p
 .csparam f0 = {f0}
 .csparam t_enable = {t_enable}
+.csparam t_stop = {t_stop}
+.csparam t_step = {t_step}
 
 Vcc vcc 0 {vcc}
 Vdd vdd 0 {vdd}
 Ven en_drive 0 pwl(0 0 {t_enable} 0 {t_enable + 0.1n} {vdd})
 Ren en_drive en 100
-Vsrc src 0 sin(0 {sqrt(0.4*pow(10, pin/10))} {f0})
+Bsrc src 0 V = sqrt(0.4*pow(10, (run_bo > 0.5 ? pin_bo : pin)/10)) * sin(2*3.14159265358979*f0*time)
 Rsrc src rfin 50
 Xdut rfin rfout vcc vdd en 0 harka
 Rload rfout 0 50
 
 .control
 save v(rfout) v(src)
-tran 1p 32n 0 1p
+tran $&t_step $&t_stop 0 $&t_step
 write wakeup.raw
+alterparam run_bo = 1
+reset
+tran $&t_step $&t_stop 0 $&t_step
+write wakeup_bo.raw
 .endc
 .end

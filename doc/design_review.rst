@@ -40,9 +40,8 @@ Review of the plan
      - high
      - A PTAT-only threshold moves the Aux turn-on by 1.5 dB each way over temperature.
      - Threshold from a temperature-flat reference against a replica detector.
-     - ``op1db`` and ``pae_backoff`` at slow_cold and fast_hot; the block bench ``adaptive_block`` prints the
-       turn-on amplitude at each corner. The comparison with the Main 1 dB point at each corner is not built yet
-       (listed as pending).
+     - ``op1db`` and ``pae_backoff`` at slow_cold and fast_hot; own row ``turn_on_tracking`` (turn_on bench) at
+       every corner.
    * - R5
      - high
      - Summing time constants under-estimates wake-up, 19 to 22 ns against 20 ns.
@@ -107,10 +106,8 @@ Two more cases were found by reading the plan and the specification.
        (1 ns at slow_cold) they settle within 26 mV only after 2.8 to 3.5 ns, past the middle of a 5 ns peak, so
        Main clips alone. Every bench steps CW slowly enough to hide this.
      - The 0.3 ns limit of the detector carried through to the Aux bases, and a transient with a pulsed envelope.
-     - Partly built. A keep-alive floor from the adaptive bias now holds the Aux replicas just below conduction, and
-       the ``adaptive_block`` bench, loaded by the real replica networks, prints ``t_aux_on_ns``: 1.5 ns at tt and
-       2.1 ns at slow_cold, not yet 0.3 ns. The pulsed-envelope transient is not built. Both are listed as pending
-       under ``ofdm_envelope``.
+     - Own rows ``envelope_lag`` and ``envelope_memory`` (envelope bench, two tones 200 MHz apart at the OP1dB
+       input) at every corner, which replace the pulsed-envelope item; see T2.
    * - S2
      - medium
      - The Main load probes sit outside the device capacitance that TL1 absorbs, so they read Y = 1/R - jwC. With
@@ -118,3 +115,126 @@ Two more cases were found by reading the plan and the specification.
      - Add the absorbed capacitance back to the admittance before the real part is taken.
      - ``harka.fund`` and the tran post script add ``cout_main`` back; ``tests/test_fund.py`` checks a known
        resistor behind -C at 100 and 200 ohm.
+
+Review of the first transistor cut
+----------------------------------
+
+The first whole-amplifier cut was rerun with settled steps, at a crossed corner and with a longer start-up ramp.
+The figures in the failing cases come from those runs on the schematic netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 25 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - T1
+     - high
+     - 1.5 ns tran steps against an Aux bias that settles in over 6 ns read OP1dB 4.7 dBm at tt, where settled
+       steps give 13.1 dBm.
+     - Settled steps, a fast Aux bias, the back-off step driven at its level from its start.
+     - Own row ``settle`` on ``tran.settle_db`` at every corner. The tran bench with 5 ns steps reproduced the
+       settled first cut (13.07 dBm, 17.1%, Main load 35%) and showed 0.39 dB of drift at -6 dBm.
+   * - T2
+     - high
+     - The ramp node carries 0.3 pF of gates driven by a few uA, so the Aux current still rises after 6 ns.
+     - Aux base driven from a low impedance with a standing current in the ramp.
+     - Own rows ``envelope_lag`` and ``envelope_memory`` at every corner; the ``adaptive_block`` bench prints
+       the 10 to 90% rise of the Aux replica node.
+   * - T3
+     - high
+     - Aux drivers and pairs fed from one ramp give a square-law gain step of 3 dB.
+     - Drivers at fixed current, the adaptive bias moving only the Aux pair bases, detector on the Main
+       collectors.
+     - Own row ``gain_ripple`` on ``tran.gain_ripple_db`` at every corner.
+   * - T4
+     - high
+     - Aux2 delivers 0.57 of twice Aux1 at 80 degrees, and the Main load falls 37%.
+     - Aux1 at Main's current at peak, I_a2 = 2j I_a1 through the turn-on.
+     - ``main_load`` row; own rows ``aux_ratio`` and ``aux_phase`` over every step from the turn-on up.
+   * - T5
+     - high
+     - The Aux ratio read the probes' off-state capacitive current.
+     - Subtract it and take the complex ratio.
+     - ``harka.sweep.device_current``; ``tests/test_sweep.py::test_off_pair_capacitance_is_taken_out``.
+   * - T6
+     - high
+     - Main compresses early into an unresonated load with 0.14 V of second harmonic in common mode, and the Aux
+       threshold does not follow Main's gain over the corners.
+     - Main reactance under 15 ohm, a second-harmonic return at the Main and Aux2 collectors, turn-on sensed on
+       the Main collector swing.
+     - ``op1db`` at every corner; own rows ``main_reactance`` (tt) and ``turn_on_tracking`` (every corner); the
+       centre-tapped ``cm_return`` in ``spice/combiner.spice``; crossed-corner runs in ``doc/corners.md``.
+   * - T7
+     - high
+     - Aux1 collector peaks at 1.80 V at fast_hot.
+     - T4 and T6.
+     - ``vce_peak`` at every corner; tran prints ``trough_min_v``.
+   * - T8
+     - medium
+     - The start-up bench started the core without the kick.
+     - VDD ramped with EN low, then a real EN edge.
+     - ``startup`` row; planted fault ``kick_disconnected``.
+   * - T9
+     - medium
+     - The path bench printed a constant as a figure and read fixed sample indices.
+     - Measure the collector admittance on and off, windows from time parameters.
+     - ``path_block`` bench.
+   * - T10
+     - medium
+     - ``make sweep`` overran the run where the window is not a whole number of periods.
+     - Whole periods that fit, ending at the step's end.
+     - ``tests/test_sweep.py::test_window_holds_whole_periods_at_an_odd_frequency``.
+   * - T11
+     - medium
+     - ``make typ`` built its own decks and model headers.
+     - ``make typ`` and ``make sweep`` call ``signoff sim``.
+     - ``make typ`` on a clean clone.
+   * - T12
+     - low
+     - The leaf schematics had no wires or symbols and no block notes.
+     - Wires, symbols and a note per block.
+     - Read at the next review.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 25 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - P1
+     - high
+     - Settled 8 ns steps make CI near 390 CPU-minutes.
+     - -20 dBm, then -12 to +6 dBm in 2 dB steps of 5 ns; the whole sweep in ``make corners``.
+     - ``.ci/run`` prints wall and CPU time; ``settle`` row; the step comparison in ``doc/corners.md``.
+   * - P2
+     - high
+     - Class-A Aux drivers take the quiescent power over 14 mW under mismatch.
+     - Class-AB Aux drivers at a fixed current from the flat reference, centre taps fed by a PMOS loop.
+     - ``quiescent`` and ``quiescent_mismatch`` rows.
+   * - P3
+     - high
+     - A start-up bench with EN tied to VDD needs no kick.
+     - VDD ramped with EN low, then an EN edge.
+     - ``startup`` row at every corner; planted fault ``kick_disconnected``.
+   * - P4
+     - high
+     - With the even harmonics shorted, a 0.15 V trough puts the collector peak at 1.63 V at fast_hot.
+     - A designed limit on the swing ahead of saturation, the lowest trough printed.
+     - ``vce_peak`` at every corner; ``tran.trough_min_v``.
+   * - P5
+     - medium
+     - A sense capacitor against the detector junction moves the turn-on by about 1.2 dB over the passive and
+       transistor spreads.
+     - A divider of two cap_cmim with the junction under a tenth of the shunt.
+     - Own row ``turn_on_tracking`` at every corner; crossed passive and transistor corners in
+       ``doc/corners.md``.

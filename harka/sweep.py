@@ -1,6 +1,7 @@
-"""Figures of the 28 GHz power sweep: compression, back-off efficiency, Main load, collector peak and spurs."""
+"""Figures of the 28 GHz power sweep: compression, back-off efficiency, Main load, Aux currents, settling and peaks."""
 
 import argparse
+import cmath
 import math
 import sys
 from pathlib import Path
@@ -8,6 +9,9 @@ from pathlib import Path
 import numpy as np
 
 from . import deck, fund, raw
+
+OUTPUT_COLLECTORS = ["main_c_p", "main_c_n", "a1_p", "a1_n", "a2_p", "a2_n"]
+DRIVER_COLLECTORS = ["drv_main", "drv_aux1", "drv_aux2"]
 
 
 def dbm(watts):
@@ -23,6 +27,20 @@ def crossing(xs, ys, level):
     return None
 
 
+def window_periods(t_window, f0):
+    """Whole periods of f0 that fit in t_window."""
+    periods = math.floor(t_window * f0 * (1 + 1e-9))
+    if periods < 1:
+        raise ValueError(f"a window of {t_window:.3g} s holds no whole period at {f0:.4g} Hz")
+    return periods
+
+
+def levels(params):
+    """Available input power of each step: pin_low, then steps from pin_start in pin_step."""
+    count = int(round(params["steps"]))
+    return np.array([params["pin_low"]] + [params["pin_start"] + k * params["pin_step"] for k in range(count)])
+
+
 def supply_power(plot, start, stop, volts):
     """Average power from the collector and bias rails and the enable pin over a window."""
     time = plot.scale.real
@@ -33,35 +51,91 @@ def supply_power(plot, start, stop, volts):
     return total + fund.average(time, enable, start, stop)
 
 
-def step(plot, start, periods, f0, volts, shunt):
-    """Figures of one drive step over whole periods from start."""
-    time = plot.scale.real
-    stop = start + periods / f0
-    source = fund.phasor(time, fund._find(plot, "voltage", "src"), f0, start, periods)
-    v_in = fund.phasor(time, fund._find(plot, "voltage", "rfin"), f0, start, periods)
-    v_out = fund.phasor(time, fund._find(plot, "voltage", "rfout"), f0, start, periods)
-    i_in = (source - v_in) / 50.0
-    figures = {
-        "p_avail": abs(source) ** 2 / (8 * 50.0),
-        "p_in": 0.5 * (v_in * np.conj(i_in)).real,
-        "p_out": abs(v_out) ** 2 / (2 * 50.0),
-        "p_dc": supply_power(plot, start, stop, volts),
-    }
-    _, i_main, z_main = fund.load(plot, "main_c", f0, start, periods, shunt)
-    aux1 = abs(fund.phasor(time, probe_current(plot, "aux1_c"), f0, start, periods))
-    aux2 = abs(fund.phasor(time, probe_current(plot, "aux2_c"), f0, start, periods))
-    figures.update(z_main=z_main, i_main=abs(i_main), i_aux1=aux1, i_aux2=aux2)
-    return figures
-
-
 def probe_current(plot, name):
     """Differential current out of a pair of devices, from its two probes."""
     return -(fund._find(plot, "current", f"v_{name}_p") - fund._find(plot, "current", f"v_{name}_n")) / 2
 
 
-def collector_peak(plot):
-    nodes = ["main_c_p", "main_c_n", "a1_p", "a1_n", "a2_p", "a2_n", "drv_main", "drv_aux1", "drv_aux2"]
-    return max(float(np.max(fund._find(plot, "voltage", node))) for node in nodes)
+def device_current(plot, probe, node, f0, start, periods, shunt):
+    """Fundamental current out of a pair with the current of shunt (F, differential) on its side of the probes
+    taken out, so an off pair reads near zero."""
+    time = plot.scale.real
+    current = fund.phasor(time, probe_current(plot, probe), f0, start, periods)
+    voltage = fund.phasor(time, fund._find(plot, "voltage", f"{node}_p") - fund._find(plot, "voltage", f"{node}_n"),
+                          f0, start, periods)
+    return current + 2j * math.pi * f0 * shunt * voltage
+
+
+def step(plot, stop, periods, f0, volts, shunts, level):
+    """Figures of one drive step over the last whole periods before stop. level is the available input power in
+    dBm that the deck set. Reading a phasor between the simulator's points loses a little amplitude (0.09 dB at
+    2 ps a point and 28 GHz); every node loses the same, so the RF powers are scaled by what the source lost."""
+    time = plot.scale.real
+    start = stop - periods / f0
+    source = fund.phasor(time, fund._find(plot, "voltage", "src"), f0, start, periods)
+    v_in = fund.phasor(time, fund._find(plot, "voltage", "rfin"), f0, start, periods)
+    v_out = fund.phasor(time, fund._find(plot, "voltage", "rfout"), f0, start, periods)
+    earlier_source = fund.phasor(time, fund._find(plot, "voltage", "src"), f0, start - periods / f0, periods)
+    earlier = fund.phasor(time, fund._find(plot, "voltage", "rfout"), f0, start - periods / f0, periods)
+    i_in = (source - v_in) / 50.0
+    p_avail = abs(source) ** 2 / (8 * 50.0)
+    if abs(dbm(p_avail) - level) > 0.25:
+        raise ValueError(f"the source ran at {dbm(p_avail):.2f} dBm in the step set to {level:.2f} dBm")
+    scale = 1e-3 * 10 ** (level / 10) / p_avail
+    figures = {
+        "p_avail": p_avail * scale,
+        "p_in": 0.5 * (v_in * np.conj(i_in)).real * scale,
+        "p_out": abs(v_out) ** 2 / (2 * 50.0) * scale,
+        "p_out_earlier": abs(earlier) ** 2 / (2 * 50.0) * 1e-3 * 10 ** (level / 10) / (abs(earlier_source) ** 2 / 400.0),
+        "p_dc": supply_power(plot, start, stop, volts),
+    }
+    _, i_main, z_main = fund.load(plot, "main_c", f0, start, periods, shunts["main"])
+    figures.update(z_main=z_main, i_main=i_main,
+                   i_aux1=device_current(plot, "aux1_c", "a1", f0, start, periods, shunts["aux1"]),
+                   i_aux2=device_current(plot, "aux2_c", "a2", f0, start, periods, shunts["aux2"]))
+    return figures
+
+
+def backoff_level(plot):
+    """Available power of the back-off step in dBm, which the deck sets from its own sweep and writes with it."""
+    values = plot[plot.index("pin_bo_set")].real
+    if np.ptp(values) > 1e-9:
+        raise ValueError("the back-off level written by the deck is not one value")
+    return float(values[0])
+
+
+def pae(row):
+    return 100 * (row["p_out"] - row["p_in"]) / row["p_dc"]
+
+
+def settling(row):
+    """Change of output power, dB, between the last window of a step and the one before it."""
+    return abs(10 * math.log10(row["p_out"] / row["p_out_earlier"]))
+
+
+def worst_from(values, centre):
+    """The value farthest from centre."""
+    return max(values, key=lambda value: abs(value - centre))
+
+
+def aux_balance(rows, share=0.1):
+    """Worst magnitude ratio |I_a2| / (2 |I_a1|) and worst phase of I_a2 / I_a1 in degrees, over every step from
+    the first at which Aux1 carries share of its current at the last step. (nan, nan) if Aux1 never turns on."""
+    top = abs(rows[-1]["i_aux1"])
+    if top <= 0:
+        return math.nan, math.nan
+    first = next(index for index, row in enumerate(rows) if abs(row["i_aux1"]) >= share * top)
+    ratios, phases = [], []
+    for row in rows[first:]:
+        ratios.append(abs(row["i_aux2"]) / (2 * abs(row["i_aux1"])))
+        phases.append(math.degrees(cmath.phase(row["i_aux2"] / row["i_aux1"])))
+    return worst_from(ratios, 1.0), worst_from(phases, 90.0)
+
+
+def waveform_extreme(plot, nodes, after, pick):
+    time = plot.scale.real
+    keep = time >= after
+    return float(pick([pick(fund._find(plot, "voltage", node)[keep]) for node in nodes]))
 
 
 def spur(plot, f0, start, stop):
@@ -84,34 +158,35 @@ def spur(plot, f0, start, stop):
 def analyse(folder, deck_path):
     folder = Path(folder)
     params = deck.parameters(deck_path)
-    f0, steps = params["f0"], int(params["steps"])
-    wake, dwell, window = params["t_wake"], params["t_dwell"], params["t_window"]
+    f0 = params["f0"]
+    wake, dwell = params["t_wake"], params["t_dwell"]
+    periods = window_periods(params["t_window"], f0)
+    if 2 * periods / f0 > dwell:
+        raise ValueError("two windows do not fit in one step")
     volts = {"vcc": params["vcc"], "vdd": params["vdd"]}
-    shunt = params.get("cout_main", 0.0) / 2
-    periods = round(window * f0)
+    shunts = {"main": params.get("cout_main", 0.0) / 2, "aux1": params.get("cout_aux1", 0.0) / 2,
+              "aux2": params.get("cout_aux2", 0.0) / 2}
     sweep = raw.last(folder / "tran.raw", "transient")
     backoff = raw.last(folder / "tran_bo.raw", "transient")
 
-    rows = [step(sweep, wake + (index + 1) * dwell - window, periods, f0, volts, shunt) for index in range(steps)]
-    pin = np.array([dbm(row["p_avail"]) for row in rows])
+    pin = levels(params)
+    rows = [step(sweep, wake + (index + 1) * dwell, periods, f0, volts, shunts, level) for index, level in enumerate(pin)]
     pout = np.array([dbm(row["p_out"]) for row in rows])
     gain = pout - pin
     figures = {"gain_low_db": gain[0]}
 
     pin_1db = crossing(list(pin), list(gain), gain[0] - 1)
-    if pin_1db is None:
-        figures["op1db_dbm"] = math.nan
-    else:
-        figures["op1db_dbm"] = float(np.interp(pin_1db, pin, pout))
+    figures["op1db_dbm"] = math.nan if pin_1db is None else float(np.interp(pin_1db, pin, pout))
+    figures["pin_1db_dbm"] = math.nan if pin_1db is None else pin_1db
     top = pin_1db if pin_1db is not None else pin[-1]
 
-    bo = step(backoff, wake + dwell - window, periods, f0, volts, shunt)
+    bo = step(backoff, wake + dwell, periods, f0, volts, shunts, backoff_level(backoff))
     if pin_1db is not None:
         wanted = crossing(list(pin), list(-pout), -(figures["op1db_dbm"] - 6))
         if wanted is None or abs(dbm(bo["p_avail"]) - wanted) > 0.25:
             raise ValueError(f"the back-off step ran at {dbm(bo['p_avail']):.2f} dBm, but the sweep puts 6 dB below OP1dB "
                              f"at {wanted if wanted is None else round(wanted, 2)} dBm")
-    figures["pae_bo_pct"] = 100 * (bo["p_out"] - bo["p_in"]) / bo["p_dc"]
+    figures["pae_bo_pct"] = pae(bo)
     figures["pout_bo_dbm"] = dbm(bo["p_out"])
     figures["pin_bo_dbm"] = dbm(bo["p_avail"])
 
@@ -120,35 +195,63 @@ def analyse(folder, deck_path):
     loads.append(float(np.interp(top, pin, [row["z_main"].real for row in rows])))
     figures["main_load_dev_pct"] = 100 * max(abs(load - reference) for load in loads) / abs(reference)
     figures["main_load_bo_ohm"] = reference
+    figures["main_reactance_bo_ohm"] = bo["z_main"].imag
 
-    aux1 = float(np.interp(top, pin, [row["i_aux1"] for row in rows]))
-    aux2 = float(np.interp(top, pin, [row["i_aux2"] for row in rows]))
-    figures["aux_ratio"] = aux2 / (2 * aux1) if aux1 > 0 else math.nan
+    figures["aux_ratio"], figures["aux_phase_deg"] = aux_balance(rows)
 
-    below = [index for index, level in enumerate(pin) if level <= top]
-    figures["gain_dip_db"] = max(max(gain[: index + 1]) - gain[index] for index in below)
-    figures["vce_peak_v"] = max(collector_peak(sweep), collector_peak(backoff))
-    end = wake + steps * dwell
+    below = [index for index, level in enumerate(pin) if level < top]
+    figures["gain_ripple_db"] = float(max(gain[below]) - min(gain[below])) if below else 0.0
+    figures["gain_dip_db"] = max(max(gain[: index + 1]) - gain[index] for index in below) if below else 0.0
+    figures["settle_db"] = max(settling(row) for row in rows + [bo])
+    figures["trough_min_v"] = min(waveform_extreme(sweep, OUTPUT_COLLECTORS, wake, np.min),
+                                  waveform_extreme(backoff, OUTPUT_COLLECTORS, wake, np.min))
+    nodes = OUTPUT_COLLECTORS + DRIVER_COLLECTORS
+    figures["vce_peak_v"] = max(waveform_extreme(sweep, nodes, 0.0, np.max), waveform_extreme(backoff, nodes, 0.0, np.max))
+    end = wake + len(pin) * dwell
     figures["spur_dbc"] = spur(sweep, f0, end - dwell + 0.25e-9, end)
-    return figures, list(zip(pin, pout, gain, [100 * (r["p_out"] - r["p_in"]) / r["p_dc"] for r in rows],
-                              [r["z_main"] for r in rows]))
+    return figures, [(level, dbm(row["p_out"]), level_gain, pae(row), row["z_main"], settling(row),
+                      abs(row["i_aux1"]), abs(row["i_aux2"])) for level, row, level_gain in zip(pin, rows, gain)]
+
+
+def at_options(text):
+    """signoff sim --at options for a sweep given as START:STEP:STOP in dBm."""
+    try:
+        start, step, stop = (float(part) for part in text.split(":"))
+    except ValueError:
+        raise ValueError(f"a sweep is START:STEP:STOP, not {text!r}") from None
+    if step <= 0 or stop < start + step:
+        raise ValueError(f"the sweep {text!r} needs a positive step and at least two levels")
+    count = int(math.floor((stop - start) / step + 1e-9))
+    return [f"pin_low={start:g}", f"pin_start={start + step:g}", f"pin_step={step:g}", f"steps={count}"]
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m harka.sweep", description="figures of the tran bench")
-    parser.add_argument("folder", help="run folder with tran.raw and tran_bo.raw")
+    parser.add_argument("folder", nargs="?", help="run folder with tran.raw and tran_bo.raw")
+    parser.add_argument("--levels", metavar="START:STEP:STOP", help="print the signoff sim --at options of a sweep")
     parser.add_argument("--deck", help="the deck that was run (default: FOLDER/run.sp)")
     parser.add_argument("--table", action="store_true", help="print every step as well")
     args = parser.parse_args(argv)
+    if args.levels:
+        try:
+            print(" ".join(f"--at {option}" for option in at_options(args.levels)))
+        except ValueError as error:
+            print(f"harka.sweep: {error}", file=sys.stderr)
+            return 1
+        return 0
+    if not args.folder:
+        parser.error("a run folder is needed")
     try:
         figures, table = analyse(args.folder, args.deck or Path(args.folder) / "run.sp")
     except (OSError, KeyError, raw.RawError, ValueError) as error:
         print(f"harka.sweep: {error}", file=sys.stderr)
         return 1
     if args.table:
-        print(f"{'Pin dBm':>8} {'Pout dBm':>9} {'gain dB':>8} {'PAE %':>7} {'Re Zmain':>9} {'Im Zmain':>9}")
-        for pin, pout, gain, pae, z in table:
-            print(f"{pin:8.2f} {pout:9.2f} {gain:8.2f} {pae:7.2f} {z.real:9.2f} {z.imag:9.2f}")
+        print(f"{'Pin dBm':>8} {'Pout dBm':>9} {'gain dB':>8} {'PAE %':>7} {'Re Zmain':>9} {'Im Zmain':>9} "
+              f"{'settle dB':>9} {'Ia1 mA':>7} {'Ia2 mA':>7}")
+        for pin, pout, gain, efficiency, z, settle, aux1, aux2 in table:
+            print(f"{pin:8.2f} {pout:9.2f} {gain:8.2f} {efficiency:7.2f} {z.real:9.2f} {z.imag:9.2f} "
+                  f"{settle:9.3f} {aux1 * 1e3:7.2f} {aux2 * 1e3:7.2f}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -38,20 +38,24 @@ def wake_time(ends, amplitude, enable, settle_window, tolerance_db=0.5):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m harka.wakeup", description="wake-up time of the wakeup bench")
-    parser.add_argument("folder", help="run folder with wakeup.raw")
+    parser.add_argument("folder", help="run folder with wakeup.raw and wakeup_bo.raw")
     parser.add_argument("--deck", help="the deck that was run (default: FOLDER/run.sp)")
     args = parser.parse_args(argv)
     try:
         params = deck.parameters(args.deck or Path(args.folder) / "run.sp")
-        plot = raw.last(Path(args.folder) / "wakeup.raw", "transient")
-        ends, amplitude = envelope(plot, params["f0"])
         enable = params["t_enable"] + 0.05e-9
-        seconds, settled = wake_time(ends, amplitude, enable, 4e-9)
+        results = {}
+        for name, file in (("wake_ns", "wakeup.raw"), ("wake_bo_ns", "wakeup_bo.raw")):
+            plot = raw.last(Path(args.folder) / file, "transient")
+            ends, amplitude = envelope(plot, params["f0"])
+            results[name] = wake_time(ends, amplitude, enable, 4e-9)
     except (OSError, KeyError, raw.RawError, ValueError) as error:
         print(f"harka.wakeup: {error}", file=sys.stderr)
         return 1
-    print(f"wake_ns = {seconds * 1e9:.4g}")
-    print(f"vout_settled_mv = {settled * 1e3:.4g}")
+    print(f"wake_ns = {results['wake_ns'][0] * 1e9:.4g}")
+    print(f"vout_settled_mv = {results['wake_ns'][1] * 1e3:.4g}")
+    print(f"wake_bo_ns = {results['wake_bo_ns'][0] * 1e9:.4g}")
+    print(f"vout_bo_settled_mv = {results['wake_bo_ns'][1] * 1e3:.4g}")
     return 0
 
 

@@ -3,7 +3,7 @@
 * section with L = Zo/w and C = 1/(Zo w) at 28 GHz. The device capacitances are taken out of the section capacitors
 * that they sit on: cmain and caux1 per side for the 20-unit pairs, caux2 for the 40-unit pair.
 .subckt combiner main_p main_n a1_p a1_n a2_p a2_n rfout vcc gnd
-+ cmain=99f caux1=87f caux2=175f k1=0.8 k2=0.8 xmag=0.4 khalf=0.8
++ cmain=99f caux1=87f caux2=175f k1=0.8 k2=0.8 xmag=0.4 khalf=0.8 lchm=1.0n lcha2=0.5n
 .param w0 = {2*3.14159265*28e9}
 .param ropt = 100
 .param ltl1 = {ropt/w0/2}               $ per side
@@ -12,21 +12,30 @@
 .param ctl2 = {2/(ropt/2*w0)}
 
 * Baluns. A lossless balun with Ls/Lp = 0.5 k^2 reflects the 50 ohm load as R_opt, but the Q = 12 windings add
-* about 40 ohm in the string, which alone moves the Main load by 30% from back-off to peak. So the turns ratio
-* squared, a2, is lowered from 2 until the combiner bench shows the same real part at back-off and peak. The
-* magnetizing reactance k^2 w Lp is 0.4 R_opt (xmag), resonated across the secondary: a larger primary loses more in
+* about 40 ohm in the string, which alone moves the Main load by 30% from back-off to peak. So the turns ratios
+* squared, a2 for B1 and a2b for B2, are set on the combiner bench for a real part near R_opt at back-off and at
+* peak, with the Main choke resonating the back-off reactance. The magnetizing reactance k^2 w Lp is 0.4 R_opt (xmag), resonated across the secondary: a larger primary loses more in
 * its own resistance than it saves in magnetizing current.
-.param a2 = 1.57                        $ set on the combiner bench for the same Re(Z) at back-off and peak
+.param a2 = 1.8                         $ B1
+.param a2b = 1.4                        $ B2
 .param lp1 = {xmag*ropt/(w0*k1*k1)}
 .param ls1 = {k1*k1*lp1/a2}
 .param lp2 = {xmag*ropt/(w0*k2*k2)}
-.param ls2 = {k2*k2*lp2/a2}
+.param ls2 = {k2*k2*lp2/a2b}
 .param lhalf1 = {lp1/(2*(1 + khalf))}    $ halves in series aiding make Lp
 .param lhalf2 = {lp2/(2*(1 + khalf))}
 .param cm1 = {1/(w0*w0*ls1)}
 .param cm2 = {1/(w0*w0*ls2)}
-.param xleak = {w0*((1-k1*k1)*lp1 + (1-k2*k2)*lp2)/a2}
+.param xleak = {w0*((1-k1*k1)*lp1/a2 + (1-k2*k2)*lp2/a2b)}
 .param cseries = {1/(w0*xleak)}         $ leakage of both baluns, seen from the string
+
+* SECOND-HARMONIC RETURNS
+* A centre-tapped choke across the Main and the Aux2 collectors. Its coupled halves leave the common mode only
+* their leakage, which the tap capacitor resonates at 2 f0, so the even harmonics of each pair return right at its
+* collectors and not through TL1's arms. Across the pair it is lchm (lcha2) a side, which also cancels the
+* susceptance that the baluns leave at the Main port at back-off.
+XCHM main_p main_n gnd cm_return lside={lchm}
+XCHA a2_p a2_n gnd cm_return lside={lcha2}
 
 * TL1, Main to node A1
 XC1 main_p main_n gnd shunt_pair c={ctl1-cmain}
@@ -37,7 +46,7 @@ R1N t1n a1_n {rq(ltl1)}
 XC2 a1_p a1_n gnd shunt_pair c={ctl1-caux1}
 
 * TL2, Aux2 to node C
-XC3 a2_p a2_n gnd shunt_pair c={ctl2-caux2}
+XC3 a2_p a2_n gnd shunt_pair c={ctl2-caux2+1/(w0*w0*lcha2)}
 L2P a2_p t2p {ltl2}
 R2P t2p c_p {rq(ltl2)}
 L2N a2_n t2n {ltl2}
@@ -75,3 +84,17 @@ XCS string gnd cap_cmim w={cmim_side(cseries)} l={cmim_side(cseries)} m=1
 * VCC decoupling at the centre taps
 XCV vcc gnd cap_cmim w=40u l=40u m=1
 .ends combiner
+
+* Centre-tapped choke: lside across each side in the differential mode, lside (1 - k)/(1 + k) in the common mode,
+* tap to ground through a capacitor resonant with the common-mode inductance of both halves at 2 f0
+.subckt cm_return p n gnd lside=1n k=0.8
+.param w2 = {4*3.14159265*28e9}
+.param lhalf = {lside/(1 + k)}
+.param ctap = {1/(w2*w2*lhalf*(1 - k)/2)}
+LP p xp {lhalf}
+RP xp tap {rq(lhalf)}
+LN tap xn {lhalf}
+RN xn n {rq(lhalf)}
+KH LP LN {k}
+XCT tap gnd cap_cmim w={cmim_side(ctap)} l={cmim_side(ctap)} m=1
+.ends cm_return

@@ -2,22 +2,34 @@
 .include splitter.spice
 .include combiner.spice
 .include interstage.spice
+.include stage.spice
 
-* Device capacitance per side that the combiner sections absorb, off-state for the Aux pairs, as the path
-* block bench measures it at 28 GHz (Cbc, neutralization and wire loads included)
+* Device capacitance per side that the combiner sections absorb, off-state for the Aux pairs, from the path
+* block bench (imaginary part of the collector admittance at 28 GHz, Cbc, neutralization and wire loads included)
 .param cout_main = 99f
 .param cout_aux1 = 87f
 .param cout_aux2 = 175f
 
+* Estimated wire loads of the stages; an extracted core brings its own
+.param wires = 1
+
 .subckt harka rfin rfout vcc vdd en gnd
+Xamp rfin rfout vcc vdd en gnd main_c_p main_c_n ib_ref rep_a1 rep_a2 amplifier
+
+* ADAPTIVE BIAS, sensing the Main collectors on the load side of the probes
+Xadapt main_c_p main_c_n vcc ib_ref en rep_a1 rep_a2 vdd gnd adaptive_bias
+.ends harka
+
+* Everything but the adaptive bias, so that a bench can hold the Aux paths off
+.subckt amplifier rfin rfout vcc vdd en gnd main_c_p main_c_n ib_ref rep_a1 rep_a2
 
 * INPUT SPLITTER
 Xsplit rfin in_main in_aux1 in_aux2 gnd splitter
 
 * PATHS
-Xmain in_main drv_main ct_main bm_p bm_n mc_p mc_n ib_md ib_mo gnd path_1x
-Xaux1 in_aux1 drv_aux1 ct_aux1 b1_p b1_n a1_dev_p a1_dev_n ib_a1d ib_a1o gnd path_1x
-Xaux2 in_aux2 drv_aux2 ct_aux2 b2_p b2_n a2_dev_p a2_dev_n ib_a2d ib_a2o gnd path_2x
+Xmain in_main drv_main ct_main bm_p bm_n mc_p mc_n ib_md rep_main vdd en gnd stage_1x wires={wires}
+Xaux1 in_aux1 drv_aux1 ct_aux1 b1_p b1_n a1_dev_p a1_dev_n ib_a1d rep_a1 vdd en gnd stage_1x wires={wires}
+Xaux2 in_aux2 drv_aux2 ct_aux2 b2_p b2_n a2_dev_p a2_dev_n ib_a2d rep_a2 vdd en gnd stage_2x wires={wires}
 
 * INTERSTAGE BALUNS
 Xism drv_main vcc bm_p bm_n ct_main interstage_1x
@@ -36,7 +48,6 @@ V_aux2_c_n a2_n a2_dev_n 0
 Xcomb main_c_p main_c_n a1_p a1_n a2_p a2_n rfout vcc gnd combiner cmain={cout_main} caux1={cout_aux1} caux2={cout_aux2}
 
 * BIAS, with a probe on the Main output replica feed (five times the PTAT core current)
-Xbias en ib_md ib_mo_src ib_ref vdd gnd bias_gen
-V_ib_mo ib_mo_src ib_mo 0
-Xadapt in_main ib_ref en ib_a1d ib_a1o ib_a2d ib_a2o vdd gnd adaptive_bias
-.ends harka
+Xbias en ib_md ib_mo_src ib_ref ib_a1d ib_a2d vdd gnd bias_gen
+V_ib_mo ib_mo_src rep_main 0
+.ends amplifier

@@ -4,237 +4,423 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -400 0 0 0 {name=p1 lab=en}
-C {opin.sym} -400 40 0 0 {name=p2 lab=ib_md}
-C {opin.sym} -400 80 0 0 {name=p3 lab=ib_mo}
-C {opin.sym} -400 120 0 0 {name=p4 lab=ib_ref}
-C {iopin.sym} -400 160 0 0 {name=p5 lab=vdd}
-C {iopin.sym} -400 200 0 0 {name=p6 lab=gnd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -600 0 0 {name=M1 l=0.35u w=0.5u ng=1 m=5 model=sg13_lv_pmos spiceprefix=X
+T {PTAT CORE} -360 -720 0 0 0.4 0.4 {}
+T {ENABLE} 1520 -720 0 0 0.4 0.4 {}
+T {START-UP} 1900 -720 0 0 0.4 0.4 {}
+T {VBE/R BRANCH} 2440 -720 0 0 0.4 0.4 {}
+T {OUTPUT MIRRORS} 4080 -720 0 0 0.4 0.4 {}
+T {5 units of 0.5/0.35: core branch, 20 uA} -300 -485 0 0 0.2 0.2 {}
+T {10 units: diode at twice the core current, halves the gate settling} 240 -485 0 0 0.2 0.2 {}
+T {unit emitter} -140 -150 0 0 0.2 0.2 {}
+T {8 separate units for the 1:8 ratio} 400 -105 0 0 0.2 0.2 {}
+T {0.82 kohm: VT ln4 at 42 uA} 60 -75 0 0 0.2 0.2 {}
+T {holds the mirror gate at vdd when off} 1640 -485 0 0 0.2 0.2 {}
+T {opens core and start-up with EN low} 1650 15 0 0 0.2 0.2 {}
+T {kick: pulls the mirror gate down after EN rises} 1740 -215 0 0 0.2 0.2 {}
+T {precharges the kick node while EN is low} 2260 -385 0 0 0.2 0.2 {}
+T {ends the kick once the VBE/R branch carries current} 2280 -25 0 0 0.2 0.2 {}
+T {3 units: leaves Q3 1.7 uA at slow_cold} 2560 -485 0 0 0.2 0.2 {}
+T {95 kohm: VBE/R share of ib_ref} 2600 -120 0 0 0.2 0.2 {}
+T {dominant pole of the VBE/R loop} 2600 -100 0 0 0.2 0.2 {}
+T {holds VBE across R2} 3180 -245 0 0 0.2 0.2 {}
+T {20 kohm: cuts loop gain so Cx stays small and X slews fast} 2790 -45 0 0 0.2 0.2 {}
+T {takes what Q3 leaves of Ma} 3200 130 0 0 0.2 0.2 {}
+T {2 units, carries VBE/R2} 3590 -485 0 0 0.2 0.2 {}
+T {holds the VBE/R mirror gate at vdd when off} 3780 -485 0 0 0.2 0.2 {}
+T {25 units: exactly 5 times M1} 4200 -485 0 0 0.2 0.2 {}
+T {Main driver 100 uA, ten times ib_ref: PTAT share, same units as Mrp} 4440 -485 0 0 0.2 0.2 {}
+T {VBE/R share, same units as Mrc, so the sum is flat} 4440 -265 0 0 0.2 0.2 {}
+T {Aux1 driver 20 uA, twice ib_ref: 0.6 mA class AB standing current} 4875 -485 0 0 0.2 0.2 {}
+T {Aux2 driver 40 uA into the 2:60 replica: 1.2 mA} 5300 -485 0 0 0.2 0.2 {}
+T {PTAT share, width set for a flat sum} 5635 -485 0 0 0.2 0.2 {}
+T {VBE/R share} 5635 -265 0 0 0.2 0.2 {}
+T {wire estimates} 4460 70 0 0 0.2 0.2 {}
+N -20 -450 -20 -430 {}
+N -30 -400 -20 -400 {}
+N -30 -450 -30 -400 {}
+N -30 -450 -20 -450 {}
+N 220 -450 220 -430 {}
+N 220 -400 230 -400 {}
+N 230 -450 230 -400 {}
+N 220 -450 230 -450 {}
+N 20 -400 140 -400 {}
+N 140 -400 180 -400 {}
+N 140 -560 140 -400 {}
+N 140 -400 140 -330 {}
+N 220 -370 220 -330 {}
+N -50 -200 -20 -200 {}
+N -20 -370 -20 -280 {}
+N -20 -280 -20 -230 {}
+N 20 -280 20 -200 {}
+N -20 -170 -20 0 {}
+N 220 -200 250 -200 {}
+N 220 -330 220 -230 {}
+N 180 -280 180 -200 {}
+N 220 -170 220 -120 {}
+N 380 -200 410 -200 {}
+N 380 -330 380 -230 {}
+N 340 -280 340 -200 {}
+N 380 -170 380 -120 {}
+N 540 -200 570 -200 {}
+N 540 -330 540 -230 {}
+N 500 -280 500 -200 {}
+N 540 -170 540 -120 {}
+N 700 -200 730 -200 {}
+N 700 -330 700 -230 {}
+N 660 -280 660 -200 {}
+N 700 -170 700 -120 {}
+N 860 -200 890 -200 {}
+N 860 -330 860 -230 {}
+N 820 -280 820 -200 {}
+N 860 -170 860 -120 {}
+N 1020 -200 1050 -200 {}
+N 1020 -330 1020 -230 {}
+N 980 -280 980 -200 {}
+N 1020 -170 1020 -120 {}
+N 1180 -200 1210 -200 {}
+N 1180 -330 1180 -230 {}
+N 1140 -280 1140 -200 {}
+N 1180 -170 1180 -120 {}
+N 1340 -200 1370 -200 {}
+N 1340 -330 1340 -230 {}
+N 1300 -280 1300 -200 {}
+N 1340 -170 1340 -120 {}
+N -200 -280 -20 -280 {}
+N -20 -280 20 -280 {}
+N 20 -280 180 -280 {}
+N 180 -280 340 -280 {}
+N 340 -280 500 -280 {}
+N 500 -280 660 -280 {}
+N 660 -280 820 -280 {}
+N 820 -280 980 -280 {}
+N 980 -280 1140 -280 {}
+N 1140 -280 1300 -280 {}
+N 220 -120 380 -120 {}
+N 380 -120 540 -120 {}
+N 540 -120 700 -120 {}
+N 700 -120 860 -120 {}
+N 860 -120 1020 -120 {}
+N 1020 -120 1180 -120 {}
+N 1180 -120 1340 -120 {}
+N 220 -120 220 -90 {}
+N 220 -30 220 0 {}
+N -200 -280 -200 -250 {}
+N 700 0 700 30 {}
+N 1620 -450 1620 -430 {}
+N 1620 -400 1630 -400 {}
+N 1630 -450 1630 -400 {}
+N 1620 -450 1630 -450 {}
+N 1620 -370 1620 -330 {}
+N 1620 130 1620 150 {}
+N 1620 100 1630 100 {}
+N 1630 100 1630 150 {}
+N 1620 150 1630 150 {}
+N 1620 0 1620 70 {}
+N 1990 -150 2020 -150 {}
+N 2020 -330 2020 -180 {}
+N 2220 -350 2220 -330 {}
+N 2220 -300 2230 -300 {}
+N 2230 -350 2230 -300 {}
+N 2220 -350 2230 -350 {}
+N 2190 -40 2220 -40 {}
+N 2220 -270 2220 -150 {}
+N 2220 -150 2220 -70 {}
+N 2060 -150 2220 -150 {}
+N 2020 -120 2020 0 {}
+N 2220 -10 2220 0 {}
+N 140 -330 220 -330 {}
+N 220 -330 380 -330 {}
+N 380 -330 540 -330 {}
+N 540 -330 700 -330 {}
+N 700 -330 860 -330 {}
+N 860 -330 1020 -330 {}
+N 1020 -330 1180 -330 {}
+N 1180 -330 1340 -330 {}
+N 1340 -330 1620 -330 {}
+N 1620 -330 2020 -330 {}
+N -20 0 220 0 {}
+N 220 0 700 0 {}
+N 700 0 1620 0 {}
+N 1620 0 2020 0 {}
+N 2020 0 2220 0 {}
+N 2540 -450 2540 -430 {}
+N 2540 -400 2550 -400 {}
+N 2550 -450 2550 -400 {}
+N 2540 -450 2550 -450 {}
+N 2260 -40 2540 -40 {}
+N 2540 -370 2540 -40 {}
+N 2540 -40 2540 80 {}
+N 3060 -450 3060 -430 {}
+N 3050 -400 3060 -400 {}
+N 3050 -450 3050 -400 {}
+N 3050 -450 3060 -450 {}
+N 3160 -180 3190 -180 {}
+N 3060 -370 3060 -290 {}
+N 3060 -290 3060 -180 {}
+N 3060 -180 3120 -180 {}
+N 2960 -290 3060 -290 {}
+N 2810 -290 2960 -290 {}
+N 2640 -290 2810 -290 {}
+N 2640 -290 2640 -210 {}
+N 2810 -290 2810 -210 {}
+N 2960 -290 2960 -210 {}
+N 3160 -150 3160 -70 {}
+N 3400 190 3400 210 {}
+N 3390 160 3400 160 {}
+N 3390 160 3390 210 {}
+N 3390 210 3400 210 {}
+N 3560 190 3560 210 {}
+N 3560 160 3570 160 {}
+N 3570 160 3570 210 {}
+N 3560 210 3570 210 {}
+N 3160 -270 3160 -210 {}
+N 3160 -270 3400 -270 {}
+N 3400 -270 3400 80 {}
+N 3400 80 3400 100 {}
+N 3400 100 3400 130 {}
+N 2540 80 3400 80 {}
+N 3440 160 3470 160 {}
+N 3470 160 3520 160 {}
+N 3470 100 3470 160 {}
+N 3400 100 3470 100 {}
+N 3560 -450 3560 -430 {}
+N 3560 -400 3570 -400 {}
+N 3570 -450 3570 -400 {}
+N 3560 -450 3570 -450 {}
+N 3100 -400 3470 -400 {}
+N 3470 -400 3520 -400 {}
+N 3470 -400 3470 -330 {}
+N 3470 -330 3560 -330 {}
+N 3560 -370 3560 -330 {}
+N 3560 -330 3560 -100 {}
+N 3560 -100 3560 130 {}
+N 3760 -450 3760 -430 {}
+N 3760 -400 3770 -400 {}
+N 3770 -450 3770 -400 {}
+N 3760 -450 3770 -450 {}
+N 3660 -100 3660 -70 {}
+N 2500 -560 2500 -400 {}
+N 1880 -560 1880 -530 {}
+N 3760 -370 3760 -100 {}
+N 4180 -450 4180 -430 {}
+N 4180 -400 4190 -400 {}
+N 4190 -450 4190 -400 {}
+N 4180 -450 4190 -450 {}
+N 4180 -370 4180 -350 {}
+N 4140 -560 4140 -400 {}
+N 4420 -450 4420 -430 {}
+N 4420 -400 4430 -400 {}
+N 4430 -450 4430 -400 {}
+N 4420 -450 4430 -450 {}
+N 4420 -370 4420 -350 {}
+N 4380 -560 4380 -400 {}
+N 4420 -230 4420 -210 {}
+N 4420 -180 4430 -180 {}
+N 4430 -230 4430 -180 {}
+N 4420 -230 4430 -230 {}
+N 4420 -150 4420 -130 {}
+N 4380 -180 4380 -100 {}
+N 4855 -450 4855 -430 {}
+N 4855 -400 4865 -400 {}
+N 4865 -450 4865 -400 {}
+N 4855 -450 4865 -450 {}
+N 4855 -370 4855 -350 {}
+N 4815 -560 4815 -400 {}
+N 4855 -230 4855 -210 {}
+N 4855 -180 4865 -180 {}
+N 4865 -230 4865 -180 {}
+N 4855 -230 4865 -230 {}
+N 4855 -150 4855 -130 {}
+N 4815 -180 4815 -100 {}
+N 5280 -450 5280 -430 {}
+N 5280 -400 5290 -400 {}
+N 5290 -450 5290 -400 {}
+N 5280 -450 5290 -450 {}
+N 5280 -370 5280 -350 {}
+N 5240 -560 5240 -400 {}
+N 5280 -230 5280 -210 {}
+N 5280 -180 5290 -180 {}
+N 5290 -230 5290 -180 {}
+N 5280 -230 5290 -230 {}
+N 5280 -150 5280 -130 {}
+N 5240 -180 5240 -100 {}
+N 5615 -450 5615 -430 {}
+N 5615 -400 5625 -400 {}
+N 5625 -450 5625 -400 {}
+N 5615 -450 5625 -450 {}
+N 5615 -370 5615 -350 {}
+N 5575 -560 5575 -400 {}
+N 5615 -230 5615 -210 {}
+N 5615 -180 5625 -180 {}
+N 5625 -230 5625 -180 {}
+N 5615 -230 5625 -230 {}
+N 5615 -150 5615 -130 {}
+N 5575 -180 5575 -100 {}
+N 140 -560 1880 -560 {}
+N 1880 -560 2500 -560 {}
+N 2500 -560 4140 -560 {}
+N 4140 -560 4380 -560 {}
+N 4380 -560 4815 -560 {}
+N 4815 -560 5240 -560 {}
+N 5240 -560 5575 -560 {}
+N 3560 -100 3660 -100 {}
+N 3660 -100 3760 -100 {}
+N 3760 -100 4380 -100 {}
+N 4380 -100 4815 -100 {}
+N 4815 -100 5240 -100 {}
+N 5240 -100 5575 -100 {}
+C {ipin.sym} -620 -560 0 0 {name=p1 lab=en}
+C {opin.sym} -620 -520 0 0 {name=p2 lab=ib_md}
+C {opin.sym} -620 -480 0 0 {name=p3 lab=ib_mo}
+C {opin.sym} -620 -440 0 0 {name=p4 lab=ib_ref}
+C {opin.sym} -620 -400 0 0 {name=p7 lab=ib_a1d}
+C {opin.sym} -620 -360 0 0 {name=p8 lab=ib_a2d}
+C {iopin.sym} -620 -320 0 0 {name=p5 lab=vdd}
+C {iopin.sym} -620 -280 0 0 {name=p6 lab=gnd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 1 {name=M1 l=0.35u w=0.5u ng=1 m=5 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.15p ad=0.15p ps=1.6u pd=1.6u}
-C {lab_pin.sym} 20 -630 0 0 {name=l1 lab=vdd}
-C {lab_pin.sym} 20 -570 0 0 {name=l2 lab=a}
-C {lab_pin.sym} -20 -600 0 0 {name=l3 lab=gp}
-C {lab_pin.sym} 20 -600 0 0 {name=l4 lab=vdd}
-T {5 units of 0.5/0.35: core branch, 20 uA} 40 -650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -600 0 0 {name=M2 l=0.35u w=0.5u ng=1 m=10 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -400 0 0 {name=M2 l=0.35u w=0.5u ng=1 m=10 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.15p ad=0.15p ps=1.6u pd=1.6u}
-C {lab_pin.sym} 320 -630 0 0 {name=l5 lab=vdd}
-C {lab_pin.sym} 320 -570 0 0 {name=l6 lab=gp}
-C {lab_pin.sym} 280 -600 0 0 {name=l7 lab=gp}
-C {lab_pin.sym} 320 -600 0 0 {name=l8 lab=vdd}
-T {10 units: diode at twice the core current, halves the gate settling} 340 -650 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 0 -300 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 20 -330 0 0 {name=l9 lab=a}
-C {lab_pin.sym} -20 -300 0 0 {name=l10 lab=a}
-C {lab_pin.sym} 20 -270 0 0 {name=l11 lab=sw}
-C {lab_pin.sym} 20 -300 0 0 {name=l12 lab=gnd}
-T {unit emitter} 40 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 300 -300 0 0 {name=Q2a model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 320 -330 0 0 {name=l13 lab=gp}
-C {lab_pin.sym} 280 -300 0 0 {name=l14 lab=a}
-C {lab_pin.sym} 320 -270 0 0 {name=l15 lab=e2}
-C {lab_pin.sym} 320 -300 0 0 {name=l16 lab=gnd}
-T {8 separate units for the 1:8 ratio} 340 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 500 -300 0 0 {name=Q2b model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 520 -330 0 0 {name=l17 lab=gp}
-C {lab_pin.sym} 480 -300 0 0 {name=l18 lab=a}
-C {lab_pin.sym} 520 -270 0 0 {name=l19 lab=e2}
-C {lab_pin.sym} 520 -300 0 0 {name=l20 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 700 -300 0 0 {name=Q2c model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 720 -330 0 0 {name=l21 lab=gp}
-C {lab_pin.sym} 680 -300 0 0 {name=l22 lab=a}
-C {lab_pin.sym} 720 -270 0 0 {name=l23 lab=e2}
-C {lab_pin.sym} 720 -300 0 0 {name=l24 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 900 -300 0 0 {name=Q2d model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 920 -330 0 0 {name=l25 lab=gp}
-C {lab_pin.sym} 880 -300 0 0 {name=l26 lab=a}
-C {lab_pin.sym} 920 -270 0 0 {name=l27 lab=e2}
-C {lab_pin.sym} 920 -300 0 0 {name=l28 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 1100 -300 0 0 {name=Q2e model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1120 -330 0 0 {name=l29 lab=gp}
-C {lab_pin.sym} 1080 -300 0 0 {name=l30 lab=a}
-C {lab_pin.sym} 1120 -270 0 0 {name=l31 lab=e2}
-C {lab_pin.sym} 1120 -300 0 0 {name=l32 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 1300 -300 0 0 {name=Q2f model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1320 -330 0 0 {name=l33 lab=gp}
-C {lab_pin.sym} 1280 -300 0 0 {name=l34 lab=a}
-C {lab_pin.sym} 1320 -270 0 0 {name=l35 lab=e2}
-C {lab_pin.sym} 1320 -300 0 0 {name=l36 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 1500 -300 0 0 {name=Q2g model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1520 -330 0 0 {name=l37 lab=gp}
-C {lab_pin.sym} 1480 -300 0 0 {name=l38 lab=a}
-C {lab_pin.sym} 1520 -270 0 0 {name=l39 lab=e2}
-C {lab_pin.sym} 1520 -300 0 0 {name=l40 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 1700 -300 0 0 {name=Q2h model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1720 -330 0 0 {name=l41 lab=gp}
-C {lab_pin.sym} 1680 -300 0 0 {name=l42 lab=a}
-C {lab_pin.sym} 1720 -270 0 0 {name=l43 lab=e2}
-C {lab_pin.sym} 1720 -300 0 0 {name=l44 lab=gnd}
-C {sg13g2_pr/rppd.sym} 300 -100 0 0 {name=R1 w=2e-6 l=6.2e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 300 -130 0 0 {name=l45 lab=e2}
-C {lab_pin.sym} 300 -70 0 0 {name=l46 lab=sw}
-T {0.82 kohm: VT ln4 at 42 uA} 340 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Men l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/npn13G2.sym} 0 -200 0 1 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 200 -200 0 0 {name=Q2a model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 360 -200 0 0 {name=Q2b model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 520 -200 0 0 {name=Q2c model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 680 -200 0 0 {name=Q2d model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 840 -200 0 0 {name=Q2e model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1000 -200 0 0 {name=Q2f model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1160 -200 0 0 {name=Q2g model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1320 -200 0 0 {name=Q2h model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/rppd.sym} 220 -60 0 0 {name=R1 w=2e-6 l=6.2e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 100 0 0 {name=Men l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.2p ad=1.2p ps=8.6u pd=8.6u}
-C {lab_pin.sym} 20 -30 0 0 {name=l47 lab=sw}
-C {lab_pin.sym} 20 30 0 0 {name=l48 lab=gnd}
-C {lab_pin.sym} -20 0 0 0 {name=l49 lab=en}
-C {lab_pin.sym} 20 0 0 0 {name=l50 lab=gnd}
-T {opens core and start-up with EN low} 40 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -600 0 0 {name=Mpg l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -400 0 0 {name=Mpg l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.15p ad=0.15p ps=1.6u pd=1.6u}
-C {lab_pin.sym} 620 -630 0 0 {name=l51 lab=vdd}
-C {lab_pin.sym} 620 -570 0 0 {name=l52 lab=gp}
-C {lab_pin.sym} 580 -600 0 0 {name=l53 lab=en}
-C {lab_pin.sym} 620 -600 0 0 {name=l54 lab=vdd}
-T {holds the mirror gate at vdd when off} 640 -650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=Mw l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -300 0 0 {name=Mw l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.09p ad=0.09p ps=1.2u pd=1.2u}
-C {lab_pin.sym} 20 270 0 0 {name=l55 lab=vdd}
-C {lab_pin.sym} 20 330 0 0 {name=l56 lab=su}
-C {lab_pin.sym} -20 300 0 0 {name=l57 lab=en}
-C {lab_pin.sym} 20 300 0 0 {name=l58 lab=vdd}
-T {precharges the kick node while EN is low} 40 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=Mk l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2040 -150 0 1 {name=Mk l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.18p ad=0.18p ps=1.8u pd=1.8u}
-C {lab_pin.sym} 320 270 0 0 {name=l59 lab=gp}
-C {lab_pin.sym} 320 330 0 0 {name=l60 lab=sw}
-C {lab_pin.sym} 280 300 0 0 {name=l61 lab=su}
-C {lab_pin.sym} 320 300 0 0 {name=l62 lab=gnd}
-T {kick: pulls the mirror gate down after EN rises} 340 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=Mr l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 -40 0 1 {name=Mr l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.6p ad=0.6p ps=4.6u pd=4.6u}
-C {lab_pin.sym} 620 270 0 0 {name=l63 lab=su}
-C {lab_pin.sym} 620 330 0 0 {name=l64 lab=sw}
-C {lab_pin.sym} 580 300 0 0 {name=l65 lab=wc}
-C {lab_pin.sym} 620 300 0 0 {name=l66 lab=gnd}
-T {ends the kick once the VBE/R branch carries current} 640 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=Mmd l=0.35u w=0.5u ng=1 m=25 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.15p ad=0.15p ps=1.6u pd=1.6u}
-C {lab_pin.sym} 20 570 0 0 {name=l67 lab=vdd}
-C {lab_pin.sym} 20 630 0 0 {name=l68 lab=ib_md}
-C {lab_pin.sym} -20 600 0 0 {name=l69 lab=gp}
-C {lab_pin.sym} 20 600 0 0 {name=l70 lab=vdd}
-T {25 units: 5 times the core} 40 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 600 0 0 {name=Mmo l=0.35u w=0.5u ng=1 m=25 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.15p ad=0.15p ps=1.6u pd=1.6u}
-C {lab_pin.sym} 320 570 0 0 {name=l71 lab=vdd}
-C {lab_pin.sym} 320 630 0 0 {name=l72 lab=ib_mo}
-C {lab_pin.sym} 280 600 0 0 {name=l73 lab=gp}
-C {lab_pin.sym} 320 600 0 0 {name=l74 lab=vdd}
-T {25 units: exactly 5 times M1} 340 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=Ma l=0.35u w=0.5u ng=1 m=3 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.15p ad=0.15p ps=1.6u pd=1.6u}
-C {lab_pin.sym} 20 870 0 0 {name=l75 lab=vdd}
-C {lab_pin.sym} 20 930 0 0 {name=l76 lab=wc}
-C {lab_pin.sym} -20 900 0 0 {name=l77 lab=gp}
-C {lab_pin.sym} 20 900 0 0 {name=l78 lab=vdd}
-T {3 units: leaves Q3 1.7 uA at slow_cold} 40 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 300 900 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 320 870 0 0 {name=l79 lab=wc}
-C {lab_pin.sym} 280 900 0 0 {name=l80 lab=x}
-C {lab_pin.sym} 320 930 0 0 {name=l81 lab=e3}
-C {lab_pin.sym} 320 900 0 0 {name=l82 lab=gnd}
-T {holds VBE across R2} 340 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 1100 0 0 {name=Re w=0.5e-6 l=38e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 300 1070 0 0 {name=l83 lab=e3}
-C {lab_pin.sym} 300 1130 0 0 {name=l84 lab=gnd}
-T {20 kohm: cuts loop gain so Cx stays small and X slews fast} 340 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 900 0 0 {name=Md l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.3p ad=0.3p ps=2.6u pd=2.6u}
-C {lab_pin.sym} 620 870 0 0 {name=l85 lab=wc}
-C {lab_pin.sym} 620 930 0 0 {name=l86 lab=gnd}
-C {lab_pin.sym} 580 900 0 0 {name=l87 lab=wc}
-C {lab_pin.sym} 620 900 0 0 {name=l88 lab=gnd}
-T {takes what Q3 leaves of Ma} 640 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 900 0 0 {name=Mn l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.3p ad=0.3p ps=2.6u pd=2.6u}
-C {lab_pin.sym} 920 870 0 0 {name=l89 lab=pc}
-C {lab_pin.sym} 920 930 0 0 {name=l90 lab=gnd}
-C {lab_pin.sym} 880 900 0 0 {name=l91 lab=wc}
-C {lab_pin.sym} 920 900 0 0 {name=l92 lab=gnd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 900 0 0 {name=Mp l=0.35u w=0.5u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.15p ad=0.15p ps=1.6u pd=1.6u}
-C {lab_pin.sym} 1220 870 0 0 {name=l93 lab=vdd}
-C {lab_pin.sym} 1220 930 0 0 {name=l94 lab=pc}
-C {lab_pin.sym} 1180 900 0 0 {name=l95 lab=pc}
-C {lab_pin.sym} 1220 900 0 0 {name=l96 lab=vdd}
-T {2 units, carries VBE/R2} 1240 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 900 0 0 {name=Mx l=0.35u w=0.5u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.15p ad=0.15p ps=1.6u pd=1.6u}
-C {lab_pin.sym} 1520 870 0 0 {name=l97 lab=vdd}
-C {lab_pin.sym} 1520 930 0 0 {name=l98 lab=x}
-C {lab_pin.sym} 1480 900 0 0 {name=l99 lab=pc}
-C {lab_pin.sym} 1520 900 0 0 {name=l100 lab=vdd}
-C {sg13g2_pr/rppd.sym} 1800 900 0 0 {name=R2 w=0.5e-6 l=190e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1800 870 0 0 {name=l101 lab=x}
-C {lab_pin.sym} 1800 930 0 0 {name=l102 lab=gnd}
-T {95 kohm: VBE/R share of ib_ref} 1840 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2100 900 0 0 {name=Cx model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2100 870 0 0 {name=l103 lab=x}
-C {lab_pin.sym} 2100 930 0 0 {name=l104 lab=gnd}
-T {dominant pole of the VBE/R loop} 2140 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 900 0 0 {name=Mpp l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.15p ad=0.15p ps=1.6u pd=1.6u}
-C {lab_pin.sym} 2420 870 0 0 {name=l105 lab=vdd}
-C {lab_pin.sym} 2420 930 0 0 {name=l106 lab=pc}
-C {lab_pin.sym} 2380 900 0 0 {name=l107 lab=en}
-C {lab_pin.sym} 2420 900 0 0 {name=l108 lab=vdd}
-T {holds the VBE/R mirror gate at vdd when off} 2440 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=Mrp l=0.35u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 4400 -400 0 0 {name=Mmd l=0.35u w=0.15u ng=1 m=10 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.045p ad=0.045p ps=0.9u pd=0.9u}
-C {lab_pin.sym} 20 1170 0 0 {name=l109 lab=vdd}
-C {lab_pin.sym} 20 1230 0 0 {name=l110 lab=ib_ref}
-C {lab_pin.sym} -20 1200 0 0 {name=l111 lab=gp}
-C {lab_pin.sym} 20 1200 0 0 {name=l112 lab=vdd}
-T {PTAT share, width set for a flat sum} 40 1150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 1200 0 0 {name=Mrc l=0.35u w=0.5u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 4400 -180 0 0 {name=Mmdc l=0.35u w=0.5u ng=1 m=20 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.15p ad=0.15p ps=1.6u pd=1.6u}
-C {lab_pin.sym} 320 1170 0 0 {name=l113 lab=vdd}
-C {lab_pin.sym} 320 1230 0 0 {name=l114 lab=ib_ref}
-C {lab_pin.sym} 280 1200 0 0 {name=l115 lab=pc}
-C {lab_pin.sym} 320 1200 0 0 {name=l116 lab=vdd}
-T {VBE/R share} 340 1150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1500 0 0 {name=Cw1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 0 1470 0 0 {name=l117 lab=gp}
-C {lab_pin.sym} 0 1530 0 0 {name=l118 lab=gnd}
-T {wire estimates} 40 1450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 200 1500 0 0 {name=Cw2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 200 1470 0 0 {name=l119 lab=a}
-C {lab_pin.sym} 200 1530 0 0 {name=l120 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 400 1500 0 0 {name=Cw3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 400 1470 0 0 {name=l121 lab=pc}
-C {lab_pin.sym} 400 1530 0 0 {name=l122 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 600 1500 0 0 {name=Cw4 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 600 1470 0 0 {name=l123 lab=x}
-C {lab_pin.sym} 600 1530 0 0 {name=l124 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 800 1500 0 0 {name=Cw5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 800 1470 0 0 {name=l125 lab=sw}
-C {lab_pin.sym} 800 1530 0 0 {name=l126 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 1000 1500 0 0 {name=Cw6 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1000 1470 0 0 {name=l127 lab=ib_md}
-C {lab_pin.sym} 1000 1530 0 0 {name=l128 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 1200 1500 0 0 {name=Cw7 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1200 1470 0 0 {name=l129 lab=ib_mo}
-C {lab_pin.sym} 1200 1530 0 0 {name=l130 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 1400 1500 0 0 {name=Cw8 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1400 1470 0 0 {name=l131 lab=ib_ref}
-C {lab_pin.sym} 1400 1530 0 0 {name=l132 lab=gnd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4835 -400 0 0 {name=Ma1d l=0.35u w=0.15u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.045p ad=0.045p ps=0.9u pd=0.9u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4835 -180 0 0 {name=Ma1dc l=0.35u w=0.5u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.15p ad=0.15p ps=1.6u pd=1.6u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5260 -400 0 0 {name=Ma2d l=0.35u w=0.15u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.045p ad=0.045p ps=0.9u pd=0.9u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5260 -180 0 0 {name=Ma2dc l=0.35u w=0.5u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.15p ad=0.15p ps=1.6u pd=1.6u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4160 -400 0 0 {name=Mmo l=0.35u w=0.5u ng=1 m=25 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.15p ad=0.15p ps=1.6u pd=1.6u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2520 -400 0 0 {name=Ma l=0.35u w=0.5u ng=1 m=3 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.15p ad=0.15p ps=1.6u pd=1.6u}
+C {sg13g2_pr/npn13G2.sym} 3140 -180 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/rppd.sym} 3160 -40 0 0 {name=Re w=0.5e-6 l=38e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3420 160 0 1 {name=Md l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.3p ad=0.3p ps=2.6u pd=2.6u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3540 160 0 0 {name=Mn l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.3p ad=0.3p ps=2.6u pd=2.6u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3540 -400 0 0 {name=Mp l=0.35u w=0.5u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.15p ad=0.15p ps=1.6u pd=1.6u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3080 -400 0 1 {name=Mx l=0.35u w=0.5u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.15p ad=0.15p ps=1.6u pd=1.6u}
+C {sg13g2_pr/rppd.sym} 2640 -180 0 0 {name=R2 w=0.5e-6 l=190e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 2810 -180 0 0 {name=Cx model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3740 -400 0 0 {name=Mpp l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.15p ad=0.15p ps=1.6u pd=1.6u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5595 -400 0 0 {name=Mrp l=0.35u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.045p ad=0.045p ps=0.9u pd=0.9u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5595 -180 0 0 {name=Mrc l=0.35u w=0.5u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.15p ad=0.15p ps=1.6u pd=1.6u}
+C {sg13g2_pr/cap_cpara.sym} 1880 -500 0 0 {name=Cw1 model=cparasitic C=20f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -200 -220 0 0 {name=Cw2 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 3660 -40 0 0 {name=Cw3 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2960 -180 0 0 {name=Cw4 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 700 60 0 0 {name=Cw5 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 4560 80 0 0 {name=Cw6 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 4720 80 0 0 {name=Cw7 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 4880 80 0 0 {name=Cw8 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} -20 -450 1 0 {name=l1 lab=vdd}
+C {lab_pin.sym} 220 -450 1 0 {name=l2 lab=vdd}
+C {lab_pin.sym} -50 -200 0 0 {name=l3 lab=gnd}
+C {lab_pin.sym} 250 -200 0 1 {name=l4 lab=gnd}
+C {lab_pin.sym} 410 -200 0 1 {name=l5 lab=gnd}
+C {lab_pin.sym} 570 -200 0 1 {name=l6 lab=gnd}
+C {lab_pin.sym} 730 -200 0 1 {name=l7 lab=gnd}
+C {lab_pin.sym} 890 -200 0 1 {name=l8 lab=gnd}
+C {lab_pin.sym} 1050 -200 0 1 {name=l9 lab=gnd}
+C {lab_pin.sym} 1210 -200 0 1 {name=l10 lab=gnd}
+C {lab_pin.sym} 1370 -200 0 1 {name=l11 lab=gnd}
+C {lab_pin.sym} -200 -190 0 1 {name=l12 lab=gnd}
+C {lab_pin.sym} 700 90 0 1 {name=l13 lab=gnd}
+C {lab_pin.sym} 1620 -450 1 0 {name=l14 lab=vdd}
+C {lab_pin.sym} 1580 -400 0 0 {name=l15 lab=en}
+C {lab_pin.sym} 1620 150 3 0 {name=l16 lab=gnd}
+C {lab_pin.sym} 1580 100 0 0 {name=l17 lab=en}
+C {lab_pin.sym} 1990 -150 0 0 {name=l18 lab=gnd}
+C {lab_pin.sym} 2220 -350 1 0 {name=l19 lab=vdd}
+C {lab_pin.sym} 2180 -300 0 0 {name=l20 lab=en}
+C {lab_pin.sym} 2190 -40 0 0 {name=l21 lab=gnd}
+C {lab_pin.sym} 2540 -450 1 0 {name=l22 lab=vdd}
+C {lab_pin.sym} 2640 -150 0 1 {name=l23 lab=gnd}
+C {lab_pin.sym} 2810 -150 0 1 {name=l24 lab=gnd}
+C {lab_pin.sym} 2960 -150 0 1 {name=l25 lab=gnd}
+C {lab_pin.sym} 3060 -450 1 0 {name=l26 lab=vdd}
+C {lab_pin.sym} 3190 -180 0 1 {name=l27 lab=gnd}
+C {lab_pin.sym} 3160 -10 0 1 {name=l28 lab=gnd}
+C {lab_pin.sym} 3400 210 3 0 {name=l29 lab=gnd}
+C {lab_pin.sym} 3560 210 3 0 {name=l30 lab=gnd}
+C {lab_pin.sym} 3560 -450 1 0 {name=l31 lab=vdd}
+C {lab_pin.sym} 3760 -450 1 0 {name=l32 lab=vdd}
+C {lab_pin.sym} 3720 -400 0 0 {name=l33 lab=en}
+C {lab_pin.sym} 3660 -10 0 1 {name=l34 lab=gnd}
+C {lab_pin.sym} 1880 -470 0 1 {name=l35 lab=gnd}
+C {lab_pin.sym} 4180 -450 1 0 {name=l36 lab=vdd}
+C {lab_pin.sym} 4180 -350 0 1 {name=l37 lab=ib_mo}
+C {lab_pin.sym} 4420 -450 1 0 {name=l38 lab=vdd}
+C {lab_pin.sym} 4420 -350 0 1 {name=l39 lab=ib_md}
+C {lab_pin.sym} 4420 -230 1 0 {name=l40 lab=vdd}
+C {lab_pin.sym} 4420 -130 0 1 {name=l41 lab=ib_md}
+C {lab_pin.sym} 4855 -450 1 0 {name=l42 lab=vdd}
+C {lab_pin.sym} 4855 -350 0 1 {name=l43 lab=ib_a1d}
+C {lab_pin.sym} 4855 -230 1 0 {name=l44 lab=vdd}
+C {lab_pin.sym} 4855 -130 0 1 {name=l45 lab=ib_a1d}
+C {lab_pin.sym} 5280 -450 1 0 {name=l46 lab=vdd}
+C {lab_pin.sym} 5280 -350 0 1 {name=l47 lab=ib_a2d}
+C {lab_pin.sym} 5280 -230 1 0 {name=l48 lab=vdd}
+C {lab_pin.sym} 5280 -130 0 1 {name=l49 lab=ib_a2d}
+C {lab_pin.sym} 5615 -450 1 0 {name=l50 lab=vdd}
+C {lab_pin.sym} 5615 -350 0 1 {name=l51 lab=ib_ref}
+C {lab_pin.sym} 5615 -230 1 0 {name=l52 lab=vdd}
+C {lab_pin.sym} 5615 -130 0 1 {name=l53 lab=ib_ref}
+C {lab_pin.sym} 4560 50 1 0 {name=l54 lab=ib_md}
+C {lab_pin.sym} 4560 110 3 0 {name=l55 lab=gnd}
+C {lab_pin.sym} 4720 50 1 0 {name=l56 lab=ib_mo}
+C {lab_pin.sym} 4720 110 3 0 {name=l57 lab=gnd}
+C {lab_pin.sym} 4880 50 1 0 {name=l58 lab=ib_ref}
+C {lab_pin.sym} 4880 110 3 0 {name=l59 lab=gnd}

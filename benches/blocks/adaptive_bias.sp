@@ -1,275 +1,223 @@
 adaptive_bias block bench
-* Xdut steps the sense amplitude into the Aux replica loads. Xhold has its outputs held (o at 0.75 V,
-* d at 0.95 V) and reads the 5% point on a slow ramp, because the replica nodes settle slowly at low
-* current. The ramp rises 0.5 mV/ns, slow enough for the ramp diode at slow_cold. Xstep gets one step
-* from 0 to 140 mV. Xhold and Xstep are enabled from the operating point, so their replica nodes start
-* at the floor, which would take about 100 ns to charge in the transient.
 
-.param en_off=85.0n
+* TIMING AND LEVELS
+* Amplitudes are fractions of vcc at the unloaded source, per side. The staircase runs from a_lo to a_hi in
+* n_step steps of t_step. After it the drive drops to a_rest, jumps to a_jump at t_up, drops back at t_dn,
+* and en falls at t_off.
+.param f0=28e9 rsrc=50
+.param t_en=1n t_q0=9n t_q1=14n
+.param t_s0=14n t_step=2n n_step=24 a_lo=0.40 a_hi=0.86
+.param t_up=66n t_dn=71n t_off=75n t_end=100n t_x0=96n
+.param a_rest=0.30 a_jump=0.80
+.param c_rep=10f t_res=1p
+.csparam f0={f0} vcc={vcc} t_en={t_en} t_q0={t_q0} t_q1={t_q1}
+.csparam t_s0={t_s0} t_step={t_step} n_step={n_step}
+.csparam t_res={t_res} t_up={t_up} t_dn={t_dn} t_off={t_off} t_end={t_end} t_x0={t_x0}
 
-* SUPPLIES AND ENABLE
+* SUPPLIES, ENABLE AND REFERENCE
 Vdd vdd 0 {vdd}
-Vddh vddh 0 {vdd}
-Vdds vdds 0 {vdd}
-Ven en 0 pwl(0 0 0.2n 0 0.3n {vdd} {en_off} {vdd} {en_off+0.1n} 0)
-Iref 0 ib_ref pwl(0 0 0.2n 0 0.3n 10u {en_off} 10u {en_off+0.1n} 0)
-Irefh 0 ib_refh 10u
-Irefs 0 ib_refs 10u
+Vcc vcc 0 {vcc}
+Vterm vterm 0 {vcc}
+Ven en 0 pwl(0 0 {t_en} 0 {t_en+0.1n} {vdd} {t_off} {vdd} {t_off+0.1n} 0)
+Iref 0 ib_ref pwl(0 0 {t_en} 0 {t_en+0.1n} 10u {t_off} 10u {t_off+0.1n} 0)
 
-* 28 GHZ SENSE DRIVE, AMPLITUDE AT THE NODE IN VOLTS PEAK
-Vamp amp 0 pwl(0 0 30.0n 0 30.05n 0.02 35.00n 0.02 35.05n 0.04 40.00n 0.04 40.05n 0.06 45.00n 0.06 45.05n 0.08 50.00n 0.08 50.05n 0.1 55.00n 0.1 55.05n 0.14 60.00n 0.14 60.05n 0.2 65.00n 0.2 65.05n 0.3 70.00n 0.3 70.05n 0 75.00n 0 75.02n 0.2 80.00n 0.2 80.02n 0 85.00n 0)
-Brf src 0 V=2*v(amp)*sin(2*pi*28e9*time)
-Rs src rf_sense 50
-Rt rf_sense 0 50
-Vamph amph 0 pwl(0 0 20.0n 0 20.05n 0.04 30.0n 0.04 100.0n 0.075 100.05n 0.2 120n 0.2)
-Brfh srch 0 V=2*v(amph)*sin(2*pi*28e9*time)
-Rsh srch rf_senseh 50
-Rth_term rf_senseh 0 50
-Vamps amps 0 pwl(0 0 40.0n 0 40.02n 0.14 55.0n 0.14 55.02n 0)
-Brfs srcs 0 V=2*v(amps)*sin(2*pi*28e9*time)
-Rss srcs rf_senses 50
-Rts rf_senses 0 50
+* SENSE DRIVE
+* Each side is driven through rsrc and terminated in rsrc to the collector rail, which stands for the Main
+* collector load. The envelope is a staircase, then a step up and down.
+Benv env 0 V={vcc*(time < t_s0 ? 0 : time < t_s0+n_step*t_step ? a_lo+(a_hi-a_lo)/(n_step-1)*floor((time-t_s0)/t_step) : time < t_up ? a_rest : time < t_dn ? a_jump : time < t_off ? a_rest : 0)}
+Bsp srcp 0 V={vcc}+2*v(env)*sin(2*pi*f0*time)
+Bsn srcn 0 V={vcc}-2*v(env)*sin(2*pi*f0*time)
+Rsp srcp sp {rsrc}
+Rtp sp vterm {rsrc}
+Rsn srcn sn {rsrc}
+Rtn sn vterm {rsrc}
+Vsp sp sense_p 0
+Vsn sn sense_n 0
 
-Xdut rf_sense ib_ref en a1d a1o a2d a2o vdd 0 adaptive_bias
-Xhold rf_senseh ib_refh vddh h1d h1o h2d h2o vddh 0 adaptive_bias
-Xstep rf_senses ib_refs vdds s1d s1o s2d s2o vdds 0 adaptive_bias
+Xdut sense_p sense_n vcc ib_ref en rep_a1 rep_a2 vdd 0 adaptive_bias
 
-* REPLICA LOADS
-* Copies of the ib_drv and ib_out inputs of path_1x (nx=1) and path_2x (nx=2), with the Aux base
-* network lumped into one capacitor behind its feed resistor.
-.subckt rep_drv n nx=1
-XQ n b 0 0 npn13G2 Nx={nx}
-XRb n b 0 rppd w=0.5u l=82u b=0 m={nx}
-XRp n 0 0 rppd w=0.5u l=325u b=0 m={nx}
-XRf n x 0 rppd w=1u l=2.3u b=0 m={nx}
-XC x 0 cap_cmim w=21.55u l=21.55u m={nx}
-.ends
-.subckt rep_out n nx=1
-XQ n b 0 0 npn13G2 Nx={nx}
+* AUX OUTPUT REPLICAS
+* Copies of the replica inputs of the Aux path cells (one unit for Aux1, two for Aux2), with a probe on the
+* replica collector and c_rep for the wire and the centre-tap loop input.
+.subckt aux_replica n nx=1
+Vq n c 0
+XQ c b 0 0 npn13G2 Nx={nx}
 XRb n b 0 rppd w=0.5u l=74u b=0 m={nx}
 XRp n 0 0 rppd w=0.5u l=325u b=0 m={nx}
-XRf n x 0 rppd w=2u l=2.3u b=0 m={nx}
-XC x 0 cap_cmim w=18.2u l=18.2u m={nx}
+Cw n 0 {nx*c_rep}
 .ends
 
-Vm1d a1d r1d 0
-Xr1d r1d rep_drv nx=1
-Vm1o a1o r1o 0
-Xr1o r1o rep_out nx=1
-Vm2d a2d r2d 0
-Xr2d r2d rep_drv nx=2
-Vm2o a2o r2o 0
-Xr2o r2o rep_out nx=2
-
-Xs1d s1d rep_drv nx=1
-Vs1o s1o t1o 0
-Xs1o t1o rep_out nx=1
-Xs2d s2d rep_drv nx=2
-Vs2o s2o t2o 0
-Xs2o t2o rep_out nx=2
-
-* HELD OUTPUTS
-Vh1d h1d 0 0.95
-Vh1o h1o 0 0.75
-Vh2d h2d 0 0.95
-Vh2o h2o 0 0.75
+Vo1 rep_a1 r1 0
+Xr1 r1 aux_replica nx=1
+Vo2 rep_a2 r2 0
+Xr2 r2 aux_replica nx=2
 
 .control
-save v(amp) i(vdd) i(ven) i(vm1d) i(vm1o) i(vm2d) i(vm2o) i(vh1d) i(vh1o) i(vh2o) i(vs1o) i(vs2o) v(s1o) v(s2o)
-tran 3p 120.0n 0 3p
+save time v(env) v(sense_p) v(sense_n) v(rep_a1) v(rep_a2) i(vsp) i(vdd) i(vcc) i(ven)
+save i(vo1) i(vo2) v.xr1.vq#branch v.xr2.vq#branch v(xdut.dp)
+tran $&t_res $&t_end 0 $&t_res
+linearize v(sense_p) v(rep_a1) i(vsp) i(vdd) i(vcc) i(ven) i(vo1) i(vo2) v.xr1.vq#branch v.xr2.vq#branch v(xdut.dp)
+let q1v = v.xr1.vq#branch
+let q2v = v.xr2.vq#branch
 
-* CURRENT TABLE
-meas tran a1d_0 avg i(vm1d) from=26.00n to=30.00n
-meas tran a1o_0 avg i(vm1o) from=26.00n to=30.00n
-meas tran a2d_0 avg i(vm2d) from=26.00n to=30.00n
-meas tran a2o_0 avg i(vm2o) from=26.00n to=30.00n
-meas tran a1d_20 avg i(vm1d) from=33.50n to=35.00n
-meas tran a1o_20 avg i(vm1o) from=33.50n to=35.00n
-meas tran a2d_20 avg i(vm2d) from=33.50n to=35.00n
-meas tran a2o_20 avg i(vm2o) from=33.50n to=35.00n
-meas tran a1d_40 avg i(vm1d) from=38.50n to=40.00n
-meas tran a1o_40 avg i(vm1o) from=38.50n to=40.00n
-meas tran a2d_40 avg i(vm2d) from=38.50n to=40.00n
-meas tran a2o_40 avg i(vm2o) from=38.50n to=40.00n
-meas tran a1d_60 avg i(vm1d) from=43.50n to=45.00n
-meas tran a1o_60 avg i(vm1o) from=43.50n to=45.00n
-meas tran a2d_60 avg i(vm2d) from=43.50n to=45.00n
-meas tran a2o_60 avg i(vm2o) from=43.50n to=45.00n
-meas tran a1d_80 avg i(vm1d) from=48.50n to=50.00n
-meas tran a1o_80 avg i(vm1o) from=48.50n to=50.00n
-meas tran a2d_80 avg i(vm2d) from=48.50n to=50.00n
-meas tran a2o_80 avg i(vm2o) from=48.50n to=50.00n
-meas tran a1d_100 avg i(vm1d) from=53.50n to=55.00n
-meas tran a1o_100 avg i(vm1o) from=53.50n to=55.00n
-meas tran a2d_100 avg i(vm2d) from=53.50n to=55.00n
-meas tran a2o_100 avg i(vm2o) from=53.50n to=55.00n
-meas tran a1d_140 avg i(vm1d) from=58.50n to=60.00n
-meas tran a1o_140 avg i(vm1o) from=58.50n to=60.00n
-meas tran a2d_140 avg i(vm2d) from=58.50n to=60.00n
-meas tran a2o_140 avg i(vm2o) from=58.50n to=60.00n
-meas tran a1d_200 avg i(vm1d) from=63.50n to=65.00n
-meas tran a1o_200 avg i(vm1o) from=63.50n to=65.00n
-meas tran a2d_200 avg i(vm2d) from=63.50n to=65.00n
-meas tran a2o_200 avg i(vm2o) from=63.50n to=65.00n
-meas tran a1d_300 avg i(vm1d) from=68.50n to=70.00n
-meas tran a1o_300 avg i(vm1o) from=68.50n to=70.00n
-meas tran a2d_300 avg i(vm2d) from=68.50n to=70.00n
-meas tran a2o_300 avg i(vm2o) from=68.50n to=70.00n
-let x = a1d_0*1e6
-echo "i_a1d_ua_0mv = $&x"
-let x = a1o_0*1e6
-echo "i_a1o_ua_0mv = $&x"
-let x = a2d_0*1e6
-echo "i_a2d_ua_0mv = $&x"
-let x = a2o_0*1e6
-echo "i_a2o_ua_0mv = $&x"
-let x = a1d_20*1e6
-echo "i_a1d_ua_20mv = $&x"
-let x = a1o_20*1e6
-echo "i_a1o_ua_20mv = $&x"
-let x = a2d_20*1e6
-echo "i_a2d_ua_20mv = $&x"
-let x = a2o_20*1e6
-echo "i_a2o_ua_20mv = $&x"
-let x = a1d_40*1e6
-echo "i_a1d_ua_40mv = $&x"
-let x = a1o_40*1e6
-echo "i_a1o_ua_40mv = $&x"
-let x = a2d_40*1e6
-echo "i_a2d_ua_40mv = $&x"
-let x = a2o_40*1e6
-echo "i_a2o_ua_40mv = $&x"
-let x = a1d_60*1e6
-echo "i_a1d_ua_60mv = $&x"
-let x = a1o_60*1e6
-echo "i_a1o_ua_60mv = $&x"
-let x = a2d_60*1e6
-echo "i_a2d_ua_60mv = $&x"
-let x = a2o_60*1e6
-echo "i_a2o_ua_60mv = $&x"
-let x = a1d_80*1e6
-echo "i_a1d_ua_80mv = $&x"
-let x = a1o_80*1e6
-echo "i_a1o_ua_80mv = $&x"
-let x = a2d_80*1e6
-echo "i_a2d_ua_80mv = $&x"
-let x = a2o_80*1e6
-echo "i_a2o_ua_80mv = $&x"
-let x = a1d_100*1e6
-echo "i_a1d_ua_100mv = $&x"
-let x = a1o_100*1e6
-echo "i_a1o_ua_100mv = $&x"
-let x = a2d_100*1e6
-echo "i_a2d_ua_100mv = $&x"
-let x = a2o_100*1e6
-echo "i_a2o_ua_100mv = $&x"
-let x = a1d_140*1e6
-echo "i_a1d_ua_140mv = $&x"
-let x = a1o_140*1e6
-echo "i_a1o_ua_140mv = $&x"
-let x = a2d_140*1e6
-echo "i_a2d_ua_140mv = $&x"
-let x = a2o_140*1e6
-echo "i_a2o_ua_140mv = $&x"
-let x = a1d_200*1e6
-echo "i_a1d_ua_200mv = $&x"
-let x = a1o_200*1e6
-echo "i_a1o_ua_200mv = $&x"
-let x = a2d_200*1e6
-echo "i_a2d_ua_200mv = $&x"
-let x = a2o_200*1e6
-echo "i_a2o_ua_200mv = $&x"
-let x = a1d_300*1e6
-echo "i_a1d_ua_300mv = $&x"
-let x = a1o_300*1e6
-echo "i_a1o_ua_300mv = $&x"
-let x = a2d_300*1e6
-echo "i_a2d_ua_300mv = $&x"
-let x = a2o_300*1e6
-echo "i_a2o_ua_300mv = $&x"
+* IDLE: QUIESCENT CURRENT AND FLOOR
+* Window averages are taken on the uniform grid by index.
+let ia = floor(t_q0/t_res)
+let ib = floor(t_q1/t_res)-1
+let idd_q = mean(i(vdd)[ia,ib])
+let o1_q = mean(i(vo1)[ia,ib])
+let o2_q = mean(i(vo2)[ia,ib])
+let q1_q = mean(q1v[ia,ib])
+let q2_q = mean(q2v[ia,ib])
 
-* RATIO
-let ratio_full = (a2d_200+a2o_200)/(a1d_200+a1o_200)
-let ratio_mid = (a2d_100+a2o_100)/(a1d_100+a1o_100)
-echo "ratio_full = $&ratio_full"
-echo "ratio_mid = $&ratio_mid"
+* STAIRCASE, LAST HALF OF EACH STEP
+let amp = vector(n_step)
+let o1 = vector(n_step)
+let o2 = vector(n_step)
+let q1 = vector(n_step)
+let q2 = vector(n_step)
+let drift = vector(n_step)
+let k = 0
+while k < n_step
+  let ia = floor((t_s0+(k+0.5)*t_step)/t_res)
+  let im = floor((t_s0+(k+0.75)*t_step)/t_res)
+  let ib = floor((t_s0+(k+1)*t_step)/t_res)-1
+  let amp[k] = (vecmax(v(sense_p)[ia,ib])-vecmin(v(sense_p)[ia,ib]))/2
+  let o1[k] = mean(i(vo1)[ia,ib])
+  let o2[k] = mean(i(vo2)[ia,ib])
+  let q1[k] = mean(q1v[ia,ib])
+  let q2[k] = mean(q2v[ia,ib])
+  let drift[k] = abs(mean(i(vo1)[im,ib])-mean(i(vo1)[ia,im]))
+  let k = k+1
+end
+let last = n_step-1
+let o1_fs = o1[last]
+let o2_fs = o2[last]
+let q1_fs = q1[last]
+let q2_fs = q2[last]
 
-* FLOOR
-meas tran s1o_floor avg i(vs1o) from=30.0n to=40.0n
-meas tran s2o_floor avg i(vs2o) from=30.0n to=40.0n
-let i_floor_a1_ua = s1o_floor*1e6
-let i_floor_a2_ua = s2o_floor*1e6
-let floor_ratio = s2o_floor/s1o_floor
-let floor_90 = 0.9*a1o_0
-meas tran t_fl when i(vm1o)=$&floor_90 rise=1 from=0.3n to=30n
-let t_floor_ns = (t_fl-0.3e-9)*1e9
-echo "i_floor_a1_ua = $&i_floor_a1_ua"
-echo "i_floor_a2_ua = $&i_floor_a2_ua"
-echo "floor_ratio = $&floor_ratio"
-echo "t_floor_ns = $&t_floor_ns"
+* TURN-ON: AUX1 REPLICA CURRENT AT 10% OF FULL SCALE
+let level = 0.1*q1_fs
+let a_on = 0
+let k = 1
+while k < n_step
+  if a_on = 0
+    if q1[k] >= level
+      let a_on = amp[k-1]+(amp[k]-amp[k-1])*(level-q1[k-1])/(q1[k]-q1[k-1])
+    end
+  end
+  let k = k+1
+end
+let turn_on_v = a_on
+let turn_on_vcc = a_on/vcc
+let turn_on_db = 20*log10(a_on/vcc)
+echo "turn_on_v = $&turn_on_v"
+echo "turn_on_vcc = $&turn_on_vcc"
+echo "turn_on_db = $&turn_on_db"
 
-* TURN-ON AMPLITUDE
-* The 5% point is taken above the floor that the held output carries before the drive starts.
-meas tran h1o_floor avg i(vh1o) from=15.0n to=20.0n
-let h1o_on = h1o_floor+5u
-meas tran t_up5 when i(vh1o)=$&h1o_on rise=1 from=30.0n to=100.0n
-let von_mv = 40+(t_up5-30.0e-9)*0.5e9
-echo "von_mv = $&von_mv"
-meas tran h1o_end avg i(vh1o) from=98.0n to=100.0n
-meas tran h2o_end avg i(vh2o) from=98.0n to=100.0n
-let ratio_held = h2o_end/h1o_end
-echo "ratio_held = $&ratio_held"
+* AMPLITUDE AT 90% OF FULL SCALE
+let level = 0.9*q1_fs
+let a_top = 0
+let k = 1
+while k < n_step
+  if a_top = 0
+    if q1[k] >= level
+      let a_top = amp[k-1]+(amp[k]-amp[k-1])*(level-q1[k-1])/(q1[k]-q1[k-1])
+    end
+  end
+  let k = k+1
+end
+let full_vcc = a_top/vcc
+let ramp_db = 20*log10(a_top/a_on)
+echo "full_vcc = $&full_vcc"
+echo "ramp_db = $&ramp_db"
 
-* FULL SCALE INTO 0.75 AND 0.95 V
-meas tran h1o_fs avg i(vh1o) from=115.0n to=120.0n
-meas tran h1d_fs avg i(vh1d) from=115.0n to=120.0n
-let i_fs075_ua = h1o_fs*1e6
-let i_fs095_ua = h1d_fs*1e6
-echo "i_fs075_ua = $&i_fs075_ua"
-echo "i_fs095_ua = $&i_fs095_ua"
+* FULL SCALE AND FLOOR
+let i_fs_a1_ua = o1_fs*1e6
+let i_fs_a2_ua = o2_fs*1e6
+let fs_change_pct = 100*abs(o1[last]-o1[last-1])/o1_fs
+let floor_a1_pct = 100*o1_q/o1_fs
+let floor_a2_pct = 100*o2_q/o2_fs
+let floor_q1_pct = 100*q1_q/q1_fs
+let floor_q2_pct = 100*q2_q/q2_fs
+echo "i_fs_a1_ua = $&i_fs_a1_ua"
+echo "i_fs_a2_ua = $&i_fs_a2_ua"
+echo "fs_change_pct = $&fs_change_pct"
+echo "floor_a1_pct = $&floor_a1_pct"
+echo "floor_a2_pct = $&floor_a2_pct"
+echo "floor_q1_pct = $&floor_q1_pct"
+echo "floor_q2_pct = $&floor_q2_pct"
 
-* ENVELOPE RESPONSE
-meas tran a_bot avg i(vm1o) from=74.00n to=75.00n
-meas tran a_top avg i(vm1o) from=79.00n to=80.00n
-let lo = a_bot+0.1*(a_top-a_bot)
-let hi = a_bot+0.9*(a_top-a_bot)
-meas tran t_r10 when i(vm1o)=$&lo rise=1 from=75.00n to=80.00n
-meas tran t_r90 when i(vm1o)=$&hi rise=1 from=75.00n to=80.00n
-meas tran t_f90 when i(vm1o)=$&hi fall=1 from=80.00n to=85.00n
-meas tran t_f10 when i(vm1o)=$&lo fall=1 from=80.00n to=85.00n
-let t_rise_ns = (t_r90-t_r10)*1e9
-let t_fall_ns = (t_f10-t_f90)*1e9
-let t_on_ns = (t_r90-75.00e-9)*1e9
-let t_off_ns = (t_f10-80.00e-9)*1e9
-echo "t_rise_ns = $&t_rise_ns"
-echo "t_fall_ns = $&t_fall_ns"
-echo "t_on_ns = $&t_on_ns"
-echo "t_off_ns = $&t_off_ns"
+* AUX2 OVER TWICE AUX1, FROM THE TURN-ON STEP UP
+let ratio_dev = 0
+let ratio_on = 0
+let k = 0
+while k < n_step
+  if q1[k] >= 0.1*q1_fs
+    let r = o2[k]/(2*o1[k])
+    if abs(r-1) > ratio_dev
+      let ratio_dev = abs(r-1)
+    end
+    if ratio_on = 0
+      let ratio_on = r
+    end
+  end
+  let k = k+1
+end
+let ratio_dev_pct = 100*ratio_dev
+let ratio_fs = o2_fs/(2*o1_fs)
+echo "ratio_on = $&ratio_on"
+echo "ratio_fs = $&ratio_fs"
+echo "ratio_dev_pct = $&ratio_dev_pct"
 
-* AUX TURN-ON
-meas tran s1o_early avg v(s1o) from=30.0n to=32.0n
-meas tran s1o_idle avg v(s1o) from=38.0n to=40.0n
-meas tran s2o_idle avg v(s2o) from=38.0n to=40.0n
-meas tran s1o_final avg v(s1o) from=52.0n to=55.0n
-let v_idle_mv = s1o_idle*1e3
-let v_idle_drift_mv = (s1o_idle-s1o_early)*1e3
-let v_idle_a2_mv = s2o_idle*1e3
-let v_on_mv = s1o_final*1e3
-echo "v_idle_mv = $&v_idle_mv"
-echo "v_idle_drift_mv = $&v_idle_drift_mv"
-echo "v_idle_a2_mv = $&v_idle_a2_mv"
-echo "v_on_mv = $&v_on_mv"
-let s1o_err = abs(v(s1o)-s1o_final)
-meas tran t_settle when s1o_err=0.02 cross=last from=40.0n to=55.0n
-let t_aux_on_ns = (t_settle-40.0e-9)*1e9
-echo "t_aux_on_ns = $&t_aux_on_ns"
+* SETTLING OF THE STAIRCASE
+let step_drift_pct = 100*vecmax(drift)/o1_fs
+echo "step_drift_pct = $&step_drift_pct"
+
+* ENVELOPE STEP
+let ia = floor((t_up-1e-9)/t_res)
+let ib = floor(t_up/t_res)-1
+let v_low = mean(v(rep_a1)[ia,ib])
+let ia = floor((t_dn-1e-9)/t_res)
+let ib = floor(t_dn/t_res)-1
+let v_high = mean(v(rep_a1)[ia,ib])
+let o1_high = mean(i(vo1)[ia,ib])
+let v10 = v_low+0.1*(v_high-v_low)
+let v90 = v_low+0.9*(v_high-v_low)
+meas tran t10 when v(rep_a1)=$&v10 rise=1 from=$&t_up to=$&t_dn
+meas tran t90 when v(rep_a1)=$&v90 rise=1 from=$&t_up to=$&t_dn
+let rise_ns = (t90-t10)*1e9
+let delay90_ns = (t90-t_up)*1e9
+let step_mv = (v_high-v_low)*1e3
+echo "rise_ns = $&rise_ns"
+echo "delay90_ns = $&delay90_ns"
+echo "step_mv = $&step_mv"
+let o1_err = abs(i(vo1)-o1_high)
+let o1_band = 0.02*o1_high
+meas tran t_set when o1_err=$&o1_band cross=last from=$&t_up to=$&t_dn
+let settle_ns = (t_set-t_up)*1e9
+echo "settle_ns = $&settle_ns"
+meas tran t_fall when v(rep_a1)=$&v10 fall=1 from=$&t_dn to=$&t_off
+let fall_ns = (t_fall-t_dn)*1e9
+echo "fall_ns = $&fall_ns"
+
+* LOAD ON THE MAIN COLLECTORS AND DIVIDER RATIO, FIRST STEP
+let ia = floor((t_s0+0.5*t_step)/t_res)
+let ib = floor((t_s0+t_step)/t_res)-1
+let load_pp = vecmax(i(vsp)[ia,ib])-vecmin(i(vsp)[ia,ib])
+let dp_pp = vecmax(v(xdut.dp)[ia,ib])-vecmin(v(xdut.dp)[ia,ib])
+let c_load_ff = 1e15*load_pp/(2*pi*f0*2*amp[0])
+let divider = dp_pp/(2*amp[0])
+echo "c_load_ff = $&c_load_ff"
+echo "divider = $&divider"
 
 * SUPPLY CURRENTS
-meas tran i_vdd_idle avg i(vdd) from=26n to=30n
-let idd_ua = -(i_vdd_idle+a1d_0+a1o_0+a2d_0+a2o_0)*1e6
-echo "idd_ua = $&idd_ua"
-meas tran i_vdd_off avg i(vdd) from=115.0n to=120.0n
-meas tran i_en_off avg i(ven) from=115.0n to=120.0n
-let ioff_ua = (abs(i_vdd_off)+abs(i_en_off))*1e6
-echo "ioff_ua = $&ioff_ua"
+let idd_q_ua = -idd_q*1e6
+echo "idd_q_ua = $&idd_q_ua"
+let ia = floor(t_x0/t_res)
+let ib = floor(t_end/t_res)-1
+let i_off_ua = (abs(mean(i(vdd)[ia,ib]))+abs(mean(i(vcc)[ia,ib]))+abs(mean(i(ven)[ia,ib])))*1e6
+let out_off_na = (abs(mean(i(vo1)[ia,ib]))+abs(mean(i(vo2)[ia,ib])))*1e9
+echo "i_off_ua = $&i_off_ua"
+echo "out_off_na = $&out_off_na"
 .endc

@@ -1,229 +1,391 @@
-path_1x and path_2x at 28 GHz with interstage balun and TL1 load
+stage_1x and stage_2x at 28 GHz: collector admittance, centre-tap feed and compression
+.include ../../spice/passives.spice
 .include ../../spice/interstage.spice
+.include ../../spice/stage.spice
 
+* OPERATING POINTS
+* Main: driver class A at 100 uA, pair replica at 100 uA. Aux drivers class AB at 20 uA (1x) and 40 uA (2x).
+* Aux pairs held below conduction by the adaptive-bias floor (5 uA, 10 uA), or at Main density when on.
 .param f0=28e9
-.param cout1=99f cout2=198f
-.param ibias1=100u ibias2=200u
+.param ib_main=100u ib_aux1=20u ib_aux2=40u
+.param irep_on=100u irep_off1=5u irep_off2=10u
+.param cdev_main=96f cdev_aux1=89f cdev_aux2=179f
 
-* SUPPLY
-Vcc1 vcc1 0 {vcc}
-Vcc2 vcc2 0 {vcc}
-
-* BIAS, on at 0.1 ns
-Ibd1 0 ibd1 PWL(0 0 100p 0 200p {ibias1})
-Ibo1 0 ibo1 PWL(0 0 100p 0 200p {ibias1})
-Ibd2 0 ibd2 PWL(0 0 100p 0 200p {ibias2})
-Ibo2 0 ibo2 PWL(0 0 100p 0 200p {ibias2})
+* TIMING
+* The run starts from the operating point with the Aux reps at their floor. At trs the Aux rep currents step
+* to the Main density, tre later the drive starts: ts a level, the figures from the last tw of each level.
+.param trs=1n tre=6n tb={trs+tre} ts=3n tw=0.8n tr=50p
+.param tstop={tb+12*ts}
+.csparam f0={f0} tb={tb} ts={ts} tw={tw} trs={trs} tre={tre} tstop={tstop} ira2x_on={2*irep_on-irep_off2}
 
 * DRIVE
-* Available power steps in dBm, 0.05 ns ramps. The 25 ohm source of path_2x gets twice the power.
-Vamp amp 0 PWL(0 0.0200 16n 0.0200
-+ 16.05n 0.0399 17.20n 0.0399  17.25n 0.0632 18.40n 0.0632  18.45n 0.0893 19.60n 0.0893
-+ 19.65n 0.1125 20.80n 0.1125  20.85n 0.1416 22.00n 0.1416  22.05n 0.1589 23.20n 0.1589
-+ 23.25n 0.1783 24.40n 0.1783  24.45n 0.2000 25.60n 0.2000  25.65n 0.2244 26.80n 0.2244
-+ 26.85n 0.2518 28.00n 0.2518  28.05n 0.2825 29.20n 0.2825  29.25n 0.3170 30.40n 0.3170
-+ 30.45n 0.3557 31.60n 0.3557  31.65n 0.3991 32.80n 0.3991  32.85n 0.4477 34.00n 0.4477
-+ 34.05n 0.5024 35.20n 0.5024)
-Vrf rfon 0 1
-Bsrc src 0 V=v(amp)*v(rfon)*sin(2*pi*f0*time)
+* Available power of a 50 ohm source, in dBm, one level a step; the 25 ohm source of the 2x stage gets 3 dB more.
+.func vpk(p) {sqrt(0.4*exp(0.2302585*p))}
+.param p0=-24 p1=-12 p2=-10 p3=-8 p4=-6 p5=-5 p6=-4 p7=-3 p8=-2 p9=-1 p10=0 p11=1
+.csparam p0={p0} p1={p1} p2={p2} p3={p3} p4={p4} p5={p5} p6={p6} p7={p7} p8={p8} p9={p9} p10={p10} p11={p11}
+Vamp amp 0 PWL(0 0 {tb} 0 {tb+tr} {vpk(p0)} {tb+1*ts} {vpk(p0)} {tb+1*ts+tr} {vpk(p1)} {tb+2*ts} {vpk(p1)}
++ {tb+2*ts+tr} {vpk(p2)} {tb+3*ts} {vpk(p2)} {tb+3*ts+tr} {vpk(p3)} {tb+4*ts} {vpk(p3)}
++ {tb+4*ts+tr} {vpk(p4)} {tb+5*ts} {vpk(p4)} {tb+5*ts+tr} {vpk(p5)} {tb+6*ts} {vpk(p5)}
++ {tb+6*ts+tr} {vpk(p6)} {tb+7*ts} {vpk(p6)} {tb+7*ts+tr} {vpk(p7)} {tb+8*ts} {vpk(p7)}
++ {tb+8*ts+tr} {vpk(p8)} {tb+9*ts} {vpk(p8)} {tb+9*ts+tr} {vpk(p9)} {tb+10*ts} {vpk(p9)}
++ {tb+10*ts+tr} {vpk(p10)} {tb+11*ts} {vpk(p10)} {tb+11*ts+tr} {vpk(p11)} {tb+12*ts} {vpk(p11)})
+Bsrc src 0 V=v(amp)*sin(2*pi*f0*time)
 
-* PATH_1X
-Rs1 src s1 50
-* splitter port winding stand-in, Q = 12
-Lsp1 s1 sp1 0.166n
-Rsp1 sp1 0 2.43
-Vin1 s1 rf1 0
-Xp1 rf1 dc1 ct1 bp1 bn1 cp1 cn1 ibd1 ibo1 0 path_1x
-Xi1 dc1 vcc1 bp1 bn1 ct1 interstage_1x
-C1p cp1 0 {113.7f-cout1}
-C1n cn1 0 {113.7f-cout1}
-L1p cp1 m1p 0.284n
-L1n cn1 m1n 0.284n
-R1p m1p a1p 4.164
-R1n m1n a1n 4.164
-C2p a1p 0 113.7f
-C2n a1n 0 113.7f
-Lk1p vcc1 a1p 100n
-Lk1n vcc1 a1n 100n
-Rl1p a1p g1p 50
-Rl1n a1n g1n 50
-Cg1p g1p 0 100p
-Cg1n g1n 0 100p
+* SUPPLIES, one pair of rails for each fixture so that its currents can be read
+Vccm vccm 0 {vcc}
+Vcca vcca 0 {vcc}
+Vccb vccb 0 {vcc}
+Vddm vddm 0 {vdd}
+Vdda vdda 0 {vdd}
+Vddb vddb 0 {vdd}
+Ven en 0 {vdd}
 
-* PATH_2X
-Rs2 src s2 25
-Lsp2 s2 sp2 0.083n
-Rsp2 sp2 0 1.215
-Vin2 s2 rf2 0
-Xp2 rf2 dc2 ct2 bp2 bn2 cp2 cn2 ibd2 ibo2 0 path_2x
-Xi2 dc2 vcc2 bp2 bn2 ct2 interstage_2x
-C3p cp2 0 {227.4f-cout2}
-C3n cn2 0 {227.4f-cout2}
-L3p cp2 m2p 0.142n
-L3n cn2 m2n 0.142n
-R3p m2p a2p 2.082
-R3n m2n a2n 2.082
-C4p a2p 0 227.4f
-C4n a2n 0 227.4f
-Lk2p vcc2 a2p 100n
-Lk2n vcc2 a2n 100n
-Rl2p a2p g2p 25
-Rl2n a2n g2n 25
-Cg2p g2p 0 200p
-Cg2n g2n 0 200p
+* BIAS CURRENTS
+* Ira2x lifts the Aux2 rep to Main density for the on-state admittance only.
+Ibm 0 ibm {ib_main}
+Irm 0 irm {irep_on}
+Iba1 0 iba1 {ib_aux1}
+Ira1 0 ira1 PWL(0 {irep_off1} {trs} {irep_off1} {trs+20p} {irep_on})
+Iba2 0 iba2 {ib_aux2}
+Ira2 0 ira2 PWL(0 {irep_off2} {trs} {irep_off2} {trs+20p} {2*irep_on})
+Ira2x 0 ira2 dc 0
+
+* COMPRESSION FIXTURES
+* Each stage drives the first section of its combiner line into R_opt, collectors fed from vcc through chokes.
+* The first line capacitor is reduced by the device capacitance that the top level absorbs.
+.subckt load_1x cp cn vcc gnd cdev=95f
+XC1 cp cn gnd shunt_pair c={113.7f-cdev}
+L1p cp m1p 0.284n
+L1n cn m1n 0.284n
+R1p m1p ap {rq(0.284n)}
+R1n m1n an {rq(0.284n)}
+XC2 ap an gnd shunt_pair c=113.7f
+Lkp vcc ap 100n
+Lkn vcc an 100n
+Rlp ap gp 50
+Rln an gn 50
+Cgp gp gnd 100p
+Cgn gn gnd 100p
+.ends load_1x
+
+.subckt load_2x cp cn vcc gnd cdev=190f
+XC1 cp cn gnd shunt_pair c={227.4f-cdev}
+L1p cp m1p 0.142n
+L1n cn m1n 0.142n
+R1p m1p ap {rq(0.142n)}
+R1n m1n an {rq(0.142n)}
+XC2 ap an gnd shunt_pair c=227.4f
+Lkp vcc ap 100n
+Lkn vcc an 100n
+Rlp ap gp 25
+Rln an gn 25
+Cgp gp gnd 200p
+Cgn gn gnd 200p
+.ends load_2x
+
+* Main: stage_1x, class A driver. The collector probes carry the differential drive of the admittance runs.
+Rsm src sm 50
+Lspm sm spm 0.166n
+Rspm spm 0 2.43
+Vinm sm rfm dc 0 ac 0
+Xm rfm dcm ctm bpm bnm cpm cnm ibm irm vddm en 0 stage_1x
+Xim dcm vccm bpm bnm ctm interstage_1x
+Vxpm lpm cpm dc 0 ac 0.5
+Vxnm lnm cnm dc 0 ac 0.5 180
+Xlm lpm lnm vccm 0 load_1x cdev={cdev_main}
+
+* Aux1: stage_1x, class AB driver, rep from the floor to Main density at trs
+Rsa src sa 50
+Lspa sa spa 0.166n
+Rspa spa 0 2.43
+Vina sa rfa 0
+Xa rfa dca cta bpa bna cpa cna iba1 ira1 vdda en 0 stage_1x
+Xia dca vcca bpa bna cta interstage_1x
+Vxpa lpa cpa dc 0 ac 0.5
+Vxna lna cna dc 0 ac 0.5 180
+Xla lpa lna vcca 0 load_1x cdev={cdev_aux1}
+
+* Aux2: stage_2x, class AB driver, rep from the floor to Main density at trs
+Rsb src sb 25
+Lspb sb spb 0.083n
+Rspb spb 0 1.215
+Vinb sb rfb dc 0 ac 0
+Xb rfb dcb ctb bpb bnb cpb cnb iba2 ira2 vddb en 0 stage_2x
+Xib dcb vccb bpb bnb ctb interstage_2x
+Vxpb lpb cpb dc 0 ac 0.5
+Vxnb lnb cnb dc 0 ac 0.5 180
+Xlb lpb lnb vccb 0 load_2x cdev={cdev_aux2}
 
 * FUNDAMENTAL MIXERS
-Boc1 oc1 0 V=(v(a1p)-v(a1n))*cos(2*pi*f0*time)
-Bos1 os1 0 V=(v(a1p)-v(a1n))*sin(2*pi*f0*time)
-Bvc1 vc1 0 V=v(rf1)*cos(2*pi*f0*time)
-Bvs1 vs1 0 V=v(rf1)*sin(2*pi*f0*time)
-Bic1 ic1 0 V=i(vin1)*cos(2*pi*f0*time)
-Bis1 is1 0 V=i(vin1)*sin(2*pi*f0*time)
-Boc2 oc2 0 V=(v(a2p)-v(a2n))*cos(2*pi*f0*time)
-Bos2 os2 0 V=(v(a2p)-v(a2n))*sin(2*pi*f0*time)
-Bvc2 vc2 0 V=v(rf2)*cos(2*pi*f0*time)
-Bvs2 vs2 0 V=v(rf2)*sin(2*pi*f0*time)
-Bic2 ic2 0 V=i(vin2)*cos(2*pi*f0*time)
-Bis2 is2 0 V=i(vin2)*sin(2*pi*f0*time)
+Bmc mc 0 V=(v(xlm.ap)-v(xlm.an))*cos(2*pi*f0*time)
+Bms ms 0 V=(v(xlm.ap)-v(xlm.an))*sin(2*pi*f0*time)
+Bac ac 0 V=(v(xla.ap)-v(xla.an))*cos(2*pi*f0*time)
+Bas as 0 V=(v(xla.ap)-v(xla.an))*sin(2*pi*f0*time)
+Bbc bc 0 V=(v(xlb.ap)-v(xlb.an))*cos(2*pi*f0*time)
+Bbs bs 0 V=(v(xlb.ap)-v(xlb.an))*sin(2*pi*f0*time)
 
 .control
-* quiescent current with the drive off, after the thermal settling
-alter vrf dc=0
-save i(vcc1) i(vcc2)
-tran 4p 30n 0 4p
-linearize vcc1#branch vcc2#branch
-let icc1 = -mean(vcc1#branch[6250,7499])*1e3
-let icc2 = -mean(vcc2#branch[6250,7499])*1e3
-set icc1 = $&icc1
-set icc2 = $&icc2
+* COLLECTOR ADMITTANCE, 28 GHz, per side in differential drive: Main on, Aux floors off
+op
+ac lin 1 $&f0 $&f0
+let w = 2*pi*f0
+let ym = i(vxpm)/v(cpm)
+let ya = i(vxpa)/v(cpa)
+let yb = i(vxpb)/v(cpb)
+let con1 = imag(ym)/w*1e15
+let coff1 = imag(ya)/w*1e15
+let coff2 = imag(yb)/w*1e15
+echo "cout_on_1x_ff = $&con1"
+echo "cout_off_1x_ff = $&coff1"
+echo "cout_off_2x_ff = $&coff2"
+
+* Aux2 lifted to Main density; input impedances with the collectors held
+alter ira2x dc = $&ira2x_on
+op
+ac lin 1 $&f0 $&f0
+let w = 2*pi*f0
+let yb = i(vxpb)/v(cpb)
+let con2 = imag(yb)/w*1e15
+echo "cout_on_2x_ff = $&con2"
+alter @vxpm[acmag] = 0
+alter @vxnm[acmag] = 0
+alter @vxpb[acmag] = 0
+alter @vxnb[acmag] = 0
+alter @vinm[acmag] = 1
+alter @vinb[acmag] = 1
+ac lin 1 $&f0 $&f0
+let zin1 = v(rfm)/i(vinm)
+let zin2 = v(rfb)/i(vinb)
+let zr1 = real(zin1)
+let zi1 = imag(zin1)
+let zr2 = real(zin2)
+let zi2 = imag(zin2)
+echo "zin_1x_re = $&zr1"
+echo "zin_1x_im = $&zi1"
+echo "zin_2x_re = $&zr2"
+echo "zin_2x_im = $&zi2"
+alter ira2x dc = 0
 reset
-save oc1 os1 vc1 vs1 ic1 is1 oc2 os2 vc2 vs2 ic2 is2 cp1 cn1 dc1 cp2 cn2 dc2
-tran 1p 35.2n 0 1p
-linearize oc1 os1 vc1 vs1 ic1 is1 oc2 os2 vc2 vs2 ic2 is2 cp1 cn1 dc1 cp2 cn2 dc2
-let dt = 1e-12
-let tper = 1/28e9
-compose pin values 24 20 17 15 13 12 11 10 9 8 7 6 5 4 3 2
-let pin = -pin
-let n = length(pin)
-foreach c 1 2
-  if $c = 1
-    let rload = 100
-    let dpin = 0
-    let cout = 99
-    let oc = oc1
-    let os = os1
-    let vcv = vc1
-    let vsv = vs1
-    let icv = ic1
-    let isv = is1
-    let vcp = cp1
-    let vcn = cn1
-    let vdr = dc1
-  else
-    let rload = 50
-    let dpin = 3.0103
-    let cout = 198
-    let oc = oc2
-    let os = os2
-    let vcv = vc2
-    let vsv = vs2
-    let icv = ic2
-    let isv = is2
-    let vcp = cp2
-    let vcn = cn2
-    let vdr = dc2
+
+* LARGE SIGNAL
+save mc ms ac as bc bs ctm cta ctb cpm cnm cpa cna cpb cnb dcm dca dcb
++ vccm#branch vcca#branch vccb#branch vddm#branch vdda#branch vddb#branch
+tran 1p $&tstop 0 1p
+linearize
+let dt = time[1] - time[0]
+let tper = 1/f0
+let nwin = floor(tw*f0)
+let twin = nwin*tper
+
+* pin list and per-fixture settings
+compose pin values $&p0 $&p1 $&p2 $&p3 $&p4 $&p5 $&p6 $&p7 $&p8 $&p9 $&p10 $&p11
+let nst = length(pin)
+
+* quiescent window at the end of the bias time
+let i1 = floor(tb/dt) - 1
+let i0 = i1 - floor(twin/dt) + 1
+let ct0m = mean(ctm[i0,i1])
+let ct0a = mean(cta[i0,i1])
+let ct0b = mean(ctb[i0,i1])
+
+foreach fx 1 2 3
+  if $fx = 1
+    let oc = mc
+    let os = ms
+    let rl = 100
+    let dp = 0
+    let vcp = cpm
+    let vcn = cnm
+    let vdr = dcm
+    let vct = ctm
+    let ct0 = ct0m
   end
-
-  * quiescent current and small-signal gain at the end of the bias window
-  let i0 = 15500
-  let i1 = 15999
-  let aref = 2*sqrt(mean(oc[i0,i1])^2 + mean(os[i0,i1])^2)
-  let pref = 10*log10(aref^2/(2*rload)/1e-3)
-  let gref = pref + 30 - dpin
-
-  * input impedance from the same window
-  let vre = mean(vcv[i0,i1])
-  let vim = -mean(vsv[i0,i1])
-  let ire = mean(icv[i0,i1])
-  let iim = -mean(isv[i0,i1])
-  let den = ire^2 + iim^2
-  let zre = (vre*ire + vim*iim)/den
-  let zim = (vim*ire - vre*iim)/den
-
-  * bias settling in two-period windows
-  let tb = 0.1e-9
-  let tlast = 0.1e-9
-  while tb < 15.4e-9
-    let te = tb + 2*tper
-    let i0 = floor(tb/dt + 0.5)
-    let i1 = floor(te/dt + 0.5) - 1
-    let aw = 2*sqrt(mean(oc[i0,i1])^2 + mean(os[i0,i1])^2) + 1e-9
-    if abs(20*log10(aw/aref)) > 0.5
-      let tlast = te
-    end
-    let tb = te
+  if $fx = 2
+    let oc = ac
+    let os = as
+    let rl = 100
+    let dp = 0
+    let vcp = cpa
+    let vcn = cna
+    let vdr = dca
+    let vct = cta
+    let ct0 = ct0a
   end
-  let settle = (tlast - 0.1e-9)*1e9
-
-  * compression sweep, last 0.5 ns of each step
+  if $fx = 3
+    let oc = bc
+    let os = bs
+    let rl = 50
+    let dp = 3.0103
+    let vcp = cpb
+    let vcn = cnb
+    let vdr = dcb
+    let vct = ctb
+    let ct0 = ct0b
+  end
+  echo "* fixture $fx (1 Main, 2 Aux1, 3 Aux2): pin_dbm pout_dbm gain_db trough_v peak_v dct_mv settle_db"
   let pout = pin*0
   let gain = pin*0
+  let trough = 10
+  let peak = 0
+  let settle = 0
   let k = 0
-  while k < n
-    let i1 = 17199 + 1200*k
-    let i0 = i1 - 499
+  while k < nst
+    * last window of the step and the one before it, whole periods ending at the step end
+    let i1 = floor((tb + (k+1)*ts)/dt) - 1
+    let i0 = i1 - floor(twin/dt) + 1
+    let j1 = i0 - 1
+    let j0 = j1 - floor(twin/dt) + 1
     let a = 2*sqrt(mean(oc[i0,i1])^2 + mean(os[i0,i1])^2)
-    let pout[k] = 10*log10(a^2/(2*rload)/1e-3)
-    let gain[k] = pout[k] - pin[k] - dpin
+    let b = 2*sqrt(mean(oc[j0,j1])^2 + mean(os[j0,j1])^2)
+    let pout[k] = 10*log10(a^2/(2*rl)/1e-3)
+    let gain[k] = pout[k] - pin[k] - dp
+    let ds = abs(20*log10(a/b))
+    if ds > settle
+      let settle = ds
+    end
+    let lo = vecmin(vcp[i0,i1])
+    let lo2 = vecmin(vcn[i0,i1])
+    if lo2 < lo
+      let lo = lo2
+    end
+    let hi = vecmax(vcp[i0,i1])
+    let hi2 = vecmax(vcn[i0,i1])
+    if hi2 > hi
+      let hi = hi2
+    end
+    let hid = vecmax(vdr[i0,i1])
+    if lo < trough
+      let trough = lo
+    end
+    if hi > peak
+      let peak = hi
+    end
+    if hid > peak
+      let peak = hid
+    end
+    let ctk = (mean(vct[i0,i1]) - ct0)*1e3
+    let pk = pin[k] + dp
+    let po = pout[k]
+    let gk = gain[k]
+    echo "* $fx $&pk $&po $&gk $&lo $&hi $&ctk $&ds"
     let k = k + 1
   end
-  let p1db = pout[n-1]
-  let kf = n - 1
+
+  * small-signal gain from the lowest level, output 1 dB point interpolated between steps
+  let g0 = gain[0]
+  let p1 = pout[nst-1]
   let found = 0
   let k = 1
-  while k < n
+  while k < nst
     if found = 0
-      if gain[k] < gref - 1
-        let frac = (gain[k-1] - gref + 1)/(gain[k-1] - gain[k])
-        let p1db = pout[k-1] + frac*(pout[k] - pout[k-1])
-        let kf = k
+      if gain[k] < g0 - 1
+        let fr = (gain[k-1] - g0 + 1)/(gain[k-1] - gain[k])
+        let p1 = pout[k-1] + fr*(pout[k] - pout[k-1])
         let found = 1
       end
     end
     let k = k + 1
   end
-  let vpk = vecmax(vcp)
-  let vpk = (vpk + vecmax(vcn) + abs(vpk - vecmax(vcn)))/2
-  let vpk = (vpk + vecmax(vdr) + abs(vpk - vecmax(vdr)))/2
+  if $fx = 1
+    echo "gain_main_db = $&g0"
+    echo "op1db_main_dbm = $&p1"
+    echo "trough_main_v = $&trough"
+    echo "peak_main_v = $&peak"
+    echo "ct_sag_mv = $&ctk"
+    echo "settle_main_db = $&settle"
+  end
+  if $fx = 2
+    echo "gain_aux1_db = $&g0"
+    echo "op1db_aux1_dbm = $&p1"
+    echo "trough_aux1_v = $&trough"
+    echo "peak_aux1_v = $&peak"
+    echo "ct_sag_aux1_mv = $&ctk"
+    echo "settle_aux1_db = $&settle"
+  end
+  if $fx = 3
+    echo "gain_aux2_db = $&g0"
+    echo "op1db_aux2_dbm = $&p1"
+    echo "trough_aux2_v = $&trough"
+    echo "peak_aux2_v = $&peak"
+    echo "ct_sag_aux2_mv = $&ctk"
+    echo "settle_aux2_db = $&settle"
+  end
+end
 
-  * collector peak in the step that passes the 1 dB point
-  let i1 = 17199 + 1200*kf
-  let i0 = i1 - 1100
-  let m1 = vecmax(vcp[i0,i1])
-  let m2 = vecmax(vcn[i0,i1])
-  let m3 = vecmax(vdr[i0,i1])
-  let vp1 = (m1 + m2 + abs(m1 - m2))/2
-  let vp1 = (vp1 + m3 + abs(vp1 - m3))/2
-  if $c = 1
-    echo "cout_ff = $&cout"
-    echo "gain_db = $&gref"
-    echo "p1db_dbm = $&p1db"
-    echo "icc_ma = $icc1"
-    echo "vce_peak_v = $&vpk"
-    echo "vce_p1db_v = $&vp1"
-    echo "zin_re = $&zre"
-    echo "zin_im = $&zim"
-    echo "settle_ns = $&settle"
-  else
-    echo "cout_2x_ff = $&cout"
-    echo "gain_2x_db = $&gref"
-    echo "p1db_2x_dbm = $&p1db"
-    echo "icc_2x_ma = $icc2"
-    echo "vce_peak_2x_v = $&vpk"
-    echo "vce_p1db_2x_v = $&vp1"
-    echo "zin_2x_re = $&zre"
-    echo "zin_2x_im = $&zim"
-    echo "settle_2x_ns = $&settle"
+* QUIESCENT CURRENTS: Aux at the floor before trs, all at Main density at the end of the bias time
+let i1 = floor(tb/dt) - 1
+let i0 = i1 - floor(twin/dt) + 1
+let iccm = -mean(vccm#branch[i0,i1])*1e3
+let icca = -mean(vcca#branch[i0,i1])*1e3
+let iccb = -mean(vccb#branch[i0,i1])*1e3
+let iddm = -mean(vddm#branch[i0,i1])*1e6
+let idda = -mean(vdda#branch[i0,i1])*1e6
+let iddb = -mean(vddb#branch[i0,i1])*1e6
+let j1 = floor(trs/dt) - 1
+let j0 = j1 - floor(twin/dt) + 1
+let icca0 = -mean(vcca#branch[j0,j1])*1e3
+let iccb0 = -mean(vccb#branch[j0,j1])*1e3
+let idda0 = -mean(vdda#branch[j0,j1])*1e6
+let iddb0 = -mean(vddb#branch[j0,j1])*1e6
+echo "icc_aux1_off_ma = $&icca0"
+echo "icc_aux2_off_ma = $&iccb0"
+echo "idd_aux1_off_ua = $&idda0"
+echo "idd_aux2_off_ua = $&iddb0"
+echo "icc_main_ma = $&iccm"
+echo "icc_aux1_ma = $&icca"
+echo "icc_aux2_ma = $&iccb"
+echo "idd_main_ua = $&iddm"
+echo "idd_aux1_ua = $&idda"
+echo "idd_aux2_ua = $&iddb"
+
+* CENTRE-TAP STEP of Aux1 (1x) and Aux2 (2x): 10 to 90% of ct between its settled values before and after trs
+let j1 = floor(trs/dt) - 1
+let j0 = j1 - floor(twin/dt) + 1
+let i1 = floor(tb/dt) - 1
+let i0 = i1 - floor(twin/dt) + 1
+foreach fx 1 2
+  if $fx = 1
+    let vs = cta
+  end
+  if $fx = 2
+    let vs = ctb
+  end
+  let va = mean(vs[j0,j1])
+  let vb = mean(vs[i0,i1])
+  let v10 = va + 0.1*(vb - va)
+  let v90 = va + 0.9*(vb - va)
+  let t10 = 0
+  let t90 = 0
+  let over = va
+  let k = j1
+  while k < i1
+    if t10 = 0
+      if vs[k] > v10
+        let t10 = time[k]
+      end
+    end
+    if t90 = 0
+      if vs[k] > v90
+        let t90 = time[k]
+      end
+    end
+    if vs[k] > over
+      let over = vs[k]
+    end
+    let k = k + 1
+  end
+  let rise = (t90 - t10)*1e9
+  let ovs = (over - vb)*1e3
+  let step = (vb - va)*1e3
+  if $fx = 1
+    echo "ct_step_mv = $&step"
+    echo "ct_rise_ns = $&rise"
+    echo "ct_overshoot_mv = $&ovs"
+  end
+  if $fx = 2
+    echo "ct_step_2x_mv = $&step"
+    echo "ct_rise_2x_ns = $&rise"
+    echo "ct_overshoot_2x_mv = $&ovs"
   end
 end
 .endc

@@ -1,0 +1,74 @@
+## Bias generator
+
+The bias generator (`xschem/bias_gen.sch`, symbol `xschem/bias_gen.sym`) sets every standing current of the
+amplifier from VDD. A self-biased delta-VBE core makes a PTAT current and a VBE/R branch makes a current that falls
+with temperature. PMOS mirrors add the two in each driver output and in the threshold reference, so those stay
+close to flat over temperature. The Main output pair takes a PTAT current alone.
+
+### Normal operation
+
+The core runs Q1 (one unit) from M1 and eight separate Q2 units with R1 under the diode M2, which carries twice the
+core current. The M2 gate is the PTAT mirror gate, and every output has a PMOS on it. The core current is 20.9 uA
+at tt.
+
+In the VBE/R branch Ma, three units on the PTAT mirror gate, feeds Q3 and Md. The loop through Md, Mn, Mp and Mx
+sets the Mx current so that Q3 holds its VBE, plus the drop across Re, across R2 (95 kohm). Cx is the dominant pole
+of that loop. The Mp gate is the VBE/R mirror gate, and each flat output pairs a PTAT transistor with a VBE/R
+transistor on it.
+
+- ib_ref is Mrp plus Mrc, the reference for the adaptive bias threshold.
+- ib_md, ib_a1d and ib_a2d repeat the ib_ref pair 10, 2 and 4 times.
+- ib_mo is Mmo alone, 25 units and so exactly 5 times M1.
+
+Cw1 to Cw8 are wire-capacitance estimates. They stay in the schematic until the block is drawn.
+
+The figures below come from `signoff sim signoff/harka.toml bias_block --corner C` on the schematic netlist, at tt,
+slow_cold and fast_hot. That bench loads ib_md, ib_mo, ib_a1d and ib_a2d each with a diode-connected npn13G2 and a
+100 kohm pull-down, and ib_ref with 40 kohm of rppd. Every current had settled by 40 ns after the EN edge, and the
+figures are averages from 80 to 100 ns.
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Core current | 20.9 uA | 15.2 uA | 28.8 uA |
+| ib_md | 97.1 uA | 82.2 uA | 114.2 uA |
+| ib_mo | 104.7 uA | 75.8 uA | 144.2 uA |
+| ib_ref | 10.19 uA | 8.88 uA | 11.75 uA |
+| ib_a1d | 19.6 uA | 16.7 uA | 23.0 uA |
+| ib_a2d | 39.2 uA | 33.3 uA | 46.0 uA |
+| ib_ref voltage into 40 kohm | 400 mV | 380 mV | 420 mV |
+| VDD current, outputs excluded | 94 uA | 73 uA | 124 uA |
+
+### Enable and start-up
+
+With EN low, Men opens the emitter return of the core and of the kick, and Mpg and Mpp hold both mirror gates at
+VDD, so no output conducts. Mw precharges the kick gate to VDD at the same time. The bench reads 0.047 uA from VDD
+and EN together at tt, and 0.072 uA at fast_hot, 80 ns after EN falls.
+
+The core also has a zero-current state, and a supply ramp with EN low leaves it there. When EN rises, Men closes
+and Mk, its gate still precharged, pulls the PTAT mirror gate down through the core's return. Once the core runs,
+Ma's current reaches the VBE/R branch, and Mr discharges the kick gate to end the kick.
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| EN edge to core current within 10% | 2.3 ns | 1.8 ns | 1.7 ns |
+| EN edge to ib_ref within 10% | 9.8 ns | 15.4 ns | 9.2 ns |
+| Peak core current during the kick | 50.7 uA | 34.8 uA | 69.7 uA |
+
+The two planted faults in `tests/faults` break this sequence. pullup_gate_on_ground leaves Mpg on with EN high, and
+kick_disconnected takes the Mk drain off the mirror gate. With either one a hand run of the startup bench at tt
+reads under 0.001 uA, against 20.9 uA without it.
+
+### Pins
+
+Currents are at tt, with slow_cold and fast_hot in parentheses.
+
+| Pin | Direction | Current or level |
+|---|---|---|
+| en | input | VDD CMOS, high turns the block on |
+| ib_md | output | 97.1 uA (82.2, 114.2) to the Main driver |
+| ib_mo | output | 104.7 uA (75.8, 144.2), PTAT, to the Main output-pair replica |
+| ib_ref | output | 10.19 uA (8.88, 11.75) to the adaptive bias reference |
+| ib_a1d | output | 19.6 uA (16.7, 23.0) to the Aux1 driver |
+| ib_a2d | output | 39.2 uA (33.3, 46.0) to the Aux2 driver |
+| vdd | supply | 1.2 V (1.14 to 1.26 V), 94 uA of its own at tt |
+| gnd | ground | |
