@@ -6,7 +6,7 @@ harka two-tone envelope at the compression input
 .param f0 = 28e9
 .param spacing = 200e6
 .param pin_pep = 2
-.param t_wake = 4n
+.param t_wake = 2n
 .param beats = 3
 .param t_step = 2p
 .csparam f0 = {f0}

@@ -9,7 +9,7 @@ harka Aux turn-on against Main compression
 .param pin_start = -12
 .param pin_step = 2
 .param steps = 9
-.param t_wake = 4n
+.param t_wake = 2n
 .param t_dwell = 3n
 .param t_window = 1n
 .param t_step = 2p

@@ -98,7 +98,7 @@ def step(plot, stop, periods, f0, volts, shunts, level):
 
 def backoff_level(plot):
     """Available power of the back-off step in dBm, which the deck sets from its own sweep and writes with it."""
-    values = plot[plot.index("pin_bo_set")].real
+    values = plot["pin_bo_set"].real
     if np.ptp(values) > 1e-9:
         raise ValueError("the back-off level written by the deck is not one value")
     return float(values[0])

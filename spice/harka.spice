@@ -6,12 +6,16 @@
 
 * Device capacitance per side that the combiner sections absorb, off-state for the Aux pairs, from the path
 * block bench (imaginary part of the collector admittance at 28 GHz, Cbc, neutralization and wire loads included)
-.param cout_main = 99f
-.param cout_aux1 = 87f
-.param cout_aux2 = 175f
+.param cout_main = 97.8f
+.param cout_aux1 = 89.2f
+.param cout_aux2 = 178.8f
 
 * Estimated wire loads of the stages; an extracted core brings its own
 .param wires = 1
+
+* The Aux centre-tap bypass is a third of Main's, so that the Aux bases follow the adaptive bias within the
+* envelope of the signal
+.param cct_aux = 100f
 
 .subckt harka rfin rfout vcc vdd en gnd
 Xamp rfin rfout vcc vdd en gnd main_c_p main_c_n ib_ref rep_a1 rep_a2 amplifier
@@ -28,8 +32,8 @@ Xsplit rfin in_main in_aux1 in_aux2 gnd splitter
 
 * PATHS
 Xmain in_main drv_main ct_main bm_p bm_n mc_p mc_n ib_md rep_main vdd en gnd stage_1x wires={wires}
-Xaux1 in_aux1 drv_aux1 ct_aux1 b1_p b1_n a1_dev_p a1_dev_n ib_a1d rep_a1 vdd en gnd stage_1x wires={wires}
-Xaux2 in_aux2 drv_aux2 ct_aux2 b2_p b2_n a2_dev_p a2_dev_n ib_a2d rep_a2 vdd en gnd stage_2x wires={wires}
+Xaux1 in_aux1 drv_aux1 ct_aux1 b1_p b1_n a1_dev_p a1_dev_n ib_a1d rep_a1 vdd en gnd stage_1x wires={wires} cct={cct_aux}
+Xaux2 in_aux2 drv_aux2 ct_aux2 b2_p b2_n a2_dev_p a2_dev_n ib_a2d rep_a2 vdd en gnd stage_2x wires={wires} cct={cct_aux}
 
 * INTERSTAGE BALUNS
 Xism drv_main vcc bm_p bm_n ct_main interstage_1x

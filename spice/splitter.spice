@@ -3,10 +3,11 @@
 * port (through, -90 deg). The Main and Aux2 windings are coupled to it and to each other with k = 0.66; their near
 * ends are the coupled ports (0 deg), their far ends the isolated ports in rppd terminations. The Aux2 winding works
 * at half the impedance, so its port takes twice the power. The default values come from spice/tune_splitter.py
-* with the path inputs as its loads.
+* (bench splitter_search), which loads each port with the measured input of its stage and holds the split and the
+* phases at the band centre and edges, with the Aux inputs both off and on.
 .subckt splitter rfin main aux1 aux2 gnd
-+ lin=365p lmain=425p laux=38p lport=135p cmain=100f caux=55f cmutm=51f cmuta=122f k=0.66
-+ wterm_main=0.5u wterm_aux=0.65u
++ lin=395.4p lmain=560.4p laux=234.7p lport=184.1p cmain=67.82f caux=5f cmutm=22.73f cmuta=110.3f k=0.66
++ wterm_main=0.9799u wterm_aux=4.143u
 .param w0 = {2*3.14159265*28e9}
 
 * Windings
@@ -40,7 +41,7 @@ XC6 aux1 isom cap_cmim w={cmim_side(cmutm)} l={cmim_side(cmutm)} m=1
 XC7 rfin aux2 cap_cmim w={cmim_side(cmuta)} l={cmim_side(cmuta)} m=1
 XC8 aux1 isoa cap_cmim w={cmim_side(cmuta)} l={cmim_side(cmuta)} m=1
 
-* Isolated-port terminations. The search drives them narrow, to a few hundred ohm, so little power is lost there.
+* Isolated-port terminations
 XRM isom gnd gnd rppd w={wterm_main} l=0.5u b=0 m=1
 XRA isoa gnd gnd rppd w={wterm_aux} l=0.5u b=0 m=1
 .ends splitter

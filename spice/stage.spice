@@ -2,7 +2,7 @@
 * The drawn core (path_1x, path_2x) with its capacitors, driver damping, base feed and estimated wire loads.
 * An extracted core brings its own wiring, so it is used with wires=0. Needs passives.spice.
 
-.subckt stage_1x rf_in drv_c ct b_p b_n c_p c_n ib_drv rep vdd en gnd wires=1
+.subckt stage_1x rf_in drv_c ct b_p b_n c_p c_n ib_drv rep vdd en gnd wires=1 cct=300f
 Xcore b_drv drv_c e_drv b_p b_n c_p c_n ib_drv rep gnd path_1x
 
 * input coupling, 0.56 pF: matches the input with the splitter winding
@@ -24,7 +24,7 @@ XRdc drv_c dcr gnd rppd w=2e-6 l=0.5e-6 m=1 b=0
 XCdc dcr gnd cap_cmim w={cmim_side(1p)} l={cmim_side(1p)} m=1
 
 * CENTRE TAP
-XCct ct gnd cap_cmim w={cmim_side(300f)} l={cmim_side(300f)} m=1
+XCct ct gnd cap_cmim w={cmim_side(cct)} l={cmim_side(cct)} m=1
 Xfeed rep ct en vdd gnd base_feed
 
 * WIRE LOADS
@@ -38,7 +38,7 @@ XCw7 ct gnd cparasitic C={3f*wires}
 XCw8 b_drv gnd cparasitic C={3f*wires}
 .ends stage_1x
 
-.subckt stage_2x rf_in drv_c ct b_p b_n c_p c_n ib_drv rep vdd en gnd wires=1
+.subckt stage_2x rf_in drv_c ct b_p b_n c_p c_n ib_drv rep vdd en gnd wires=1 cct=300f
 Xcore b_drv drv_c e_drv b_p b_n c_p c_n ib_drv rep gnd path_2x
 
 * twice stage_1x throughout
@@ -54,7 +54,7 @@ XRdc drv_c dcr gnd rppd w=2e-6 l=0.5e-6 m=2 b=0
 XCdc dcr gnd cap_cmim w={cmim_side(1p)} l={cmim_side(1p)} m=2
 
 * CENTRE TAP
-XCct ct gnd cap_cmim w={cmim_side(300f)} l={cmim_side(300f)} m=2
+XCct ct gnd cap_cmim w={cmim_side(cct)} l={cmim_side(cct)} m=2
 Xfeed rep ct en vdd gnd base_feed
 
 * WIRE LOADS

@@ -16,7 +16,7 @@ C {iopin.sym} -1000 20 0 0 {name=p9 lab=gnd}
 T {SENSE AND DETECTOR} -140 -260 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=Csp model=cap_cmim w=3.85e-6 l=3.85e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=sense_p}
-C {sg13g2_pr/cap_cmim.sym} 0 120 0 0 {name=Chp model=cap_cmim w=2.4e-6 l=2.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 120 0 0 {name=Chp model=cap_cmim w=2.89e-6 l=2.89e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 150 0 0 {name=l2 lab=gnd}
 C {sg13g2_pr/rppd.sym} -120 120 0 0 {name=Rbp w=0.5e-6 l=19e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -120 150 0 0 {name=l3 lab=vb}
@@ -32,7 +32,7 @@ N 180 30 260 30 {}
 C {lab_pin.sym} 0 90 0 0 {name=l5 lab=dp}
 C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=Csn model=cap_cmim w=3.85e-6 l=3.85e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 370 0 0 {name=l6 lab=sense_n}
-C {sg13g2_pr/cap_cmim.sym} 0 520 0 0 {name=Chn model=cap_cmim w=2.4e-6 l=2.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 520 0 0 {name=Chn model=cap_cmim w=2.89e-6 l=2.89e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 550 0 0 {name=l7 lab=gnd}
 C {sg13g2_pr/rppd.sym} -120 520 0 0 {name=Rbn w=0.5e-6 l=19e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -120 550 0 0 {name=l8 lab=vb}
@@ -46,7 +46,7 @@ N 0 460 140 460 {}
 N 180 460 180 430 {}
 N 180 430 260 430 {}
 C {lab_pin.sym} 0 490 0 0 {name=l10 lab=dn}
-T {23 fF over 9 fF: the divider passes 0.68 of the collector swing and loads it with 7 fF} -100 -100 0 0 0.2 0.2 {}
+T {23 fF over 13 fF: the divider passes 0.62 of the collector swing and loads it with 9 fF} -100 -100 0 0 0.2 0.2 {}
 T {10k, bias from the threshold divider} -280 200 0 0 0.2 0.2 {}
 T {0.8 fF of gate, under a tenth of Ch; bulk on its source} 200 110 0 0 0.2 0.2 {}
 N 260 30 260 430 {}
@@ -166,10 +166,10 @@ N 1720 0 1720 -70 {}
 C {lab_pin.sym} 1520 0 0 0 {name=l47 lab=rep_a2}
 C {lab_pin.sym} 1680 -200 0 0 {name=l48 lab=rg}
 T {THRESHOLD} -640 -260 0 0 0.4 0.4 {}
-C {sg13g2_pr/rppd.sym} -500 0 0 0 {name=R1 w=0.5e-6 l=45.05e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -500 0 0 0 {name=R1 w=0.5e-6 l=42.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -500 -30 0 0 {name=l49 lab=vcc}
-C {sg13g2_pr/rppd.sym} -500 120 0 0 {name=Rth w=0.5e-6 l=36.35e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {threshold: vb - vbr = 0.25 vcc} -480 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -500 120 0 0 {name=Rth w=0.5e-6 l=38.9e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {threshold: vb - vbr = 0.27 vcc} -480 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -500 240 0 0 {name=R2 w=0.5e-6 l=62.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} -520 360 0 0 {name=Sv l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"

@@ -32,7 +32,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 300 -400 0 0 {name=Mls l=0.13u w=2u ng=1 m=1 mode
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.6p ad=0.6p ps=4.6u pd=4.6u}
 C {lab_pin.sym} 320 -400 0 0 {name=l8 lab=vdd}
-T {Mls: level shift from rep, 1/12 of M1} 120 -470 0 0 0.2 0.2 {}
+T {Mls: level shift from rep, 1/10 of M1} 120 -470 0 0 0.2 0.2 {}
 C {lab_pin.sym} 280 -350 0 0 {name=l9 lab=g}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -270 0 0 {name=Mn3 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -42,11 +42,11 @@ C {lab_pin.sym} 320 -240 0 0 {name=l11 lab=gnd}
 C {lab_pin.sym} 320 -270 0 0 {name=l12 lab=gnd}
 T {Mn3: half unit, 2.5 uA level-shift sink} 120 -210 0 0 0.2 0.2 {}
 T {FOLLOWER} 480 -560 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -300 0 0 {name=M1 l=0.13u w=24u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -300 0 0 {name=M1 l=0.13u w=20u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.6p ad=3.6p ps=26.4u pd=26.4u}
+as=3p ad=3p ps=22.4u pd=22.4u}
 C {lab_pin.sym} 520 -300 0 0 {name=l13 lab=vdd}
-T {M1: follower, 12 Mls units at equal density so ct sits at rep} 380 -200 0 0 0.2 0.2 {}
+T {M1: follower, 10 Mls units, so ct sits at rep with the pair at 4.2 mA} 380 -200 0 0 0.2 0.2 {}
 C {lab_pin.sym} 520 -240 0 0 {name=l14 lab=d1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 -140 0 0 {name=Mn1 l=0.5u w=6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"

@@ -30,8 +30,8 @@ T {holds the VBE/R mirror gate at vdd when off} 3780 -485 0 0 0.2 0.2 {}
 T {25 units: exactly 5 times M1} 4200 -485 0 0 0.2 0.2 {}
 T {Main driver 100 uA, ten times ib_ref: PTAT share, same units as Mrp} 4440 -485 0 0 0.2 0.2 {}
 T {VBE/R share, same units as Mrc, so the sum is flat} 4440 -265 0 0 0.2 0.2 {}
-T {Aux1 driver 20 uA, twice ib_ref: 0.6 mA class AB standing current} 4875 -485 0 0 0.2 0.2 {}
-T {Aux2 driver 40 uA into the 2:60 replica: 1.2 mA} 5300 -485 0 0 0.2 0.2 {}
+T {Aux1 driver 40 uA, four times ib_ref: 1.2 mA standing current, class AB with the drive} 4875 -485 0 0 0.2 0.2 {}
+T {Aux2 driver 80 uA into the 2:60 replica: 2.4 mA} 5300 -485 0 0 0.2 0.2 {}
 T {PTAT share, width set for a flat sum} 5635 -485 0 0 0.2 0.2 {}
 T {VBE/R share} 5635 -265 0 0 0.2 0.2 {}
 T {wire estimates} 4460 70 0 0 0.2 0.2 {}
@@ -314,16 +314,16 @@ as=0.045p ad=0.045p ps=0.9u pd=0.9u}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4400 -180 0 0 {name=Mmdc l=0.35u w=0.5u ng=1 m=20 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.15p ad=0.15p ps=1.6u pd=1.6u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4835 -400 0 0 {name=Ma1d l=0.35u w=0.15u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 4835 -400 0 0 {name=Ma1d l=0.35u w=0.15u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.045p ad=0.045p ps=0.9u pd=0.9u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4835 -180 0 0 {name=Ma1dc l=0.35u w=0.5u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 4835 -180 0 0 {name=Ma1dc l=0.35u w=0.5u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.15p ad=0.15p ps=1.6u pd=1.6u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5260 -400 0 0 {name=Ma2d l=0.35u w=0.15u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 5260 -400 0 0 {name=Ma2d l=0.35u w=0.15u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.045p ad=0.045p ps=0.9u pd=0.9u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5260 -180 0 0 {name=Ma2dc l=0.35u w=0.5u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 5260 -180 0 0 {name=Ma2dc l=0.35u w=0.5u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.15p ad=0.15p ps=1.6u pd=1.6u}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4160 -400 0 0 {name=Mmo l=0.35u w=0.5u ng=1 m=25 model=sg13_lv_pmos spiceprefix=X

@@ -25,7 +25,7 @@ C {sg13g2_pr/npn13G2.sym} 370 -140 0 0 {name=Qd2 model=npn13G2 spiceprefix=X Nx=
 C {lab_pin.sym} 390 -140 0 0 {name=l2 lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 520 -140 0 0 {name=Qd3 model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 540 -140 0 0 {name=l3 lab=gnd}
-T {30 units, 0.1 mA each at 3 mA} 240 -200 0 0 0.2 0.2 {}
+T {30 units: 3 mA class A at 100 uA (Main), 0.5 mA class AB at 20 uA (Aux1)} 240 -200 0 0 0.2 0.2 {}
 C {lab_pin.sym} 100 -100 0 0 {name=l4 lab=xd}
 C {sg13g2_pr/rppd.sym} 640 -30 0 0 {name=Re w=5e-6 l=0.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 640 0 0 0 {name=l5 lab=gnd}

@@ -31,7 +31,7 @@ C {sg13g2_pr/npn13G2.sym} 820 -140 0 0 {name=Qd5 model=npn13G2 spiceprefix=X Nx=
 C {lab_pin.sym} 840 -140 0 0 {name=l5 lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 970 -140 0 0 {name=Qd6 model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 990 -140 0 0 {name=l6 lab=gnd}
-T {60 units, 0.1 mA each} 240 -200 0 0 0.2 0.2 {}
+T {60 units: 1 mA class AB at 40 uA (Aux2)} 240 -200 0 0 0.2 0.2 {}
 C {lab_pin.sym} 100 -100 0 0 {name=l7 lab=xd}
 C {sg13g2_pr/rppd.sym} 1090 -30 0 0 {name=Re w=5e-6 l=0.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=2}
 C {lab_pin.sym} 1090 0 0 0 {name=l8 lab=gnd}

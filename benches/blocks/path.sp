@@ -21,7 +21,7 @@ stage_1x and stage_2x at 28 GHz: collector admittance, centre-tap feed and compr
 * DRIVE
 * Available power of a 50 ohm source, in dBm, one level a step; the 25 ohm source of the 2x stage gets 3 dB more.
 .func vpk(p) {sqrt(0.4*exp(0.2302585*p))}
-.param p0=-24 p1=-12 p2=-10 p3=-8 p4=-6 p5=-5 p6=-4 p7=-3 p8=-2 p9=-1 p10=0 p11=1
+.param p0=-24 p1=-18 p2=-15 p3=-13 p4=-11 p5=-9 p6=-7 p7=-5 p8=-3 p9=-1 p10=0 p11=1
 .csparam p0={p0} p1={p1} p2={p2} p3={p3} p4={p4} p5={p5} p6={p6} p7={p7} p8={p8} p9={p9} p10={p10} p11={p11}
 Vamp amp 0 PWL(0 0 {tb} 0 {tb+tr} {vpk(p0)} {tb+1*ts} {vpk(p0)} {tb+1*ts+tr} {vpk(p1)} {tb+2*ts} {vpk(p1)}
 + {tb+2*ts+tr} {vpk(p2)} {tb+3*ts} {vpk(p2)} {tb+3*ts+tr} {vpk(p3)} {tb+4*ts} {vpk(p3)}
@@ -178,7 +178,7 @@ let nwin = floor(tw*f0)
 let twin = nwin*tper
 
 * pin list and per-fixture settings
-compose pin values $&p0 $&p1 $&p2 $&p3 $&p4 $&p5 $&p6 $&p7 $&p8 $&p9 $&p10 $&p11
+compose pin values ($&p0) ($&p1) ($&p2) ($&p3) ($&p4) ($&p5) ($&p6) ($&p7) ($&p8) ($&p9) ($&p10) ($&p11)
 let nst = length(pin)
 
 * quiescent window at the end of the bias time
@@ -271,17 +271,25 @@ foreach fx 1 2 3
     let k = k + 1
   end
 
-  * small-signal gain from the lowest level, output 1 dB point interpolated between steps
+  * Gain at the lowest level. The 1 dB point is taken against the highest gain of the sweep, because the
+  * class-AB drivers expand first, and interpolated between steps; it stays at the top level if not reached.
   let g0 = gain[0]
+  let gmax = vecmax(gain)
   let p1 = pout[nst-1]
   let found = 0
+  let past = 0
   let k = 1
   while k < nst
+    if gain[k-1] = gmax
+      let past = 1
+    end
     if found = 0
-      if gain[k] < g0 - 1
-        let fr = (gain[k-1] - g0 + 1)/(gain[k-1] - gain[k])
-        let p1 = pout[k-1] + fr*(pout[k] - pout[k-1])
-        let found = 1
+      if past = 1
+        if gain[k] < gmax - 1
+          let fr = (gain[k-1] - gmax + 1)/(gain[k-1] - gain[k])
+          let p1 = pout[k-1] + fr*(pout[k] - pout[k-1])
+          let found = 1
+        end
       end
     end
     let k = k + 1
@@ -289,6 +297,7 @@ foreach fx 1 2 3
   if $fx = 1
     echo "gain_main_db = $&g0"
     echo "op1db_main_dbm = $&p1"
+    echo "op1db_main_reached = $&found"
     echo "trough_main_v = $&trough"
     echo "peak_main_v = $&peak"
     echo "ct_sag_mv = $&ctk"
@@ -297,6 +306,7 @@ foreach fx 1 2 3
   if $fx = 2
     echo "gain_aux1_db = $&g0"
     echo "op1db_aux1_dbm = $&p1"
+    echo "op1db_aux1_reached = $&found"
     echo "trough_aux1_v = $&trough"
     echo "peak_aux1_v = $&peak"
     echo "ct_sag_aux1_mv = $&ctk"
@@ -305,6 +315,7 @@ foreach fx 1 2 3
   if $fx = 3
     echo "gain_aux2_db = $&g0"
     echo "op1db_aux2_dbm = $&p1"
+    echo "op1db_aux2_reached = $&found"
     echo "trough_aux2_v = $&trough"
     echo "peak_aux2_v = $&peak"
     echo "ct_sag_aux2_mv = $&ctk"

@@ -72,3 +72,65 @@ Currents are at tt, with slow_cold and fast_hot in parentheses.
 | ib_a2d | output | 39.2 uA (33.3, 46.0) to the Aux2 driver |
 | vdd | supply | 1.2 V (1.14 to 1.26 V), 94 uA of its own at tt |
 | gnd | ground | |
+
+## Path cores and stages
+
+Each path is a drawn core inside a SPICE stage. The cores `path_1x` (Main and Aux1) and `path_2x` (Aux2) hold only
+npn13G2 and rppd devices, because the layout script draws exactly what they hold:
+
+- a common-emitter driver of 30 unit emitters (60 in path_2x) with a 40 ohm emitter resistor, fed at its base
+  through a 1:30 replica that sets its current from `ib_drv`;
+- a differential output pair of 20 unit emitters a side (40 in path_2x), whose bias comes from a one-unit replica
+  on `rep` (1:40), with the replica between the two halves in the layout.
+
+`stage_1x` and `stage_2x` in `spice/stage.spice` add the input, neutralization and bypass capacitors, the driver
+damping load, the centre-tap bypass, the estimated wire loads (scaled by `wires`) and the base feed. Main's driver
+runs class A at 3 mA. The Aux drivers run at 1.2 and 2.4 mA, set by the bias generator and never moved by the
+adaptive bias, and go class AB with the drive.
+
+| Pin (core) | Direction | Level |
+|---|---|---|
+| b_drv | input | driver base, behind the input capacitor |
+| drv_c | output | driver collector, to the interstage primary at VCC |
+| e_drv | bidirectional | driver emitter, bypassed in the stage |
+| b_p, b_n | input | output-pair bases, from the interstage secondary |
+| c_p, c_n | output | output-pair collectors, to the combiner |
+| ib_drv | input | driver replica current, 100 uA for class A |
+| rep | input | output replica current, 105 uA for Main, from the adaptive bias for Aux |
+| gnd | ground | emitters and substrate |
+
+## Base feed
+
+`base_feed` holds the output-pair centre tap `ct` at the replica voltage on `rep`. A PMOS follower from `ct` folds
+through an NMOS cascode (gate on `rep`) into a PMOS diode, which a 4x PMOS mirrors to source `ct`. A matched PMOS
+level shift draws 2.5 uA from `rep`, which is part of the replica current. An NMOS gated by `rep` pulls the mirror
+node down while `ct` lags a rising `rep`. With EN low the mirror node goes to VDD, the sinks turn off and `ct` is
+pulled low. Each feed draws 26 to 64 uA from VDD. Its output impedance is about 300 ohm, so `ct` still sags by 65
+to 127 mV at the top of the drive, where the saturating pairs draw hundreds of uA of base current (`path_block`
+bench, schematic netlists, all three corners).
+
+| Pin | Direction | Level |
+|---|---|---|
+| rep | input | replica voltage, 0.5 to 0.95 V |
+| ct | output | centre-tap voltage, sources the pair's base current |
+| en | input | VDD CMOS, high is on |
+| vdd, gnd | supply | |
+
+## Adaptive bias
+
+The adaptive bias senses both Main collectors through a divider of two cap_cmim (23 fF over 13 fF a side, 9 fF of
+load on each collector). Two PMOS followers with their bulk on their source pick up the troughs of both sides, and a
+matched replica pair sits on a bias set by an rppd divider on VCC, so the threshold is a fixed share of VCC
+(0.27 VCC) and follows the rail. A degenerated NMOS pair amplifies the difference, and a 90 uA tail is steered into
+a PMOS ramp diode that always carries the floor. Separate unit PMOS outputs feed `rep_a1` (one unit) and `rep_a2`
+(two units), so Aux2 gets exactly twice Aux1's current. ib_ref sets the tails, the floor and the full scale of
+about 95 uA into `rep_a1`.
+
+| Pin | Direction | Level |
+|---|---|---|
+| sense_p, sense_n | input | Main collectors, 0.85 V DC, up to about 0.7 V peak |
+| vcc | input | collector rail, sets the threshold |
+| ib_ref | input | 10 uA reference from the bias generator |
+| en | input | VDD CMOS, high is on |
+| rep_a1, rep_a2 | output | Aux replica currents, floor to full scale, rep_a2 = 2 rep_a1 |
+| vdd, gnd | supply | 185 uA from VDD at tt with EN high |

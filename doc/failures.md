@@ -59,6 +59,31 @@ Each entry gives what was seen, its cause and the fix. Figures name the bench an
 - **Second transient failed to start.** After an `alter`, the next transient of the block bench stopped with
   "timestep too small". Fix: `reset` between the two transients.
 
+## Base feed
+
+The centre taps of the output pairs are sourced by `base_feed`, a PMOS loop around the replica voltage. Figures
+from the `path_block` bench on the schematic netlists.
+
+- **Plain flipped-voltage follower left ct 21 mV over rep and overshot to 0.99 V on wake.** The follower sat near
+  triode, and its gate, pulled to VDD while off, was released by only 2.5 uA. Fix: no pull-up on that gate.
+- **The follower failed at fast_hot.** Its output device's gate sits at VDD - Vsg, about 0.88 V, above ct at
+  0.69 V. Fix: the follower folds through an NMOS cascode whose gate is on rep.
+- **A Miller-compensated two-stage feed needed 300 to 400 fF and a 40 uA bleed for 60 degrees of phase margin, and
+  woke in 10 ns with 100 mV of overshoot.** The compensation capacitor slews at the tail current. Fix: a
+  diode-loaded mirror, so that ct is the dominant pole.
+- **Mirror output slew-limited at 0.2 V/ns.** It is class A, capped at four times its sink. Fix: an NMOS from the
+  mirror node to ct, gated by rep, pulls the mirror down while ct lags.
+- **Feed wake-up of tens of ns.** 2 um sink gates (about 1 pF) hung on a 5 uA diode. Fix: 0.5 um sinks and a
+  10 uA reference.
+- **Pair at 3.3 mA instead of 4.2 mA.** ct sat 6 mV under rep. Fix: the follower cut from 12 to 10 units of the
+  level shift.
+- **Still open: ct sags 65 to 127 mV at the top of the drive** (1x and 2x, all three corners), against 10 mV. The
+  bases draw hundreds of uA of rectified current once the collectors saturate, and the feed's output impedance is
+  about 300 ohm with its current capped at four times its 30 uA sink. A 45 uA sink cut the sag at fast_hot from
+  99 to 76 mV but raised the Main collector peak to 1.70 V, so it was reverted.
+- **Still open: ct rise after a rep step is 0.7 to 3.3 ns**, against 0.3 ns, set by the output pole (the mirror's
+  transconductance into about 0.75 pF of ct load) at tens of uA of standing current.
+
 ## Bias generator
 
 - **Core did not start on EN rising.** The kick release sensed a node that floats up to vdd while EN is low, so the
@@ -74,6 +99,8 @@ Each entry gives what was seen, its cause and the fix. Figures name the bench an
   20.9 uA.
 
 ## Adaptive bias
+
+First cut (ramp driven into the Aux replicas, detector at the Main splitter port):
 
 - **Outputs came on at 20 mV.** Threshold current sinks at the output pins kept the ramp diode alive below
   threshold, and with replica loads the pins sit near 0 V, where the short output PMOS leak through DIBL. Fix: the
@@ -98,6 +125,30 @@ Each entry gives what was seen, its cause and the fix. Figures name the bench an
   not reached at the Aux bases.
 - **Floor gate too slow.** 8/1 um floor devices fed by a 5 uA diode left about 450 fF on the gate, which took over
   60 ns to settle. Fix: 2/0.5 um units with a four-unit diode at 20 uA, settling in 3.8 ns.
+
+Second cut (detector on the Main collectors, threshold tied to VCC, fast steering ramp), all figures from the
+`adaptive_block` bench on the schematic netlist:
+
+- **VCC-to-current converter never conducted.** A resistor from vcc into the source of an NMOS sat at VCC with
+  zero current, because both pushed current into the same node. Fix: the threshold is a tap ratio of an rppd
+  divider on vcc, which follows the rail and is flat in temperature.
+- **Stacked levels did not fit.** NMOS followers with body effect plus an NMOS steering pair and tail needed a
+  replica bias near 1.15 V. Fix: PMOS followers with their bulk on their source, sensing the collector troughs.
+- **Detector bias took about 6 ns to settle.** The 300 kohm divider and 40 kohm bias resistors let the bias drift
+  through the staircase. Fix: a 75 kohm divider and 10 kohm bias resistors, about 0.6 ns.
+- **Ramp far too shallow.** The steering pair alone spread 10 to 90% of full scale over about 0.25 VCC of collector
+  amplitude. Fix: a degenerated NMOS gain stage ahead of the steering pair.
+- **Cross-coupled PMOS-load gain stage latched at rest.** One output sat at VDD, which gave 1 ns of dead time and
+  a 3.5 ns creeping settle. Fix: resistive loads, so the swing is bounded and the gain is a resistor ratio.
+- **Reference mirror and PMOS bias nodes too slow.** L = 1 um sinks put about 450 fF on ib_ref, and the PMOS bias
+  node carried 60 fF on 5 uA, so the tails came on about 5 ns after EN and the outputs gave 20 to 30 uA meanwhile.
+  Fix: L = 0.5 um devices at higher current. A glitch of about 20 uA for 1 ns remains at slow_cold.
+- **Hold capacitors slowed the detector.** 20 fF on the detector outputs added delay. Fix: removed; the gain stage
+  filters the ripple.
+- **Floor 1.6 to 2% of full scale at fast_hot.** Short-channel PMOS at uA currents mirror the floor 1.8 times.
+  Fix, partial: a smaller floor current.
+- **Off current read during the replica discharge.** Fix: the window moved to 21 to 25 ns after EN falls, past
+  the 6 ns discharge of the replica node.
 
 ## Whole amplifier
 
