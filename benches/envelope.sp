@@ -5,7 +5,7 @@ harka two-tone envelope at the compression input
 * from a null, so the drive has no step.
 .param f0 = 28e9
 .param spacing = 200e6
-.param pin_pep = 2
+.param pin_pep = 1
 .param t_wake = 2n
 .param beats = 3
 .param t_step = 2p

@@ -5,7 +5,7 @@ harka wake-up from enable
 * tran bench at tt.
 .param f0 = 28e9
 .param pin = -10
-.param pin_bo = -6
+.param pin_bo = -8
 .param run_bo = 0
 .param t_enable = 2n
 .param t_stop = 24n

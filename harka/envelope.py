@@ -68,21 +68,21 @@ def path_delay(grid, output, beats, spacing, longest=300e-12):
 
 
 def centre_lag(grid, bias, beats, spacing, delay):
-    """Lag of the middle of each rise and fall of a bias node behind the envelope peak (delayed by delay)."""
-    lags = []
-    for beat_start in beats:
-        inside = (grid >= beat_start + delay) & (grid <= beat_start + delay + 1 / spacing)
-        times, values = grid[inside], bias[inside]
-        low, high = np.nanmin(values), np.nanmax(values)
-        if high - low < 1e-3:
-            raise ValueError(f"the bias node moves only {1e3 * (high - low):.3g} mV over a beat")
-        middle = (low + high) / 2
-        above = np.flatnonzero(values >= middle)
-        first, last = above[0], above[-1]
-        up = np.interp(middle, [values[first - 1], values[first]], [times[first - 1], times[first]])
-        down = np.interp(middle, [values[last + 1], values[last]], [times[last + 1], times[last]])
-        lags.append((up + down) / 2 - (beat_start + delay + 0.5 / spacing))
-    return lags
+    """Lag of a bias node behind the envelope (delayed by delay), from the peak of their cross-correlation over the
+    beats, searched within 0.4 of a beat either way."""
+    first, last = beats[0], beats[-1] + 1 / spacing
+    inside = (grid >= first) & (grid < last) & np.isfinite(bias)
+    times, values = grid[inside], bias[inside]
+    if not np.ptp(values) >= 1e-3:
+        raise ValueError(f"the bias node moves only {1e3 * np.ptp(values):.3g} mV over the beats")
+    values = values - np.mean(values)
+    step = times[1] - times[0]
+    candidates = np.arange(-0.4 / spacing, 0.4 / spacing, step)
+    scores = []
+    for lag in candidates:
+        envelope = np.abs(np.sin(math.pi * spacing * (times - first - delay - lag)))
+        scores.append(np.sum(values * (envelope - np.mean(envelope))))
+    return [float(candidates[int(np.argmax(scores))])]
 
 
 def analyse(folder, deck_path):
