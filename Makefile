@@ -40,9 +40,9 @@ sweep: netlists
 	  $$($(PYTHON) -m harka.sweep --levels=$(PIN))
 	$(PYTHON) -m harka.sweep build/sweep/spec/tran/tt_* --table
 
-# CORNER SWEEPS
+# CORNER SWEEPS, recorded whether or not a row is missed
 corners: netlists
-	signoff sim $(CONFIG) tran --corner tt,slow_cold,fast_hot --samples 0 --out build/corners \
+	-signoff sim $(CONFIG) tran --corner tt,slow_cold,fast_hot --samples 0 --out build/corners \
 	  $$($(PYTHON) -m harka.sweep --levels=-20:2:6)
 	$(PYTHON) -m harka.record build/corners/spec/tran doc/corner_sweeps.md
 

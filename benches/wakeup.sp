@@ -8,7 +8,7 @@ harka wake-up from enable
 .param pin_bo = -8
 .param run_bo = 0
 .param t_enable = 2n
-.param t_stop = 24n
+.param t_stop = 28n
 .param t_step = 2p
 .csparam f0 = {f0}
 .csparam t_enable = {t_enable}

@@ -11,7 +11,7 @@ FIGURES = ["gain_low_db", "op1db_dbm", "pae_bo_pct", "main_load_dev_pct", "main_
 
 
 def section(folder):
-    name = folder.name
+    name = folder.name.split("_pin_low")[0]
     lines = [f"## {name}", ""]
     try:
         figures, table = sweep.analyse(folder, folder / "run.sp")

@@ -17,7 +17,8 @@ of that loop. The Mp gate is the VBE/R mirror gate, and each flat output pairs a
 transistor on it.
 
 - ib_ref is Mrp plus Mrc, the reference for the adaptive bias threshold.
-- ib_md, ib_a1d and ib_a2d repeat the ib_ref pair 10, 2 and 4 times.
+- ib_md, ib_a1d and ib_a2d repeat the ib_ref pair 10, 4 and 8 times (3 mA, 1.2 mA and 2.4 mA of driver current
+  through the 1:30 replicas).
 - ib_mo is Mmo alone, 25 units and so exactly 5 times M1.
 
 Cw1 to Cw8 are wire-capacitance estimates. They stay in the schematic until the block is drawn.
@@ -33,8 +34,8 @@ figures are averages from 80 to 100 ns.
 | ib_md | 97.1 uA | 82.2 uA | 114.2 uA |
 | ib_mo | 104.7 uA | 75.8 uA | 144.2 uA |
 | ib_ref | 10.19 uA | 8.88 uA | 11.75 uA |
-| ib_a1d | 19.6 uA | 16.7 uA | 23.0 uA |
-| ib_a2d | 39.2 uA | 33.3 uA | 46.0 uA |
+| ib_a1d | 39.1 uA | 33.1 uA | 45.9 uA |
+| ib_a2d | 78.1 uA | 66.2 uA | 91.7 uA |
 | ib_ref voltage into 40 kohm | 400 mV | 380 mV | 420 mV |
 | VDD current, outputs excluded | 94 uA | 73 uA | 124 uA |
 
@@ -51,8 +52,8 @@ Ma's current reaches the VBE/R branch, and Mr discharges the kick gate to end th
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | EN edge to core current within 10% | 2.3 ns | 1.8 ns | 1.7 ns |
-| EN edge to ib_ref within 10% | 9.8 ns | 15.4 ns | 9.2 ns |
-| Peak core current during the kick | 50.7 uA | 34.8 uA | 69.7 uA |
+| EN edge to ib_ref within 10% | 10.9 ns | 16.7 ns | 10.5 ns |
+| Peak core current during the kick | 50.3 uA | 34.6 uA | 68.8 uA |
 
 The two planted faults in `tests/faults` break this sequence. pullup_gate_on_ground leaves Mpg on with EN high, and
 kick_disconnected takes the Mk drain off the mirror gate. With either one a hand run of the startup bench at tt
@@ -68,8 +69,8 @@ Currents are at tt, with slow_cold and fast_hot in parentheses.
 | ib_md | output | 97.1 uA (82.2, 114.2) to the Main driver |
 | ib_mo | output | 104.7 uA (75.8, 144.2), PTAT, to the Main output-pair replica |
 | ib_ref | output | 10.19 uA (8.88, 11.75) to the adaptive bias reference |
-| ib_a1d | output | 19.6 uA (16.7, 23.0) to the Aux1 driver |
-| ib_a2d | output | 39.2 uA (33.3, 46.0) to the Aux2 driver |
+| ib_a1d | output | 39.1 uA (33.1, 45.9) to the Aux1 driver |
+| ib_a2d | output | 78.1 uA (66.2, 91.7) to the Aux2 driver |
 | vdd | supply | 1.2 V (1.14 to 1.26 V), 94 uA of its own at tt |
 | gnd | ground | |
 

@@ -20,5 +20,59 @@ is taken. The step is set by the truncation-error control, not by the maximum st
 2 ps), which is why 2 ps saves little time. A run with `reltol=1e-3` was 2.4 times faster but moved the gain at
 -20 dBm by 1.05 dB and the back-off PAE by 2 points, so the sign-off tolerance stays.
 
+Each drive step of the tran bench lasts 3.5 ns, after 2 ns with no drive, and its figures come from its last 1 ns;
+settle_db compares that window with the one before it. A tran run then takes about 10 CPU-minutes, which keeps the
+eleven runs of CI (three corners and eight mismatch samples) inside its budget. With 4 ns steps the sign-off run
+gave the same pass or fail on every row; the steps other than the Aux turn-on settle to 0.04 dB or better at tt,
+while the turn-on step does not settle at any length we could afford (see the pending list).
+
 Phasors are read between the simulator's points, which loses 0.09 dB of amplitude at 2 ps a point and 28 GHz.
 Every node loses the same, so `harka.sweep` scales the RF powers of each window by what the source lost there.
+
+## Crossed corners
+
+The ranges of the specification also allow corners that the three locked ones do not cover. We ran the shortest
+bench of each block once at four of them, outside CI, with `make crossed` (`benches/crossed.toml`, schematic
+netlists of this landing, one run a bench and corner):
+
+| Corner | Process | Passives and HBT | VDD | VCC | Temperature |
+|---|---|---|---|---|---|
+| fast_cold_low | ff | res, cap bcs, hbt bcs | 1.14 V | 0.81 V | -20 C |
+| slow_hot_high | ss | res, cap wcs, hbt wcs | 1.26 V | 0.89 V | 85 C |
+| fast_devices_slow_passives | ff | res, cap wcs, hbt bcs | 1.2 V | 0.85 V | 27 C |
+| slow_devices_fast_passives | ss | res, cap bcs, hbt wcs | 1.2 V | 0.85 V | 27 C |
+
+| Bench and figure | fast_cold_low | slow_hot_high | fast_dev slow_pass | slow_dev fast_pass |
+|---|---|---|---|---|
+| bias_block: core current | 18.8 uA | 23.3 uA | 19.4 uA | 22.8 uA |
+| bias_block: Main driver reference ib_md | 106.8 uA | 89.3 uA | 91.8 uA | 105.3 uA |
+| bias_block: ib_ref | 11.5 uA | 9.2 uA | 9.6 uA | 11.1 uA |
+| bias_block: off current | 0.043 uA | 0.046 uA | 0.054 uA | 0.041 uA |
+| startup: core current after the EN edge | 18.8 uA | 23.2 uA | 19.4 uA | 22.7 uA |
+| quiescent: power | 8.41 mW | 11.31 mW | 8.89 mW | 10.79 mW |
+| path_block: Main gain at the lowest drive | 26.2 dB | 18.5 dB | 26.0 dB | 19.1 dB |
+| path_block: Main collector trough | 0.114 V | 0.161 V | 0.122 V | 0.137 V |
+| path_block: Main collector peak | 1.564 V | 1.524 V | **1.645 V** | 1.438 V |
+| path_block: centre-tap sag at the top | -96 mV | -113 mV | -110 mV | -110 mV |
+| adaptive_block: turn-on amplitude / VCC | 0.664 | 0.666 | 0.664 | 0.665 |
+| adaptive_block: Aux replica 10 to 90% rise | 0.25 ns | 0.28 ns | 0.24 ns | 0.28 ns |
+| adaptive_block: VDD current, EN high | 185 uA | 184 uA | 188 uA | 182 uA |
+| turn_on: Main 1 dB input less turn-on input | timed out | **-2.45 dB** | **8.87 dB** | **0.00 dB** |
+
+What failed there:
+
+- **Turn-on tracking fails at three crossed corners.** The adaptive bias's own threshold stays at 0.664 to 0.666
+  VCC everywhere, so the spread comes from the amplifier: Main's own 1 dB input moves from -5.6 to -7.7 dBm, and at
+  slow_hot_high and slow_devices_fast_passives the Aux bias never reaches more than 33 to 44 uA of its 95 uA full
+  scale inside the sweep, so its tenth-of-top point moves with it. At fast_devices_slow_passives the 5% floor of
+  the adaptive bias outputs sits close to the tenth of top, so the point is read 9 dB early. The own row
+  `turn_on_tracking` holds this at the three locked corners and is on the pending list; the crossed cases are
+  listed there too. At fast_cold_low the turn_on run did not finish inside its 12 minutes while the machine ran
+  the whole sign-off beside it, so that case has no figure.
+- **Main collector peak 1.645 V at fast devices with slow passives** in the path block bench, over the 1.6 V of the
+  specification, the same mechanism as at fast_hot (trough near 0.12 V, no designed swing limit yet).
+- The bias generator, start-up, quiescent power and the adaptive bias's own threshold and speed hold at every
+  crossed corner.
+
+No crossed corner is a configured corner of `signoff/harka.toml`: each one would rerun every row without a corners
+list, about 45 CPU-minutes a corner, which CI cannot carry.

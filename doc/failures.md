@@ -152,16 +152,29 @@ Second cut (detector on the Main collectors, threshold tied to VCC, fast steerin
 
 ## Whole amplifier
 
-- **OP1dB reads 4.7 dBm at tt, under the 7 dBm of the specification.** The Main path compresses from about -8 dBm
-  input, and the Aux paths switch in a step or two later and all at once. In the tran bench at tt they draw nothing
-  at -4 dBm and more than Main's current at -2 dBm, where the output jumps to 11.8 dBm. So the first 1 dB drop of
-  gain comes before the Aux paths help. Three settings of the adaptive-bias threshold resistor were run in the tran
-  bench at tt: 18 um (turn-on at 60 mV at rf_sense in the block bench) gave 4.67 dBm, 11 um 4.67 dBm, and 7 um
-  4.75 dBm, each moving the Aux step earlier by about one 2 dB step without filling the dip. The cause is the Aux
-  gain at turn-on rather than the threshold. With equal drive and the same cell, Aux1 delivers 27 mA against Main's
-  16 mA at -2 dBm (threshold at 11 um), while Aux2, voltage-limited at a load above its design value, delivers only
-  1.2 times Aux1. The row stays open, with the threshold back at 18 um, whose corner spread the block bench has
-  checked.
+- **First cut: OP1dB read 4.7 dBm at tt from unsettled steps.** The tran bench stepped the drive every 1.5 ns
+  while the Aux bias took over 6 ns, so every large-signal figure came from a half-finished turn-on. The settled
+  5 ns-step bench gives 13.08 dBm, 17.1% and a Main load change of 34.8% on the same netlists (tran bench at tt,
+  first-cut cells). Fix: the settled bench with its own settle_db row, and the second cut below.
+- **Second cut: Aux gain 14 dB under Main's.** With the Aux drivers at 0.47 and 0.96 mA the path_block bench gave
+  8.8 dB of Aux gain against 22.5 dB for Main at the lowest drive, and in the amplifier Aux1 delivered 74% of
+  Main's current at +6 dBm. Fix: Aux drivers at 1.2 and 2.4 mA. The tran bench at tt then shows equal Aux1 and
+  Aux2 drive at the driver collectors at every level.
+- **Second cut: Aux2 drive 1.6 times Aux1's.** The splitter had been tuned against class-A path inputs. Fix: the
+  splitter search reruns against the measured inputs of the new stages, Aux off and on (`splitter_search`).
+- **Second cut: Main back-off reactance -33 ohm.** The baluns leave a capacitive Main port. Fix: a centre-tapped
+  choke across the Main collectors, which also returns the second harmonic, and the balun ratios set again on the
+  combiner bench (1.8 for B1, 1.4 for B2). The tran bench at tt reads -10.5 ohm.
+- **Still open: the Aux turn-on step does not settle in 4 ns.** At tt the Aux bases take about 1 ns to start and
+  2 ns more to rise once the Main swing crosses the threshold, and the Main swing dips as the Aux come in, so the
+  bias rings for another step (settle_db 1.04 dB at -8 dBm, tran bench at tt, schematic). The two-tone bench shows
+  the same as a lag of about 1.75 ns and 3.2 dB between rising and falling envelope. The adaptive bias itself rises
+  in 0.2 ns in its block bench; the slow parts are its start near the threshold, its 2.6 ns release and the base
+  feed's 1 to 3 ns rise.
+- **Still open: turn-on 3.1 to 4.1 dB below Main's own 1 dB input at tt.** Raising the threshold from 0.25 to
+  0.27 VCC moved the turn-on input by 0.2 dB, and a larger shunt in the sense divider (13 fF, then 17 fF) by 0.4
+  and 0.3 dB more, because the Main swing compresses there. With 17 fF the Aux bias reached only 40% of its full
+  scale at the top of the sweep, so 13 fF is kept (turn_on bench at tt, schematic).
 
 ## Planted faults
 
