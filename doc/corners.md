@@ -22,9 +22,10 @@ is taken. The step is set by the truncation-error control, not by the maximum st
 
 Each drive step of the tran bench lasts 3.5 ns, after 2 ns with no drive, and its figures come from its last 1 ns;
 settle_db compares that window with the one before it. A tran run then takes about 10 CPU-minutes, which keeps the
-eleven runs of CI (three corners and eight mismatch samples) inside its budget. With 4 ns steps the sign-off run
-gave the same pass or fail on every row; the steps other than the Aux turn-on settle to 0.04 dB or better at tt,
-while the turn-on step does not settle at any length we could afford (see the pending list).
+eleven tran runs of CI (three corners and eight mismatch samples) near its budget. In the tt sweep of `make
+corners` every step settles to 0.03 dB or better except the Aux turn-on step (1.19 dB) and the one after it
+(0.20 dB), which no step length that CI can afford would settle (see the pending list). A sign-off run with 4 ns
+steps, made before this landing, missed the same rows.
 
 Phasors are read between the simulator's points, which loses 0.09 dB of amplitude at 2 ps a point and 28 GHz.
 Every node loses the same, so `harka.sweep` scales the RF powers of each window by what the source lost there.

@@ -183,3 +183,7 @@ Second cut (detector on the Main collectors, threshold tied to VCC, fast steerin
   gate starts at ground and the PMOS conduct as the supply rises. The kick matters on EN rising with the supply up,
   which the start-up row does not exercise. The planted fault is therefore the EN-gated pull-up with its gate on
   ground, which holds the core off after power-up (0.00002 uA at tt).
+  Fix: the start-up bench now ramps the supplies with EN held low, which parks the core in its zero-current state
+  with the mirror gates at VDD, and raises EN with a 0.1 ns edge afterwards. The kick left unconnected
+  (`kick_disconnected`) is now caught: a hand run of the startup bench at tt read 8.5e-5 uA with it, against
+  20.9 uA without.
