@@ -10,7 +10,7 @@ harka 28 GHz power sweep
 .param pin_step = 2
 .param steps = 10
 .param t_wake = 2n
-.param t_dwell = 3.5n
+.param t_dwell = 3n
 .param t_window = 1n
 .param t_step = 2p
 .param pin_bo = -10

@@ -10,7 +10,7 @@ harka Aux turn-on against Main compression
 .param pin_step = 2
 .param steps = 9
 .param t_wake = 2n
-.param t_dwell = 3n
+.param t_dwell = 2.5n
 .param t_window = 1n
 .param t_step = 2p
 .csparam t_wake = {t_wake}

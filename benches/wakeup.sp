@@ -7,8 +7,8 @@ harka wake-up from enable
 .param pin = -10
 .param pin_bo = -8
 .param run_bo = 0
-.param t_enable = 2n
-.param t_stop = 28n
+.param t_enable = 0.5n
+.param t_stop = 25n
 .param t_step = 2p
 .csparam f0 = {f0}
 .csparam t_enable = {t_enable}

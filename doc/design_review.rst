@@ -214,7 +214,7 @@ Review of the revised plan
    * - P1
      - high
      - Settled 8 ns steps make CI near 390 CPU-minutes.
-     - -20 dBm, then -12 to +6 dBm in 2 dB steps of 3.5 ns; the whole sweep in ``make corners``.
+     - -20 dBm, then -12 to +6 dBm in 2 dB steps of 3 ns; the whole sweep in ``make corners``.
      - ``.ci/run`` prints wall and CPU time; ``settle`` row; the step comparison in ``doc/corners.md``.
    * - P2
      - high

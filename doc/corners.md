@@ -20,12 +20,12 @@ is taken. The step is set by the truncation-error control, not by the maximum st
 2 ps), which is why 2 ps saves little time. A run with `reltol=1e-3` was 2.4 times faster but moved the gain at
 -20 dBm by 1.05 dB and the back-off PAE by 2 points, so the sign-off tolerance stays.
 
-Each drive step of the tran bench lasts 3.5 ns, after 2 ns with no drive, and its figures come from its last 1 ns;
-settle_db compares that window with the one before it. A tran run then takes about 10 CPU-minutes, which keeps the
-eleven tran runs of CI (three corners and eight mismatch samples) near its budget. In the tt sweep of `make
-corners` every step settles to 0.03 dB or better except the Aux turn-on step (1.19 dB) and the one after it
-(0.20 dB), which no step length that CI can afford would settle (see the pending list). A sign-off run with 4 ns
-steps, made before this landing, missed the same rows.
+Each drive step of the tran bench lasts 3 ns, after 2 ns with no drive, and its figures come from its last 1 ns;
+settle_db compares that window with the one before it. The clean-clone CI run with 3.5 ns steps took 196
+CPU-minutes, over the 180 that CI may take, so the steps were cut to 3 ns, the wake-up runs to 25 ns and the
+turn_on steps to 2.5 ns. In the tt sweep of `make corners` (3.5 ns steps) every step settled to 0.03 dB or better
+except the Aux turn-on step (1.19 dB) and the one after it (0.20 dB), which no step length that CI can afford would
+settle (see the pending list). Sign-off runs with 4 ns and 3.5 ns steps missed the same rows.
 
 Phasors are read between the simulator's points, which loses 0.09 dB of amplitude at 2 ps a point and 28 GHz.
 Every node loses the same, so `harka.sweep` scales the RF powers of each window by what the source lost there.

@@ -165,6 +165,12 @@ Second cut (detector on the Main collectors, threshold tied to VCC, fast steerin
 - **Second cut: Main back-off reactance -33 ohm.** The baluns leave a capacitive Main port. Fix: a centre-tapped
   choke across the Main collectors, which also returns the second harmonic, and the balun ratios set again on the
   combiner bench (1.8 for B1, 1.4 for B2). The tran bench at tt reads -10.5 ohm.
+- **Wake-up slowed from 8.9 to 15.4 ns at tt.** The driver currents now follow the temperature-flat reference,
+  whose VBE/R loop settles to 10% in 11 ns (17 ns at slow_cold, bias_block bench), where the PTAT core took 2 ns.
+  A 24 ns wake-up run then ended before the tt output had settled, and the post script refused it. Smaller loop
+  capacitors (Cx of 13 fF and 7 fF against 24 fF) gained only 1 to 3 ns. Fix for now: 28 ns runs, which show
+  15.4 ns at tt and 17.3 ns at the back-off input (sign-off run of this landing), inside the 20 ns limit but with
+  little margin.
 - **Still open: the Aux turn-on step does not settle in 4 ns.** At tt the Aux bases take about 1 ns to start and
   2 ns more to rise once the Main swing crosses the threshold, and the Main swing dips as the Aux come in, so the
   bias rings for another step (settle_db 1.04 dB at -8 dBm, tran bench at tt, schematic). The two-tone bench shows
