@@ -56,10 +56,10 @@ The model is not built, so no figure comes from it. The corner sweeps behind the
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
 | S21, least over 26 to 30 GHz | at least 6 dB | 11.4 | 7.9 | 12.5 | met |
-| OP1dB at 28 GHz | at least 7 dBm | 12.0 | 10.3 | 12.9 | met |
-| PAE 6 dB below OP1dB | at least 8% | 14.1 | 11.5 | 17.2 | met |
-| PAE 6 dB below OP1dB, 8 mismatch samples at tt | at least 8% | 12.6 to 15.2 | | | met |
-| Main load, change of the real part up to OP1dB | at most 20% | 10.9 | | | met |
+| OP1dB at 28 GHz | at least 7 dBm | 12.0 | 10.4 | 12.9 | met |
+| PAE 6 dB below OP1dB | at least 8% | 14.5 | 11.5 | 16.5 | met |
+| PAE 6 dB below OP1dB, 8 mismatch samples at tt | at least 8% | 13.1 to 14.7 | | | met |
+| Main load, change of the real part up to OP1dB | at most 20% | 12.5 | | | met |
 | Wake-up from EN | at most 20 ns | 15.4 | 15.6 | 12.8 | met |
 | Shutdown current | at most 5 uA | | | 0.71 | met |
 | Quiescent power | at most 14 mW | 9.77 | | | met |
@@ -73,22 +73,22 @@ The model is not built, so no figure comes from it. The corner sweeps behind the
 | Lower -3 dB edge of S21 (stretch) | at most 25 GHz | 24.3 | | | met |
 | Upper -3 dB edge of S21 (stretch) | at least 32 GHz | 31.97 | | | missed |
 | Combiner alone, Main load against R_opt (own) | at most 10% | 5.1 | | | met |
-| Main reactance at back-off (own) | within 15 ohm | -10.2 | | | met |
-| Aux2 over twice Aux1, worst step from turn-on (own) | 0.85 to 1.15 | 0.45 | | | open |
+| Main reactance at back-off (own) | within 15 ohm | -10.0 | | | met |
+| Aux2 over twice Aux1, worst step from turn-on (own) | 0.85 to 1.15 | 0.72 | | | open |
 | Aux2 phase against Aux1, worst step (own) | 80 to 100 deg | 119.9 | | | open |
-| Settling of every drive step (own) | at most 0.05 dB | 1.18 | 0.18 | 1.19 | open |
-| Gain ripple from -20 dBm to OP1dB (own) | at most 1 dB | 2.20 | 1.14 | 1.34 | open |
+| Settling of every drive step (own) | at most 0.05 dB | 0.96 | 1.54 | 1.62 | open |
+| Gain ripple from -20 dBm to OP1dB (own) | at most 1 dB | 2.38 | 1.06 | 1.64 | open |
 | Wake-up at the back-off input (own) | at most 20 ns | 17.3 | 15.6 | 12.9 | met |
-| Turn-on below Main's own 1 dB input (own) | 1 to 3 dB | 3.51 | 2.39 | 3.78 | open |
+| Turn-on below Main's own 1 dB input (own) | 1 to 3 dB | 3.44 | 2.34 | 3.61 | open |
 | Aux base lag behind a 200 MHz envelope (own) | at most 0.3 ns | 1.75 | 2.0 | 1.53 | open |
 | Gain, rising against falling envelope (own) | at most 0.5 dB | 3.19 | 1.52 | 3.54 | open |
-| Largest gain dip below OP1dB (own stretch) | at most 0.5 dB | 2.20 | 0.86 | 1.34 | missed |
-| Largest non-harmonic output line (own) | at most -40 dBc | -75.1 | -67.1 | -76.3 | met |
+| Largest gain dip below OP1dB (own stretch) | at most 0.5 dB | 2.38 | 0.75 | 1.64 | missed |
+| Largest non-harmonic output line (own) | at most -40 dBc | -75.4 | -65.6 | -76.4 | met |
 
 Every binding row of the specification is met at every corner on the schematic except the collector peak at
 fast_hot, where no swing limit is designed yet. The own rows that hold the revised plan's large-signal behaviour
 are mostly open: the Aux turn-on is too abrupt and too slow, so the step where the Aux paths come in does not settle,
-the gain rises by up to 2.2 dB there, and the Aux bases follow a 200 MHz envelope 1.5 to 2 ns late. Each open row
+the gain rises by up to 2.4 dB there, and the Aux bases follow a 200 MHz envelope 1.5 to 2 ns late. Each open row
 is on the pending list with its cause, and `doc/failures.md` records what was tried.
 
 ## Set-up and use

@@ -25,7 +25,8 @@ settle_db compares that window with the one before it. The clean-clone CI run wi
 CPU-minutes, over the 180 that CI may take, so the steps were cut to 3 ns, the wake-up runs to 25 ns and the
 turn_on steps to 2.5 ns. In the tt sweep of `make corners` (3.5 ns steps) every step settled to 0.03 dB or better
 except the Aux turn-on step (1.19 dB) and the one after it (0.20 dB), which no step length that CI can afford would
-settle (see the pending list). Sign-off runs with 4 ns and 3.5 ns steps missed the same rows.
+settle (see the pending list). Sign-off runs with 4 ns and 3.5 ns steps missed the same rows, apart from the wake-up rows, whose runs were 24 ns
+long in the first and too short to show the output settled at tt.
 
 Phasors are read between the simulator's points, which loses 0.09 dB of amplitude at 2 ps a point and 28 GHz.
 Every node loses the same, so `harka.sweep` scales the RF powers of each window by what the source lost there.
