@@ -164,8 +164,7 @@ def analyse(folder, deck_path):
     if 2 * periods / f0 > dwell:
         raise ValueError("two windows do not fit in one step")
     volts = {"vcc": params["vcc"], "vdd": params["vdd"]}
-    shunts = {"main": params.get("cout_main", 0.0) / 2, "aux1": params.get("cout_aux1", 0.0) / 2,
-              "aux2": params.get("cout_aux2", 0.0) / 2}
+    shunts = {"main": params["cout_main"] / 2, "aux1": params["cout_aux1"] / 2, "aux2": params["cout_aux2"] / 2}
     sweep = raw.last(folder / "tran.raw", "transient")
     backoff = raw.last(folder / "tran_bo.raw", "transient")
 
