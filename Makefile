@@ -28,20 +28,27 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_subckt 1' -o build/xschem $<
 	@grep -q '^\*\*\.subckt $*' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
-# TYPICAL RUN
-typ: netlists
-	signoff sim $(CONFIG) sp tran --corner tt --samples 0 --out build/typ
+# The schematic cores with their estimated wire loads, and the device capacitance that the combiner takes up
+# for them (path block bench, schematic)
+SCHEMATIC := --schematic --at wires=1 --at cout_main=88.1f --at cout_aux1=79.2f --at cout_aux2=158.8f
+
+# TYPICAL RUN, on the extracted cores, with the Main load of the schematic cores beside it
+typ: netlists layout
+	-signoff sim $(CONFIG) sp tran --corner tt --samples 0 --out build/typ
+	-signoff sim $(CONFIG) tran --corner tt --samples 0 $(SCHEMATIC) --out build/typ_schematic
 	@mkdir -p run
 	$(PYTHON) -m harka.sparams build/typ/spec/sp/tt --s2p run/harka.s2p
 	$(PYTHON) -m harka.sweep build/typ/spec/tran/tt --table
+	@echo "schematic Main load:"
+	$(PYTHON) -m harka.sweep build/typ_schematic/spec/tran/tt_* --table | grep -E "^netlist|main_load|main_reactance"
 
-sweep: netlists
+sweep: netlists layout
 	signoff sim $(CONFIG) tran --corner tt --samples 0 --out build/sweep --at f0=$(FREQ) \
 	  $$($(PYTHON) -m harka.sweep --levels=$(PIN))
 	$(PYTHON) -m harka.sweep build/sweep/spec/tran/tt_* --table
 
 # CORNER SWEEPS, recorded whether or not a row is missed
-corners: netlists
+corners: netlists layout
 	-signoff sim $(CONFIG) tran --corner tt,slow_cold,fast_hot --samples 0 --out build/corners \
 	  $$($(PYTHON) -m harka.sweep --levels=-20:2:6)
 	$(PYTHON) -m harka.record build/corners/spec/tran doc/corner_sweeps.md

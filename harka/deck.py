@@ -34,3 +34,12 @@ def parameters(path, seen=None):
             except ValueError:
                 pass
     return found
+
+
+def netlist(folder):
+    """Which netlist a signoff sim run folder simulated, from the headers of its cells.spice."""
+    text = (Path(folder) / "cells.spice").read_text(errors="replace")
+    extracted = re.findall(r"(?m)^\* (\w+), extracted by ", text)
+    if extracted:
+        return f"extracted layout of {', '.join(extracted)}, schematics of the other cells"
+    return "schematics of every cell"

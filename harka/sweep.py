@@ -246,6 +246,7 @@ def main(argv=None):
         print(f"harka.sweep: {error}", file=sys.stderr)
         return 1
     if args.table:
+        print(f"netlist: {deck.netlist(args.folder)}")
         print(f"{'Pin dBm':>8} {'Pout dBm':>9} {'gain dB':>8} {'PAE %':>7} {'Re Zmain':>9} {'Im Zmain':>9} "
               f"{'settle dB':>9} {'Ia1 mA':>7} {'Ia2 mA':>7}")
         for pin, pout, gain, efficiency, z, settle, aux1, aux2 in table:

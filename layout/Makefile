@@ -2,10 +2,11 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 LAYOUT_CELLS := path_1x path_2x
 LAYOUT_GDS := $(LAYOUT_CELLS:%=build/layout/%.gds)
+LAYOUT_PEX := $(LAYOUT_CELLS:%=build/layout/%.pex.spice)
 
 .PHONY: layout
 
-layout: $(LAYOUT_GDS) $(LAYOUT_CELLS:%=doc/layout_%.png)
+layout: $(LAYOUT_GDS) $(LAYOUT_PEX) $(LAYOUT_CELLS:%=doc/layout_%.png)
 
 build/layout/npn13G2.gds: layout/finish.py
 	mkdir -p build/layout
@@ -20,3 +21,9 @@ build/layout/%.gds: layout/path.tcl layout/finish.py build/layout/npn13G2.gds
 
 doc/layout_%.png: build/layout/%.gds layout/finish.py
 	$(PYTHON_EXE) layout/finish.py $< --png $@
+
+# The netlist that the models configuration simulates: signoff's capacitance extraction with its floating
+# conductors eliminated
+build/layout/%.pex.spice: build/layout/%.gds build/xschem/%.spice layout/reduce.py
+	signoff extract signoff/$*.toml $*
+	python3 layout/reduce.py build/extracted/$*.spice $@

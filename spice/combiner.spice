@@ -3,7 +3,7 @@
 * section with L = Zo/w and C = 1/(Zo w) at 28 GHz. The device capacitances are taken out of the section capacitors
 * that they sit on: cmain and caux1 per side for the 20-unit pairs, caux2 for the 40-unit pair.
 .subckt combiner main_p main_n a1_p a1_n a2_p a2_n rfout vcc gnd
-+ cmain=99f caux1=87f caux2=175f k1=0.8 k2=0.8 xmag=0.4 khalf=0.8 lchm=1.0n lcha2=0.5n
++ cmain=99f caux1=87f caux2=175f k1=0.8 k2=0.8 xmag=0.4 khalf=0.8 lchm=1.0n lcha1=3.0n lcha2=0.5n cabs=15f
 .param w0 = {2*3.14159265*28e9}
 .param ropt = 100
 .param ltl1 = {ropt/w0/2}               $ per side
@@ -30,20 +30,23 @@
 .param cseries = {1/(w0*xleak)}         $ leakage of both baluns, seen from the string
 
 * SECOND-HARMONIC RETURNS
-* A centre-tapped choke across the Main and the Aux2 collectors. Its coupled halves leave the common mode only
-* their leakage, which the tap capacitor resonates at 2 f0, so the even harmonics of each pair return right at its
-* collectors and not through TL1's arms. Across the pair it is lchm (lcha2) a side, which also cancels the
-* susceptance that the baluns leave at the Main port at back-off.
-XCHM main_p main_n gnd cm_return lside={lchm}
+* A centre-tapped choke across the Main, the Aux1 and the Aux2 collectors. Its coupled halves leave the common
+* mode only their leakage, which the tap capacitor resonates at 2 f0, so the even harmonics of each pair return
+* right at its collectors and not through TL1's arms. Across the pair it is lchm (lcha1, lcha2) a side. At Main it
+* also cancels the susceptance that the baluns leave at back-off, and there and at A1 it takes up the device and
+* wiring capacitance that the extracted cores bring beyond the line capacitor (cabs at Main).
+.param lmain = {1/(1/lchm + w0*w0*cabs)}
+XCHM main_p main_n gnd cm_return lside={lmain}
+XCH1 a1_p a1_n gnd cm_return lside={lcha1}
 XCHA a2_p a2_n gnd cm_return lside={lcha2}
 
 * TL1, Main to node A1
-XC1 main_p main_n gnd shunt_pair c={ctl1-cmain}
+XC1 main_p main_n gnd shunt_pair c={ctl1-cmain+cabs}
 L1P main_p t1p {ltl1}
 R1P t1p a1_p {rq(ltl1)}
 L1N main_n t1n {ltl1}
 R1N t1n a1_n {rq(ltl1)}
-XC2 a1_p a1_n gnd shunt_pair c={ctl1-caux1}
+XC2 a1_p a1_n gnd shunt_pair c={ctl1-caux1+1/(w0*w0*lcha1)}
 
 * TL2, Aux2 to node C
 XC3 a2_p a2_n gnd shunt_pair c={ctl2-caux2+1/(w0*w0*lcha2)}

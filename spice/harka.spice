@@ -5,13 +5,15 @@
 .include stage.spice
 
 * Device capacitance per side that the combiner sections absorb, off-state for the Aux pairs, from the path
-* block bench (imaginary part of the collector admittance at 28 GHz, Cbc, neutralization and wire loads included)
-.param cout_main = 97.8f
-.param cout_aux1 = 89.2f
-.param cout_aux2 = 178.8f
+* block bench on the extracted cores (imaginary part of the collector admittance at 28 GHz, Cbc and
+* neutralization included). The schematic cores with their wire loads give 88.1, 79.2 and 158.8 fF.
+.param cout_main = 125.0f
+.param cout_aux1 = 117.4f
+.param cout_aux2 = 226.7f
 
-* Estimated wire loads of the stages; an extracted core brings its own
-.param wires = 1
+* Estimated wire loads of the stages, for schematic runs only (--schematic --at wires=1); the extracted cores
+* bring their own
+.param wires = 0
 
 * The Aux centre-tap bypass is a third of Main's, so that the Aux bases follow the adaptive bias within the
 * envelope of the signal

@@ -1,8 +1,9 @@
 * PATH STAGES
 * The drawn core (path_1x, path_2x) with its capacitors, driver damping, base feed and estimated wire loads.
-* An extracted core brings its own wiring, so it is used with wires=0. Needs passives.spice.
+* The wire loads (wires=1) stand in for the routing of a schematic core; an extracted core brings its own, so
+* wires=0 is the default. Needs passives.spice.
 
-.subckt stage_1x rf_in drv_c ct b_p b_n c_p c_n ib_drv rep vdd en gnd wires=1 cct=300f
+.subckt stage_1x rf_in drv_c ct b_p b_n c_p c_n ib_drv rep vdd en gnd wires=0 cct=300f
 Xcore b_drv drv_c e_drv b_p b_n c_p c_n ib_drv rep gnd path_1x
 
 * input coupling, 0.56 pF: matches the input with the splitter winding
@@ -23,6 +24,13 @@ XCe e_drv gnd cap_cmim w={cmim_side(3p)} l={cmim_side(3p)} m=1
 XRdc drv_c dcr gnd rppd w=2e-6 l=0.5e-6 m=1 b=0
 XCdc dcr gnd cap_cmim w={cmim_side(1p)} l={cmim_side(1p)} m=1
 
+* DRIVER COLLECTOR TUNING
+* The drawn core puts 33 fF on drv_c (half of it to the bypassed emitter), against 5 fF estimated, which pulled
+* the gain peak from 26 to 24 GHz. A shunt inductor through a 2 pF block centres the band again.
+Lst drv_c stx 0.55n
+Rst stx sty {rq(0.55n)}
+XCst sty gnd cap_cmim w={cmim_side(2p)} l={cmim_side(2p)} m=1
+
 * CENTRE TAP
 XCct ct gnd cap_cmim w={cmim_side(cct)} l={cmim_side(cct)} m=1
 Xfeed rep ct en vdd gnd base_feed
@@ -38,7 +46,7 @@ XCw7 ct gnd cparasitic C={3f*wires}
 XCw8 b_drv gnd cparasitic C={3f*wires}
 .ends stage_1x
 
-.subckt stage_2x rf_in drv_c ct b_p b_n c_p c_n ib_drv rep vdd en gnd wires=1 cct=300f
+.subckt stage_2x rf_in drv_c ct b_p b_n c_p c_n ib_drv rep vdd en gnd wires=0 cct=300f
 Xcore b_drv drv_c e_drv b_p b_n c_p c_n ib_drv rep gnd path_2x
 
 * twice stage_1x throughout
@@ -52,6 +60,11 @@ XCe e_drv gnd cap_cmim w={cmim_side(3p)} l={cmim_side(3p)} m=2
 * 50 ohm through 2 pF
 XRdc drv_c dcr gnd rppd w=2e-6 l=0.5e-6 m=2 b=0
 XCdc dcr gnd cap_cmim w={cmim_side(1p)} l={cmim_side(1p)} m=2
+
+* DRIVER COLLECTOR TUNING
+Lst drv_c stx 0.275n
+Rst stx sty {rq(0.275n)}
+XCst sty gnd cap_cmim w={cmim_side(2p)} l={cmim_side(2p)} m=2
 
 * CENTRE TAP
 XCct ct gnd cap_cmim w={cmim_side(cct)} l={cmim_side(cct)} m=2

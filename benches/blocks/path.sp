@@ -9,7 +9,7 @@ stage_1x and stage_2x at 28 GHz: collector admittance, centre-tap feed and compr
 .param f0=28e9
 .param ib_main=100u ib_aux1=20u ib_aux2=40u
 .param irep_on=100u irep_off1=5u irep_off2=10u
-.param cdev_main=96f cdev_aux1=89f cdev_aux2=179f
+.param cdev_main=125f cdev_aux1=117f cdev_aux2=227f
 
 * TIMING
 * The run starts from the operating point with the Aux reps at their floor. At trs the Aux rep currents step
@@ -52,9 +52,15 @@ Ira2x 0 ira2 dc 0
 
 * COMPRESSION FIXTURES
 * Each stage drives the first section of its combiner line into R_opt, collectors fed from vcc through chokes.
-* The first line capacitor is reduced by the device capacitance that the top level absorbs.
+* The first line capacitor is reduced by the device capacitance that the top level absorbs. The extracted 1x
+* core has more than the line capacitor, so a shunt inductor (Lap, Lan) takes up cabs, as the combiner's chokes do.
+.param cabs=30f labs={1/(4*3.14159265*3.14159265*f0*f0*cabs)}
 .subckt load_1x cp cn vcc gnd cdev=95f
-XC1 cp cn gnd shunt_pair c={113.7f-cdev}
+XC1 cp cn gnd shunt_pair c={113.7f-cdev+cabs}
+Lap cp xap {labs}
+Rap xap vcc {rq(labs)}
+Lan cn xan {labs}
+Ran xan vcc {rq(labs)}
 L1p cp m1p 0.284n
 L1n cn m1n 0.284n
 R1p m1p ap {rq(0.284n)}

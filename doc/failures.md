@@ -182,6 +182,36 @@ Second cut (detector on the Main collectors, threshold tied to VCC, fast steerin
   and 0.3 dB more, because the Main swing compresses there. With 17 fF the Aux bias reached only 40% of its full
   scale at the top of the sweep, so 13 fF is kept (turn_on bench at tt, schematic).
 
+## Extracted cores
+
+- **Collector capacitance beyond the line capacitor.** The path block bench on the extracted cores gave 125.0 fF a
+  side at the Main collectors (on), 117.4 fF at Aux1 (off) and 226.7 fF at Aux2 (off), against 88.1, 79.2 and
+  158.8 fF for the schematic cores with their wire loads (path_block at tt). Main and Aux1 then carry more than the
+  113.7 fF of TL1's first capacitor, which would have to go negative. Fix: the Main choke also takes up 15 fF
+  (cabs), and a third centre-tapped choke (3 nH a side) at A1 takes up 10.8 fF there, so both line capacitors stay
+  positive. The combiner bench at tt gives a Main load change of 4.7% with them (5.1% before).
+- **The whole-amplifier tran did not finish in 20 minutes on the extracted cores.** Magic's extraction holds 29
+  nets in path_1x and 58 in path_2x that connect to no device and no port, beside the ends of the rppd segments,
+  and signoff ties each to ground through 1e15 ohm. With those near-singular nodes ngspice's default Sparse solver
+  spent 59 of 86 s refactoring in the first 5 ns of the tran deck (fast_hot), against 1.5 of 14 s on the
+  schematic, with the same time points. KLU ran the same 5 ns in 12.6 s and gave the schematic tran figures within
+  0.01 dB and 0.01 points of Sparse at tt, but its operating point failed at slow_cold (sp and tran benches), so it
+  was not kept. Fix: `layout/reduce.py` eliminates the floating nets exactly (Kron reduction of the capacitance
+  matrix), which keeps their coupling between the other nets, and the models configuration simulates that netlist
+  (`extracted` key). The same 5 ns then took 58.5 s with Sparse, against 51.6 s for the schematic run beside it
+  on the loaded machine.
+- **S21 1.5 dB lower on the extracted cores.** S21 fell from 11.0 to 9.3 dB (least over 26 to 30 GHz, sp bench
+  at tt) and to 6.1 dB at slow_cold. An AC run of the path block fixtures showed the gain peak moved from 26 to
+  24 GHz, and the driver collector with it. The drawn core puts 33 fF on drv_c, half of it to the bypassed
+  emitter, against the 5 fF estimate. Scaling the interstage windings did not move the peak. Fix: a shunt
+  inductor through a 2 pF block at each driver collector (0.55 nH for 1x, 0.275 nH for 2x, chosen from 0.4 to
+  1.6 nH by the sp bench at tt). S21 is then 11.0 dB at tt and the lower -3 dB edge 24.8 GHz.
+- **Operating point failed at slow_cold on the extracted cores.** With the Aux pairs at the bottom of their
+  bias, ngspice's gmin and source stepping both failed and the transient fallback failed in the sp bench's
+  class-AB state. The schematic had passed, and capacitance plays no part in the operating point, so the
+  matrix order alone decided it. Fix: `rshunt=1e12` in the sign-off options, 1 pA per volt at every node,
+  which is under a thousandth of the shutdown limit.
+
 ## Planted faults
 
 - **A start-up kick left unconnected is not caught by the start-up row.** With the kick transistor's drain on a net
