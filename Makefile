@@ -54,7 +54,7 @@ corners: netlists layout
 	$(PYTHON) -m harka.record build/corners/spec/tran doc/corner_sweeps.md
 
 # CROSSED CORNERS, outside CI
-crossed: netlists
+crossed: netlists layout
 	signoff sim benches/crossed.toml path_block adaptive_block bias_block turn_on startup quiescent \
 	  --corner fast_cold_low,slow_hot_high,fast_devices_slow_passives,slow_devices_fast_passives --out build/crossed
 

@@ -78,8 +78,9 @@ Review of the plan
      - medium
      - After layout the Main load would come from extraction under a schematic label.
      - Label every figure by its netlist.
-     - The README names the netlist of each figure. The datasheet and the extracted configuration are not built
-       yet.
+     - The models configuration simulates the extracted cores. ``make typ`` prints the netlist above each table
+       and runs the Main load on the schematic cores beside it, ``make corners`` names the netlist in its record,
+       and the README names the netlist of each figure. The datasheet is not built yet.
    * - R12
      - medium
      - The CPU budget left out the planted faults and the model's own transistor sweep.

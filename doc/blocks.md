@@ -85,7 +85,10 @@ npn13G2 and rppd devices, because the layout script draws exactly what they hold
   on `rep` (1:40), with the replica between the two halves in the layout.
 
 `stage_1x` and `stage_2x` in `spice/stage.spice` add the input, neutralization and bypass capacitors, the driver
-damping load, the centre-tap bypass, the estimated wire loads (scaled by `wires`) and the base feed. Main's driver
+damping load, a shunt inductor that tunes out the drawn driver collector's capacitance, the centre-tap bypass and
+the base feed. The sign-off simulates the cores as extracted from `make layout`, with their floating conductors
+eliminated by `layout/reduce.py`. A schematic run (`--schematic --at wires=1`) adds estimated wire loads instead,
+and then needs the schematic's device capacitance at the combiner (the `SCHEMATIC` options in the Makefile). Main's driver
 runs class A at 3 mA. The Aux drivers run at 1.2 and 2.4 mA, set by the bias generator and never moved by the
 adaptive bias, and go class AB with the drive.
 
