@@ -31,95 +31,100 @@ C {lab_pin.sym} -160 -430 0 0 {name=l9 lab=nb}
 C {lab_pin.sym} -160 -370 0 0 {name=l10 lab=gnd}
 T {Mnd: 2 units at 5 uA} -130 -420 0 0 0.2 0.2 {}
 T {LEVEL SHIFT} 200 -760 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 220 -640 0 0 {name=Mls l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 -640 0 0 {name=Mls l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.6p ad=0.6p ps=4.6u pd=4.6u}
+as=1.2p ad=1.2p ps=8.6u pd=8.6u}
 C {lab_pin.sym} 200 -640 0 0 {name=l11 lab=g}
 C {lab_pin.sym} 240 -640 0 0 {name=l12 lab=vdd}
 C {lab_pin.sym} 240 -670 0 0 {name=l13 lab=rep}
 C {lab_pin.sym} 240 -610 0 0 {name=l14 lab=g}
-T {Mls: one M1 unit at 2.5 uA} 270 -660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 -520 0 0 {name=Mn3 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {Mls: M1 unit at 5 uA} 270 -660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 -520 0 0 {name=Mn3 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.15p ad=0.15p ps=1.6u pd=1.6u}
+as=0.3p ad=0.3p ps=2.6u pd=2.6u}
 C {lab_pin.sym} 200 -520 0 0 {name=l15 lab=nb}
 C {lab_pin.sym} 240 -520 0 0 {name=l16 lab=gnd}
 C {lab_pin.sym} 240 -550 0 0 {name=l17 lab=g}
 C {lab_pin.sym} 240 -490 0 0 {name=l18 lab=gnd}
-T {Mn3: half unit, 2.5 uA} 270 -540 0 0 0.2 0.2 {}
+T {Mn3: 5 uA} 270 -540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 220 -400 0 0 {name=Cff model=cap_cmim w=5.72e-6 l=5.72e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 220 -430 0 0 {name=l19 lab=rep}
+C {lab_pin.sym} 220 -370 0 0 {name=l20 lab=g}
+T {Cff: 50 fF, about the gate load of g} 250 -420 0 0 0.2 0.2 {}
+T {Cff carries replica edges to g and holds g against the pull of M1's gate as ct slews. A larger Cff lifts g above its level at enable, with Mn3 alone to bring it down.} 200 -320 0 0 0.2 0.2 {}
 T {FOLLOWER} 700 -760 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 -640 0 0 {name=M1 l=0.13u w=46u ng=23 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 -640 0 0 {name=M1 l=0.13u w=94u ng=47 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=7.2p ad=7.2p ps=55.2u pd=55.2u}
-C {lab_pin.sym} 700 -640 0 0 {name=l19 lab=g}
-C {lab_pin.sym} 740 -640 0 0 {name=l20 lab=vdd}
-C {lab_pin.sym} 740 -670 0 0 {name=l21 lab=ct}
-C {lab_pin.sym} 740 -610 0 0 {name=l22 lab=d1}
-T {M1: 23 Mls units at 53 uA, so ct sits at rep} 770 -660 0 0 0.2 0.2 {}
-T {Two units more than the current ratio take out the drain-voltage offset of Mls and M1.} 700 -580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 -520 0 0 {name=Mn1 l=0.5u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
+as=14.4p ad=14.4p ps=110u pd=110u}
+C {lab_pin.sym} 700 -640 0 0 {name=l21 lab=g}
+C {lab_pin.sym} 740 -640 0 0 {name=l22 lab=vdd}
+C {lab_pin.sym} 740 -670 0 0 {name=l23 lab=ct}
+C {lab_pin.sym} 740 -610 0 0 {name=l24 lab=d1}
+T {M1: 23.5 Mls units at 107 uA, so ct sits at rep} 770 -660 0 0 0.2 0.2 {}
+T {One unit more than the current ratio takes out the drain-voltage offset of Mls and M1.} 700 -580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 -520 0 0 {name=Mn1 l=0.5u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.1p ad=2.1p ps=18.4u pd=18.4u}
-C {lab_pin.sym} 700 -520 0 0 {name=l23 lab=nb}
-C {lab_pin.sym} 740 -520 0 0 {name=l24 lab=gnd}
-C {lab_pin.sym} 740 -550 0 0 {name=l25 lab=d1}
-C {lab_pin.sym} 740 -490 0 0 {name=l26 lab=gnd}
-T {Mn1: 6 units, 60 uA} 770 -540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 -400 0 0 {name=Msc l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+as=3.9p ad=3.9p ps=32.2u pd=32.2u}
+C {lab_pin.sym} 700 -520 0 0 {name=l25 lab=nb}
+C {lab_pin.sym} 740 -520 0 0 {name=l26 lab=gnd}
+C {lab_pin.sym} 740 -550 0 0 {name=l27 lab=d1}
+C {lab_pin.sym} 740 -490 0 0 {name=l28 lab=gnd}
+T {Mn1: 12 units, 120 uA} 770 -540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 -400 0 0 {name=Msc l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.9p ad=0.9p ps=9.2u pd=9.2u}
-C {lab_pin.sym} 700 -400 0 0 {name=l27 lab=rep}
-C {lab_pin.sym} 740 -400 0 0 {name=l28 lab=gnd}
-C {lab_pin.sym} 740 -430 0 0 {name=l29 lab=x}
-C {lab_pin.sym} 740 -370 0 0 {name=l30 lab=d1}
+as=1.8p ad=1.8p ps=17.2u pd=17.2u}
+C {lab_pin.sym} 700 -400 0 0 {name=l29 lab=rep}
+C {lab_pin.sym} 740 -400 0 0 {name=l30 lab=gnd}
+C {lab_pin.sym} 740 -430 0 0 {name=l31 lab=x}
+C {lab_pin.sym} 740 -370 0 0 {name=l32 lab=d1}
 T {Msc: folding cascode, gate on rep keeps M1 saturated} 770 -420 0 0 0.2 0.2 {}
 T {OUTPUT} 1200 -760 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1220 -640 0 0 {name=Mr l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1220 -640 0 0 {name=Mr l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.2p ad=1.2p ps=8.6u pd=8.6u}
-C {lab_pin.sym} 1200 -640 0 0 {name=l31 lab=x}
-C {lab_pin.sym} 1240 -640 0 0 {name=l32 lab=vdd}
-C {lab_pin.sym} 1240 -670 0 0 {name=l33 lab=vdd}
-C {lab_pin.sym} 1240 -610 0 0 {name=l34 lab=x}
+as=0.6p ad=0.6p ps=4.6u pd=4.6u}
+C {lab_pin.sym} 1200 -640 0 0 {name=l33 lab=x}
+C {lab_pin.sym} 1240 -640 0 0 {name=l34 lab=vdd}
+C {lab_pin.sym} 1240 -670 0 0 {name=l35 lab=vdd}
+C {lab_pin.sym} 1240 -610 0 0 {name=l36 lab=x}
 T {Mr: diode, sets the x pole} 1270 -660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1220 -520 0 0 {name=M2 l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1220 -520 0 0 {name=M2 l=0.13u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=5.4p ad=5.4p ps=43u pd=43u}
-C {lab_pin.sym} 1200 -520 0 0 {name=l35 lab=x}
-C {lab_pin.sym} 1240 -520 0 0 {name=l36 lab=vdd}
-C {lab_pin.sym} 1240 -550 0 0 {name=l37 lab=vdd}
-C {lab_pin.sym} 1240 -490 0 0 {name=l38 lab=ct}
+as=2.7p ad=2.7p ps=23u pd=23u}
+C {lab_pin.sym} 1200 -520 0 0 {name=l37 lab=x}
+C {lab_pin.sym} 1240 -520 0 0 {name=l38 lab=vdd}
+C {lab_pin.sym} 1240 -550 0 0 {name=l39 lab=vdd}
+C {lab_pin.sym} 1240 -490 0 0 {name=l40 lab=ct}
 T {M2: 8 Mr units, up to 0.5 mA of base current} 1270 -540 0 0 0.2 0.2 {}
 T {A larger ratio sags less but rings, by 20% at a ratio of 12.} 1200 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1220 -380 0 0 {name=Mpx l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.15p ad=0.15p ps=1.6u pd=1.6u}
-C {lab_pin.sym} 1200 -380 0 0 {name=l39 lab=en}
-C {lab_pin.sym} 1240 -380 0 0 {name=l40 lab=vdd}
-C {lab_pin.sym} 1240 -410 0 0 {name=l41 lab=vdd}
-C {lab_pin.sym} 1240 -350 0 0 {name=l42 lab=x}
+C {lab_pin.sym} 1200 -380 0 0 {name=l41 lab=en}
+C {lab_pin.sym} 1240 -380 0 0 {name=l42 lab=vdd}
+C {lab_pin.sym} 1240 -410 0 0 {name=l43 lab=vdd}
+C {lab_pin.sym} 1240 -350 0 0 {name=l44 lab=x}
 T {Mpx: holds M2 off with en low} 1270 -400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1220 -260 0 0 {name=Mbst l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.2p ad=1.2p ps=8.6u pd=8.6u}
-C {lab_pin.sym} 1200 -260 0 0 {name=l43 lab=rep}
-C {lab_pin.sym} 1240 -260 0 0 {name=l44 lab=gnd}
-C {lab_pin.sym} 1240 -290 0 0 {name=l45 lab=x}
-C {lab_pin.sym} 1240 -230 0 0 {name=l46 lab=ct}
+C {lab_pin.sym} 1200 -260 0 0 {name=l45 lab=rep}
+C {lab_pin.sym} 1240 -260 0 0 {name=l46 lab=gnd}
+C {lab_pin.sym} 1240 -290 0 0 {name=l47 lab=x}
+C {lab_pin.sym} 1240 -230 0 0 {name=l48 lab=ct}
 T {Mbst: pulls x down while ct lags rep by a threshold} 1270 -280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1220 -140 0 0 {name=Mdn l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.2p ad=1.2p ps=8.6u pd=8.6u}
-C {lab_pin.sym} 1200 -140 0 0 {name=l47 lab=d1}
-C {lab_pin.sym} 1240 -140 0 0 {name=l48 lab=gnd}
-C {lab_pin.sym} 1240 -170 0 0 {name=l49 lab=ct}
-C {lab_pin.sym} 1240 -110 0 0 {name=l50 lab=gnd}
+C {lab_pin.sym} 1200 -140 0 0 {name=l49 lab=d1}
+C {lab_pin.sym} 1240 -140 0 0 {name=l50 lab=gnd}
+C {lab_pin.sym} 1240 -170 0 0 {name=l51 lab=ct}
+C {lab_pin.sym} 1240 -110 0 0 {name=l52 lab=gnd}
 T {Mdn: sinks ct while M1 lifts d1} 1270 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1220 -20 0 0 {name=Mpd l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.3p ad=0.3p ps=2.6u pd=2.6u}
-C {lab_pin.sym} 1200 -20 0 0 {name=l51 lab=en}
-C {lab_pin.sym} 1240 -20 0 0 {name=l52 lab=vdd}
-C {lab_pin.sym} 1240 -50 0 0 {name=l53 lab=ct}
-C {lab_pin.sym} 1240 10 0 0 {name=l54 lab=gnd}
+C {lab_pin.sym} 1200 -20 0 0 {name=l53 lab=en}
+C {lab_pin.sym} 1240 -20 0 0 {name=l54 lab=vdd}
+C {lab_pin.sym} 1240 -50 0 0 {name=l55 lab=ct}
+C {lab_pin.sym} 1240 10 0 0 {name=l56 lab=gnd}
 T {Mpd: pulls ct low with en low} 1270 -40 0 0 0.2 0.2 {}

@@ -4,13 +4,14 @@ base_feed block bench: centre-tap load steps and replica steps with the output p
 .include ../../spice/stage.spice
 
 * Fixture 0 is Main at its 100 uA replica current with 300 fF, Aux1 and Aux2 at the top-level 100 fF a half. The Aux
-* replicas (fixtures 1 and 2) are driven from a voltage that steps from 250 mV under Main's replica (off) to Main's own.
+* replicas (fixtures 1 and 2) are driven from a voltage that steps from 250 mV under Main's replica (off) to Main's own,
+* then 20 mV higher for the small-signal step.
 .param cct_main=300f cct_aux=100f
 .param iload_1x=150u iload_2x=300u
-.param t_rep_up=1n t_load=4n t_load_off=7n t_rep_down=10n t_stop=14n
+.param t_rep_up=1n t_small=3n t_load=5n t_load_off=8n t_rep_down=11n t_stop=15n
 .param t_edge=20p t_load_edge=100p
-.param rep_drop=0.25
-.csparam t_rep_up={t_rep_up} t_load={t_load} t_load_off={t_load_off} t_rep_down={t_rep_down} t_stop={t_stop}
+.param rep_drop=0.25 rep_small=0.02
+.csparam t_rep_up={t_rep_up} t_small={t_small} t_load={t_load} t_load_off={t_load_off} t_rep_down={t_rep_down} t_stop={t_stop}
 
 * SUPPLIES
 Vcc vcc 0 {vcc}
@@ -30,7 +31,8 @@ Ilm ctm 0 pwl(0 0 {t_load} 0 {t_load+t_load_edge} {iload_1x} {t_load_off} {iload
 
 * AUX1
 Vstep step 0 pwl(0 0 {t_rep_up} 0 {t_rep_up+t_edge} 1 {t_rep_down} 1 {t_rep_down+t_edge} 0)
-Brep1 rep1s 0 v=v(repm) - rep_drop*(1 - v(step))
+Vsmall small 0 pwl(0 0 {t_small} 0 {t_small+t_edge} 1)
+Brep1 rep1s 0 v=v(repm) - rep_drop*(1 - v(step)) + rep_small*v(small)
 Rrep1 rep1s rep1 100
 Ib1 0 ib1 20u
 Rs1 rf1 0 50
@@ -39,7 +41,7 @@ Xi1 dc1 vcc bp1 bn1 ct1 interstage_1x
 Il1 ct1 0 pwl(0 0 {t_load} 0 {t_load+t_load_edge} {iload_1x} {t_load_off} {iload_1x} {t_load_off+t_load_edge} 0)
 
 * AUX2
-Brep2 rep2s 0 v=v(repm) - rep_drop*(1 - v(step))
+Brep2 rep2s 0 v=v(repm) - rep_drop*(1 - v(step)) + rep_small*v(small)
 Rrep2 rep2s rep2 50
 Ib2 0 ib2 40u
 Rs2 rf2 0 25
@@ -72,6 +74,7 @@ foreach fx 0 1 2
 
   * quiescent, replica off for Aux, and on before the load step
   let i_off = floor((t_rep_up - 0.05n)/dt)
+  let i_small = floor((t_small - 0.05n)/dt)
   let i_on = floor((t_load - 0.05n)/dt)
   let i_loaded = floor((t_load_off - 0.05n)/dt)
   let i_end = floor((t_rep_down - 0.05n)/dt)
@@ -88,10 +91,10 @@ foreach fx 0 1 2
 
   * replica step up, 10 to 90% from the start of the edge, and overshoot
   let lo = vct[i_off]
-  let hi = vct[i_on]
+  let hi = vct[i_small]
   let span = hi - lo
   let j0 = floor(t_rep_up/dt)
-  let j1 = i_on
+  let j1 = i_small
   let seg = vct[j0,j1]
   let tseg = time[j0,j1]
   let up = tseg*(seg lt lo + 0.9*span)
@@ -101,6 +104,17 @@ foreach fx 0 1 2
   let rise_ns = (t90 - t10)*1e9
   let delay_ns = (t90 - t_rep_up)*1e9
   let over_pct = (vecmax(seg) - hi)/span*100
+
+  * small replica step, 10 to 90% and overshoot
+  let s0 = floor(t_small/dt)
+  let sseg = vct[s0,i_on]
+  let stime = time[s0,i_on]
+  let slo = vct[i_small]
+  let sspan = vct[i_on] - slo
+  let s90 = vecmax(stime*(sseg lt slo + 0.9*sspan))
+  let s10 = vecmax(stime*(sseg lt slo + 0.1*sspan))
+  let small_rise_ns = (s90 - s10)*1e9
+  let small_over_pct = (vecmax(sseg) - vct[i_on])/sspan*100
 
   * replica step down
   let k0 = floor(t_rep_down/dt)
@@ -126,6 +140,8 @@ foreach fx 0 1 2
     echo "rise_ns_$fx = $&rise_ns"
     echo "delay90_ns_$fx = $&delay_ns"
     echo "overshoot_pct_$fx = $&over_pct"
+    echo "small_rise_ns_$fx = $&small_rise_ns"
+    echo "small_overshoot_pct_$fx = $&small_over_pct"
     echo "fall_ns_$fx = $&fall_ns"
     echo "undershoot_pct_$fx = $&under_pct"
     let span_mv = span*1e3
