@@ -53,14 +53,14 @@ C {lab_pin.sym} 220 -370 0 0 {name=l20 lab=g}
 T {Cff: 50 fF, about the gate load of g} 250 -420 0 0 0.2 0.2 {}
 T {Cff carries replica edges to g and holds g against the pull of M1's gate as ct slews. A larger Cff lifts g above its level at enable, with Mn3 alone to bring it down.} 200 -320 0 0 0.2 0.2 {}
 T {FOLLOWER} 700 -760 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 -640 0 0 {name=M1 l=0.13u w=94u ng=47 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 -640 0 0 {name=M1 l=0.13u w=104u ng=52 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=14.4p ad=14.4p ps=110u pd=110u}
+as=15.9p ad=15.9p ps=124u pd=124u}
 C {lab_pin.sym} 700 -640 0 0 {name=l21 lab=g}
 C {lab_pin.sym} 740 -640 0 0 {name=l22 lab=vdd}
 C {lab_pin.sym} 740 -670 0 0 {name=l23 lab=ct}
 C {lab_pin.sym} 740 -610 0 0 {name=l24 lab=d1}
-T {M1: 23.5 Mls units at 107 uA, so ct sits at rep} 770 -660 0 0 0.2 0.2 {}
+T {M1: 26 Mls units at 125 uA, so ct sits at rep} 770 -660 0 0 0.2 0.2 {}
 T {One unit more than the current ratio takes out the drain-voltage offset of Mls and M1.} 700 -580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 -520 0 0 {name=Mn1 l=0.5u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -128,3 +128,38 @@ C {lab_pin.sym} 1240 -20 0 0 {name=l54 lab=vdd}
 C {lab_pin.sym} 1240 -50 0 0 {name=l55 lab=ct}
 C {lab_pin.sym} 1240 10 0 0 {name=l56 lab=gnd}
 T {Mpd: pulls ct low with en low} 1270 -40 0 0 0.2 0.2 {}
+T {LOAD BOOST} 1700 -760 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1720 -640 0 0 {name=M2s l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.6p ad=0.6p ps=4.6u pd=4.6u}
+C {lab_pin.sym} 1700 -640 0 0 {name=l57 lab=x}
+C {lab_pin.sym} 1740 -640 0 0 {name=l58 lab=vdd}
+C {lab_pin.sym} 1740 -670 0 0 {name=l59 lab=vdd}
+C {lab_pin.sym} 1740 -610 0 0 {name=l60 lab=xs}
+T {M2s: one eighth of M2} 1770 -660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1720 -520 0 0 {name=Mnf l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.3p ad=0.3p ps=2.6u pd=2.6u}
+C {lab_pin.sym} 1700 -520 0 0 {name=l61 lab=xs}
+C {lab_pin.sym} 1740 -520 0 0 {name=l62 lab=gnd}
+C {lab_pin.sym} 1740 -550 0 0 {name=l63 lab=xs}
+C {lab_pin.sym} 1740 -490 0 0 {name=l64 lab=gnd}
+T {Mnf: diode} 1770 -540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1700 -400 0 0 {name=Rf w=0.5e-6 l=38e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1700 -430 0 0 {name=l65 lab=xs}
+C {lab_pin.sym} 1700 -370 0 0 {name=l66 lab=xf}
+T {Rf: 20 kohm} 1730 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1700 -280 0 0 {name=Cf model=cap_cmim w=2.9e-6 l=2.9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1700 -310 0 0 {name=l67 lab=xf}
+C {lab_pin.sym} 1700 -250 0 0 {name=l68 lab=gnd}
+T {Cf: 13 fF, boost filter near 0.5 ns} 1730 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1720 -160 0 0 {name=Mnb l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.3p ad=0.3p ps=2.6u pd=2.6u}
+C {lab_pin.sym} 1700 -160 0 0 {name=l69 lab=xf}
+C {lab_pin.sym} 1740 -160 0 0 {name=l70 lab=gnd}
+C {lab_pin.sym} 1740 -190 0 0 {name=l71 lab=d1}
+C {lab_pin.sym} 1740 -130 0 0 {name=l72 lab=gnd}
+T {Mnb: adds M2s current to the fold} 1770 -180 0 0 0.2 0.2 {}
+T {The fold current grows with the base current by the M2 to Mr ratio, so M1 keeps its current and ct its level under load.} 1700 -80 0 0 0.2 0.2 {}
+T {Rf and Cf keep the boost out of the fast loop, and a ratio above one eighth would latch the x node.} 1700 -50 0 0 0.2 0.2 {}
