@@ -95,7 +95,7 @@ C {lab_pin.sym} 1240 -520 0 0 {name=l38 lab=vdd}
 C {lab_pin.sym} 1240 -550 0 0 {name=l39 lab=vdd}
 C {lab_pin.sym} 1240 -490 0 0 {name=l40 lab=ct}
 T {M2: 8 Mr units, up to 0.5 mA of base current} 1270 -540 0 0 0.2 0.2 {}
-T {A larger ratio sags less but rings, by 20% at a ratio of 12.} 1200 -460 0 0 0.2 0.2 {}
+T {A ratio of 12 rang by 20% after a replica step.} 1200 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1220 -380 0 0 {name=Mpx l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.15p ad=0.15p ps=1.6u pd=1.6u}
@@ -152,7 +152,7 @@ T {Rf: 20 kohm} 1730 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1700 -280 0 0 {name=Cf model=cap_cmim w=2.9e-6 l=2.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1700 -310 0 0 {name=l67 lab=xf}
 C {lab_pin.sym} 1700 -250 0 0 {name=l68 lab=gnd}
-T {Cf: 13 fF, boost filter near 0.5 ns} 1730 -300 0 0 0.2 0.2 {}
+T {Cf: 13 fF, about 0.3 ns with Rf} 1730 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1720 -160 0 0 {name=Mnb l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.3p ad=0.3p ps=2.6u pd=2.6u}
@@ -161,5 +161,5 @@ C {lab_pin.sym} 1740 -160 0 0 {name=l70 lab=gnd}
 C {lab_pin.sym} 1740 -190 0 0 {name=l71 lab=d1}
 C {lab_pin.sym} 1740 -130 0 0 {name=l72 lab=gnd}
 T {Mnb: adds M2s current to the fold} 1770 -180 0 0 0.2 0.2 {}
-T {The fold current grows with the base current by the M2 to Mr ratio, so M1 keeps its current and ct its level under load.} 1700 -80 0 0 0.2 0.2 {}
-T {Rf and Cf keep the boost out of the fast loop, and a ratio above one eighth would latch the x node.} 1700 -50 0 0 0.2 0.2 {}
+T {Mnb returns an eighth of the M2 current to the fold, which covers most of the Mr current that M1 would otherwise give up, so ct holds its level under load.} 1700 -80 0 0 0.2 0.2 {}
+T {Rf and Cf keep the boost out of the fast loop.} 1700 -50 0 0 0.2 0.2 {}
