@@ -5,7 +5,8 @@ base_feed block bench: centre-tap load steps and replica steps with the output p
 
 * Fixture 0 is Main at its 100 uA replica current with 300 fF, Aux1 and Aux2 at the top-level 100 fF a half. The Aux
 * replicas (fixtures 1 and 2) are driven from a voltage that steps from 250 mV under Main's replica (off) to Main's own,
-* then 20 mV higher for the small-signal step.
+* then 20 mV higher for the small-signal step. The load steps stand for the rise of the rectified base current at the
+* top of the power sweep (about 150 uA for a 1x pair, twice that for 2x). Each vdd rail feeds one base_feed alone.
 .param cct_main=300f cct_aux=100f
 .param iload_1x=150u iload_2x=300u
 .param t_rep_up=1n t_small=3n t_load=5n t_load_off=8n t_rep_down=11n t_stop=15n
