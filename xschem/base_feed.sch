@@ -53,14 +53,14 @@ C {lab_pin.sym} 220 -370 0 0 {name=l20 lab=g}
 T {Cff: 50 fF, about the gate load of g} 250 -420 0 0 0.2 0.2 {}
 T {Cff carries replica edges to g and holds g against the pull of M1's gate as ct slews. A larger Cff lifts g above its level at enable, with Mn3 alone to bring it down.} 200 -320 0 0 0.2 0.2 {}
 T {FOLLOWER} 700 -760 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 -640 0 0 {name=M1 l=0.13u w=104u ng=52 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 -640 0 0 {name=M1 l=0.13u w=100u ng=50 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=15.9p ad=15.9p ps=124u pd=124u}
+as=15.3p ad=15.3p ps=120u pd=120u}
 C {lab_pin.sym} 700 -640 0 0 {name=l21 lab=g}
 C {lab_pin.sym} 740 -640 0 0 {name=l22 lab=vdd}
 C {lab_pin.sym} 740 -670 0 0 {name=l23 lab=ct}
 C {lab_pin.sym} 740 -610 0 0 {name=l24 lab=d1}
-T {M1: 26 Mls units at 125 uA, so ct sits at rep} 770 -660 0 0 0.2 0.2 {}
+T {M1: 25 Mls units at 120 uA, so ct sits at rep} 770 -660 0 0 0.2 0.2 {}
 T {One unit more than the current ratio takes out the drain-voltage offset of Mls and M1.} 700 -580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 -520 0 0 {name=Mn1 l=0.5u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -112,14 +112,15 @@ C {lab_pin.sym} 1240 -260 0 0 {name=l46 lab=gnd}
 C {lab_pin.sym} 1240 -290 0 0 {name=l47 lab=x}
 C {lab_pin.sym} 1240 -230 0 0 {name=l48 lab=ct}
 T {Mbst: pulls x down while ct lags rep by a threshold} 1270 -280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1220 -140 0 0 {name=Mdn l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1220 -140 0 0 {name=Mdn l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.2p ad=1.2p ps=8.6u pd=8.6u}
+as=0.3p ad=0.3p ps=2.6u pd=2.6u}
 C {lab_pin.sym} 1200 -140 0 0 {name=l49 lab=d1}
 C {lab_pin.sym} 1240 -140 0 0 {name=l50 lab=gnd}
 C {lab_pin.sym} 1240 -170 0 0 {name=l51 lab=ct}
 C {lab_pin.sym} 1240 -110 0 0 {name=l52 lab=gnd}
 T {Mdn: sinks ct while M1 lifts d1} 1270 -160 0 0 0.2 0.2 {}
+T {At 4 um Mdn left the whole amplifier without an operating point at slow_cold.} 1200 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1220 -20 0 0 {name=Mpd l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.3p ad=0.3p ps=2.6u pd=2.6u}
@@ -129,14 +130,14 @@ C {lab_pin.sym} 1240 -50 0 0 {name=l55 lab=ct}
 C {lab_pin.sym} 1240 10 0 0 {name=l56 lab=gnd}
 T {Mpd: pulls ct low with en low} 1270 -40 0 0 0.2 0.2 {}
 T {LOAD BOOST} 1700 -760 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1720 -640 0 0 {name=M2s l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1720 -640 0 0 {name=M2s l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.6p ad=0.6p ps=4.6u pd=4.6u}
+as=0.3p ad=0.3p ps=2.6u pd=2.6u}
 C {lab_pin.sym} 1700 -640 0 0 {name=l57 lab=x}
 C {lab_pin.sym} 1740 -640 0 0 {name=l58 lab=vdd}
 C {lab_pin.sym} 1740 -670 0 0 {name=l59 lab=vdd}
 C {lab_pin.sym} 1740 -610 0 0 {name=l60 lab=xs}
-T {M2s: one eighth of M2} 1770 -660 0 0 0.2 0.2 {}
+T {M2s: one sixteenth of M2} 1770 -660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1720 -520 0 0 {name=Mnf l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.3p ad=0.3p ps=2.6u pd=2.6u}
@@ -161,5 +162,5 @@ C {lab_pin.sym} 1740 -160 0 0 {name=l70 lab=gnd}
 C {lab_pin.sym} 1740 -190 0 0 {name=l71 lab=d1}
 C {lab_pin.sym} 1740 -130 0 0 {name=l72 lab=gnd}
 T {Mnb: adds M2s current to the fold} 1770 -180 0 0 0.2 0.2 {}
-T {Mnb returns an eighth of the M2 current to the fold, which covers most of the Mr current that M1 would otherwise give up, so ct holds its level under load.} 1700 -80 0 0 0.2 0.2 {}
-T {Rf and Cf keep the boost out of the fast loop.} 1700 -50 0 0 0.2 0.2 {}
+T {Mnb returns a sixteenth of the M2 current to the fold, which covers half of the Mr current that M1 would otherwise give up, so ct sags half as much under load.} 1700 -80 0 0 0.2 0.2 {}
+T {Rf and Cf keep the boost out of the fast loop. An eighth cut the sag further, but the whole amplifier then found no operating point at slow_cold.} 1700 -50 0 0 0.2 0.2 {}
