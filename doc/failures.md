@@ -77,12 +77,33 @@ from the `path_block` bench on the schematic netlists.
   10 uA reference.
 - **Pair at 3.3 mA instead of 4.2 mA.** ct sat 6 mV under rep. Fix: the follower cut from 12 to 10 units of the
   level shift.
-- **Still open: ct sags 65 to 127 mV at the top of the drive** (1x and 2x, all three corners), against 10 mV. The
-  bases draw hundreds of uA of rectified current once the collectors saturate, and the feed's output impedance is
-  about 300 ohm with its current capped at four times its 30 uA sink. A 45 uA sink cut the sag at fast_hot from
-  99 to 76 mV but raised the Main collector peak to 1.70 V, so it was reverted.
-- **Still open: ct rise after a rep step is 0.7 to 3.3 ns**, against 0.3 ns, set by the output pole (the mirror's
-  transconductance into about 0.75 pF of ct load) at tens of uA of standing current.
+- **ct sagged 65 to 127 mV at the top of the drive** (1x and 2x, all three corners), against 10 mV. The bases
+  draw hundreds of uA of rectified current once the collectors saturate, and the feed's output impedance was about
+  300 ohm with its current capped at four times its 30 uA sink. Attempts, on the feed's own bench
+  (`feed_block`, 150 uA load step for 1x, 300 uA for 2x, at tt unless named):
+  1. An integrating load on the mirror node took the DC sag to about zero, but ct overshot 50 to 80 mV and rang
+     for 3 to 5 ns, because the mirror node slews at 5 uA. Dropped.
+  2. Mirror ratio 6:1 at a 40 uA fold gave 42 mV on Main; 8:1 at 60 uA 21 mV with 14% overshoot; 12:1 and 16:1
+     15 and 13 mV but 21 and 40% overshoot. 8:1 kept.
+  3. A 100 fF feed-forward capacitor from rep to the level-shift gate lifted the Main tap to 995 mV for 15 ns at
+     enable, so the wake-up bench read a drifting output. Cut to 50 fF.
+  4. A copy of the output device at a sixteenth of its size feeds extra current back into the fold through a
+     20 kohm, 13 fF filter. At an eighth the sag fell to 5 mV, but the whole amplifier found no operating point
+     at slow_cold.
+  Fix kept: 8:1 mirror, 120 uA fold, 50 fF feed-forward, the sixteenth boost and a 1 um pull-down from the fold
+  node. The feed bench gives 7.2, 6.4 and 13.3 mV (Main, Aux1, Aux2) at tt, 10.0, 8.9 and 20.5 mV at slow_cold,
+  and a 10 to 90% rise of 0.19 and 0.28 ns (Aux1, Aux2) at tt. Each feed draws about 185 uA.
+- **Still open: ct sags 18 to 19 mV in the whole amplifier** (tran at the three corners, schematic cores), against
+  10 mV, because the Main base current at +6 dBm is larger than the bench step. Halving it needs twice the fold
+  current or the eighth boost, which lost the slow_cold operating point.
+- **Still open: large rep steps overshoot 11 to 19% at ct** (feed bench), and ct falls in 1.0 to 1.5 ns after a
+  step down at tt (2.9 ns for Aux2 at slow_cold). The output device's gate couples into the level-shift gate,
+  which only 5 uA pulls down.
+- **The stiff feed removed a soft swing limit.** With the old feed the sag cut the drive of the pairs at the top
+  of the sweep. With the new one the collector peak rose from 1.70 to 1.79 V at fast_hot and the gain ripple and
+  settling grew at the Aux turn-on step (tran bench at the three corners on the extracted cores), because the
+  adaptive bias's loop through the Main swing now rings with a period near 1.7 ns and is no longer damped by the
+  feed.
 
 ## Bias generator
 
