@@ -51,13 +51,13 @@ T {10k, bias from the threshold divider} -280 200 0 0 0.2 0.2 {}
 T {0.8 fF of gate, under a tenth of Ch; bulk on its source} 200 110 0 0 0.2 0.2 {}
 N 260 30 260 430 {}
 C {lab_pin.sym} 260 430 0 0 {name=l11 lab=e}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 200 0 0 {name=Pt1 l=0.5u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 200 0 0 {name=Pt1 l=0.5u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.36p ad=0.36p ps=3u pd=3u}
+as=0.48p ad=0.48p ps=3.8u pd=3.8u}
 C {lab_pin.sym} 420 170 0 0 {name=l12 lab=vdd}
 C {lab_pin.sym} 380 200 0 1 {name=l13 lab=pt}
 C {lab_pin.sym} 420 200 0 0 {name=l14 lab=vdd}
-T {6 uA: sets the release of e} 440 230 0 0 0.2 0.2 {}
+T {8 uA: e recovers 0.1 V in 0.15 ns; more would blunt the detector} 440 230 0 0 0.2 0.2 {}
 N 260 230 420 230 {}
 T {REPLICA} -140 760 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 160 900 0 0 {name=Mrp l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
@@ -77,31 +77,31 @@ N 180 1070 260 1070 {}
 T {copies of the detector devices, gates on vbr} 200 1150 0 0 0.2 0.2 {}
 N 260 870 260 1070 {}
 C {lab_pin.sym} 260 1070 0 0 {name=l19 lab=er}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1000 0 0 {name=Pt2 l=0.5u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1000 0 0 {name=Pt2 l=0.5u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.36p ad=0.36p ps=3u pd=3u}
+as=0.48p ad=0.48p ps=3.8u pd=3.8u}
 C {lab_pin.sym} 420 970 0 0 {name=l20 lab=vdd}
 C {lab_pin.sym} 380 1000 0 1 {name=l21 lab=pt}
 C {lab_pin.sym} 420 1000 0 0 {name=l22 lab=vdd}
 T {matches Pt1} 440 1030 0 0 0.2 0.2 {}
 N 260 1030 420 1030 {}
 T {GAIN STAGE} 560 -260 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 100 0 0 {name=G1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 100 0 0 {name=G1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.2p ad=1.2p ps=8.6u pd=8.6u}
+as=0.9p ad=0.9p ps=6.6u pd=6.6u}
 C {lab_pin.sym} 640 130 0 0 {name=l23 lab=g1s}
 C {lab_pin.sym} 640 100 0 0 {name=l24 lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 940 0 0 {name=G2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 940 0 0 {name=G2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.2p ad=1.2p ps=8.6u pd=8.6u}
+as=0.9p ad=0.9p ps=6.6u pd=6.6u}
 C {lab_pin.sym} 640 970 0 0 {name=l25 lab=g2s}
 C {lab_pin.sym} 640 940 0 0 {name=l26 lab=gnd}
-T {20 uA a side} 660 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 640 -100 0 0 {name=Rl1 w=0.5e-6 l=28.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {40 uA a side} 660 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 640 -100 0 0 {name=Rl1 w=0.5e-6 l=14.25e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 640 -130 0 0 {name=l27 lab=vdd}
-C {sg13g2_pr/rppd.sym} 640 760 0 0 {name=Rl2 w=0.5e-6 l=28.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 640 760 0 0 {name=Rl2 w=0.5e-6 l=14.25e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 640 730 0 0 {name=l28 lab=vdd}
-T {15k: 0.3 V common-mode drop, 0.15 ns with the steering gates} 660 790 0 0 0.2 0.2 {}
+T {7.5k: 0.3 V common-mode drop, 0.1 ns with the steering gates} 660 790 0 0 0.2 0.2 {}
 N 640 -70 640 70 {}
 N 640 790 640 910 {}
 C {lab_pin.sym} 640 -70 0 0 {name=l29 lab=x1}
@@ -111,17 +111,17 @@ N 260 940 600 940 {}
 C {sg13g2_pr/rppd.sym} 760 560 0 0 {name=Rs w=1e-6 l=1.9e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 760 530 0 0 {name=l31 lab=g1s}
 C {lab_pin.sym} 760 590 0 0 {name=l32 lab=g2s}
-T {0.5k: gain near 4, sets the ramp slope with Rl} 780 590 0 0 0.2 0.2 {}
+T {0.5k: keeps the pair linear over the ramp} 780 590 0 0 0.2 0.2 {}
 T {STEERING} 860 -260 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 40 0 0 {name=Na l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 40 0 0 {name=Na l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.4p ad=2.4p ps=16.6u pd=16.6u}
+as=4.8p ad=4.8p ps=32.6u pd=32.6u}
 C {lab_pin.sym} 920 70 0 0 {name=l33 lab=ns}
 C {lab_pin.sym} 920 40 0 0 {name=l34 lab=gnd}
-T {90 uA tail steered to the ramp diode} 940 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 850 0 0 {name=Nb l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+T {120 uA tail steered to the ramp diode, wide for a steep ramp} 940 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 850 0 0 {name=Nb l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.4p ad=2.4p ps=16.6u pd=16.6u}
+as=4.8p ad=4.8p ps=32.6u pd=32.6u}
 C {lab_pin.sym} 920 820 0 0 {name=l35 lab=vdd}
 C {lab_pin.sym} 920 880 0 0 {name=l36 lab=ns}
 C {lab_pin.sym} 920 850 0 0 {name=l37 lab=gnd}
@@ -133,7 +133,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 as=2.4p ad=2.4p ps=16.6u pd=16.6u}
 C {lab_pin.sym} 1120 -130 0 0 {name=l38 lab=vdd}
 C {lab_pin.sym} 1120 -100 0 0 {name=l39 lab=vdd}
-T {ramp diode, always carries the floor} 1140 -70 0 0 0.2 0.2 {}
+T {ramp diode, carries the 10 uA floor so rg never goes slow} 1140 -70 0 0 0.2 0.2 {}
 N 920 10 920 -200 {}
 N 920 -200 1680 -200 {}
 N 1080 -100 1080 -200 {}
@@ -168,8 +168,8 @@ C {lab_pin.sym} 1680 -200 0 0 {name=l48 lab=rg}
 T {THRESHOLD} -640 -260 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} -500 0 0 0 {name=R1 w=0.5e-6 l=42.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -500 -30 0 0 {name=l49 lab=vcc}
-C {sg13g2_pr/rppd.sym} -500 120 0 0 {name=Rth w=0.5e-6 l=38.9e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {threshold: vb - vbr = 0.27 vcc} -480 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -500 120 0 0 {name=Rth w=0.5e-6 l=34.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {threshold: vb - vbr = 0.25 vcc} -480 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -500 240 0 0 {name=R2 w=0.5e-6 l=62.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} -520 360 0 0 {name=Sv l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -208,13 +208,13 @@ C {lab_pin.sym} -230 1350 0 0 {name=l62 lab=pt}
 C {lab_pin.sym} -270 1380 0 1 {name=l63 lab=en}
 C {lab_pin.sym} -230 1380 0 0 {name=l64 lab=gnd}
 N -230 1410 -230 1470 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=Mg1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=Mg1 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.6p ad=0.6p ps=4.6u pd=4.6u}
+as=1.2p ad=1.2p ps=8.6u pd=8.6u}
 C {lab_pin.sym} 20 1530 0 0 {name=l65 lab=gnd}
 C {lab_pin.sym} -20 1500 0 1 {name=l66 lab=ib_ref}
 C {lab_pin.sym} 20 1500 0 0 {name=l67 lab=gnd}
-T {20 uA} 40 1530 0 0 0.2 0.2 {}
+T {40 uA} 40 1530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1380 0 0 {name=Sg1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.6p ad=0.6p ps=4.6u pd=4.6u}
@@ -222,13 +222,13 @@ C {lab_pin.sym} 20 1350 0 0 {name=l68 lab=g1s}
 C {lab_pin.sym} -20 1380 0 1 {name=l69 lab=en}
 C {lab_pin.sym} 20 1380 0 0 {name=l70 lab=gnd}
 N 20 1410 20 1470 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 250 1500 0 0 {name=Mg2 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 1500 0 0 {name=Mg2 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.6p ad=0.6p ps=4.6u pd=4.6u}
+as=1.2p ad=1.2p ps=8.6u pd=8.6u}
 C {lab_pin.sym} 270 1530 0 0 {name=l71 lab=gnd}
 C {lab_pin.sym} 230 1500 0 1 {name=l72 lab=ib_ref}
 C {lab_pin.sym} 270 1500 0 0 {name=l73 lab=gnd}
-T {20 uA} 290 1530 0 0 0.2 0.2 {}
+T {40 uA} 290 1530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 250 1380 0 0 {name=Sg2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.6p ad=0.6p ps=4.6u pd=4.6u}
@@ -236,13 +236,13 @@ C {lab_pin.sym} 270 1350 0 0 {name=l74 lab=g2s}
 C {lab_pin.sym} 230 1380 0 1 {name=l75 lab=en}
 C {lab_pin.sym} 270 1380 0 0 {name=l76 lab=gnd}
 N 270 1410 270 1470 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1500 0 0 {name=Mts l=0.5u w=9u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1500 0 0 {name=Mts l=0.5u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.7p ad=2.7p ps=18.6u pd=18.6u}
+as=3.6p ad=3.6p ps=24.6u pd=24.6u}
 C {lab_pin.sym} 520 1530 0 0 {name=l77 lab=gnd}
 C {lab_pin.sym} 480 1500 0 1 {name=l78 lab=ib_ref}
 C {lab_pin.sym} 520 1500 0 0 {name=l79 lab=gnd}
-T {90 uA steering tail, full scale} 540 1530 0 0 0.2 0.2 {}
+T {120 uA steering tail} 540 1530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 1380 0 0 {name=Sts l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.2p ad=1.2p ps=8.6u pd=8.6u}
@@ -250,13 +250,13 @@ C {lab_pin.sym} 520 1350 0 0 {name=l80 lab=ns}
 C {lab_pin.sym} 480 1380 0 1 {name=l81 lab=en}
 C {lab_pin.sym} 520 1380 0 0 {name=l82 lab=gnd}
 N 520 1410 520 1470 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 750 1500 0 0 {name=Mf l=0.5u w=0.22u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 750 1500 0 0 {name=Mf l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.066p ad=0.066p ps=1.04u pd=1.04u}
+as=0.3p ad=0.3p ps=2.6u pd=2.6u}
 C {lab_pin.sym} 770 1530 0 0 {name=l83 lab=gnd}
 C {lab_pin.sym} 730 1500 0 1 {name=l84 lab=ib_ref}
 C {lab_pin.sym} 770 1500 0 0 {name=l85 lab=gnd}
-T {2.2 uA floor, the replica pull-down takes most of it} 790 1530 0 0 0.2 0.2 {}
+T {10 uA floor in the ramp diode} 790 1530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 750 1380 0 0 {name=Sf l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.3p ad=0.3p ps=2.6u pd=2.6u}
@@ -320,3 +320,92 @@ C {lab_pin.sym} 2700 -170 0 0 {name=l118 lab=gnd}
 C {sg13g2_pr/cap_cpara.sym} 2800 -200 0 0 {name=Cw10 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 2800 -230 0 0 {name=l119 lab=rep_a2}
 C {lab_pin.sym} 2800 -170 0 0 {name=l120 lab=gnd}
+T {output sinks: take the floor back out of rep_a1 and rep_a2, and 15 uA more a unit} 1740 1300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1500 0 0 {name=Mk1 l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.75p ad=0.75p ps=5.6u pd=5.6u}
+C {lab_pin.sym} 1820 1530 0 0 {name=l200 lab=gnd}
+C {lab_pin.sym} 1780 1500 0 1 {name=l201 lab=ib_ref}
+C {lab_pin.sym} 1820 1500 0 0 {name=l202 lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1380 0 0 {name=Sk1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.3p ad=0.3p ps=2.6u pd=2.6u}
+C {lab_pin.sym} 1820 1350 0 0 {name=l203 lab=rep_a1}
+C {lab_pin.sym} 1780 1380 0 1 {name=l204 lab=en}
+C {lab_pin.sym} 1820 1380 0 0 {name=l205 lab=gnd}
+N 1820 1410 1820 1470 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2050 1500 0 0 {name=Mk2 l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.75p ad=0.75p ps=5.6u pd=5.6u}
+C {lab_pin.sym} 2070 1530 0 0 {name=l206 lab=gnd}
+C {lab_pin.sym} 2030 1500 0 1 {name=l207 lab=ib_ref}
+C {lab_pin.sym} 2070 1500 0 0 {name=l208 lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2050 1380 0 0 {name=Sk2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.3p ad=0.3p ps=2.6u pd=2.6u}
+C {lab_pin.sym} 2070 1350 0 0 {name=l209 lab=rep_a2}
+C {lab_pin.sym} 2030 1380 0 1 {name=l210 lab=en}
+C {lab_pin.sym} 2070 1380 0 0 {name=l211 lab=gnd}
+N 2070 1410 2070 1470 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1500 0 0 {name=Mk3 l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.75p ad=0.75p ps=5.6u pd=5.6u}
+C {lab_pin.sym} 2320 1530 0 0 {name=l212 lab=gnd}
+C {lab_pin.sym} 2280 1500 0 1 {name=l213 lab=ib_ref}
+C {lab_pin.sym} 2320 1500 0 0 {name=l214 lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1380 0 0 {name=Sk3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.3p ad=0.3p ps=2.6u pd=2.6u}
+C {lab_pin.sym} 2320 1350 0 0 {name=l215 lab=rep_a2}
+C {lab_pin.sym} 2280 1380 0 1 {name=l216 lab=en}
+C {lab_pin.sym} 2320 1380 0 0 {name=l217 lab=gnd}
+N 2320 1410 2320 1470 {}
+T {25 uA} 1840 1530 0 0 0.2 0.2 {}
+T {REST LEVEL} 1060 200 0 0 0.4 0.4 {}
+T {vr: the Vbe of 30 replica units at about 2 uA each, so it follows the Aux replicas over temperature and process} 1060 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 340 0 0 {name=Pv l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=6p ad=6p ps=40.6u pd=40.6u}
+C {lab_pin.sym} 1220 310 0 0 {name=l218 lab=vdd}
+C {lab_pin.sym} 1180 340 0 1 {name=l219 lab=pt}
+C {lab_pin.sym} 1220 340 0 0 {name=l220 lab=vdd}
+T {100 uA, twice what the output sinks draw through Rv at rest} 1240 370 0 0 0.2 0.2 {}
+N 1220 370 1220 400 {}
+N 1220 400 1820 400 {}
+C {lab_pin.sym} 1220 400 0 0 {name=l221 lab=vr}
+C {sg13g2_pr/npn13G2.sym} 1400 480 0 0 {name=Qv1 model=npn13G2 spiceprefix=X Nx=10}
+N 1420 450 1420 400 {}
+N 1380 480 1380 420 {}
+N 1380 420 1420 420 {}
+C {lab_pin.sym} 1420 510 0 0 {name=l222 lab=gnd}
+C {lab_pin.sym} 1420 480 0 0 {name=l223 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1550 480 0 0 {name=Qv2 model=npn13G2 spiceprefix=X Nx=10}
+N 1570 450 1570 400 {}
+N 1530 480 1530 420 {}
+N 1530 420 1570 420 {}
+C {lab_pin.sym} 1570 510 0 0 {name=l224 lab=gnd}
+C {lab_pin.sym} 1570 480 0 0 {name=l225 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1700 480 0 0 {name=Qv3 model=npn13G2 spiceprefix=X Nx=10}
+N 1720 450 1720 400 {}
+N 1680 480 1680 420 {}
+N 1680 420 1720 420 {}
+C {lab_pin.sym} 1720 510 0 0 {name=l226 lab=gnd}
+C {lab_pin.sym} 1720 480 0 0 {name=l227 lab=gnd}
+C {sg13g2_pr/rppd.sym} 1820 480 0 0 {name=Rvp w=0.5e-6 l=325e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+N 1820 450 1820 400 {}
+C {lab_pin.sym} 1820 510 0 0 {name=l228 lab=gnd}
+T {pull-down as on every replica input} 1840 510 0 0 0.2 0.2 {}
+T {Rv: 10k from each output unit to vr. The output sinks hold rep 0.15 V under vr at rest, and} 1060 590 0 0 0.2 0.2 {}
+T {rep settles with Rv and its own load, not with the few uA that the replica takes near cut-off} 1060 610 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1300 700 0 0 {name=Rv1 w=0.5e-6 l=19e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1300 670 0 0 {name=l229 lab=rep_a1}
+C {lab_pin.sym} 1300 730 0 0 {name=l230 lab=vr}
+C {sg13g2_pr/rppd.sym} 1450 700 0 0 {name=Rv2 w=0.5e-6 l=19e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1450 670 0 0 {name=l231 lab=rep_a2}
+C {lab_pin.sym} 1450 730 0 0 {name=l232 lab=vr}
+C {sg13g2_pr/rppd.sym} 1600 700 0 0 {name=Rv3 w=0.5e-6 l=19e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 670 0 0 {name=l233 lab=rep_a2}
+C {lab_pin.sym} 1600 730 0 0 {name=l234 lab=vr}
+C {sg13g2_pr/cap_cpara.sym} 2900 -200 0 0 {name=Cw11 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 2900 -230 0 0 {name=l235 lab=vr}
+C {lab_pin.sym} 2900 -170 0 0 {name=l236 lab=gnd}

@@ -6,7 +6,7 @@ adaptive_bias block bench
 * and en falls at t_off.
 .param f0=28e9 rsrc=50
 .param t_en=1n t_q0=9n t_q1=14n
-.param t_s0=14n t_step=2n n_step=24 a_lo=0.40 a_hi=0.86
+.param t_s0=14n t_step=2n n_step=24 a_lo=0.40 a_hi=1.0
 .param t_up=66n t_dn=71n t_off=75n t_end=100n t_x0=96n
 .param a_rest=0.30 a_jump=0.80
 .param c_rep=10f t_res=1p
@@ -200,6 +200,27 @@ echo "settle_ns = $&settle_ns"
 meas tran t_fall when v(rep_a1)=$&v10 fall=1 from=$&t_dn to=$&t_off
 let fall_ns = (t_fall-t_dn)*1e9
 echo "fall_ns = $&fall_ns"
+
+* REPLICA CURRENT AROUND THE ENVELOPE STEP
+* The same step read on the replica collector current, which the Aux pair copies: 90% of its settled value
+* after the rise, and 10% of it and 1% of full scale after the release.
+let ia = floor((t_dn-1e-9)/t_res)
+let ib = floor(t_dn/t_res)-1
+let q1_high = mean(q1v[ia,ib])
+let q1_90 = 0.9*q1_high
+let q1_10 = 0.1*q1_high
+let q1_1 = 0.01*q1_fs
+meas tran tq_rise when q1v=$&q1_90 rise=1 from=$&t_up to=$&t_dn
+meas tran tq_fall when q1v=$&q1_10 fall=1 from=$&t_dn to=$&t_off
+meas tran tq_floor when q1v=$&q1_1 fall=1 from=$&t_dn to=$&t_off
+let q_rise90_ns = (tq_rise-t_up)*1e9
+let q_fall10_ns = (tq_fall-t_dn)*1e9
+let q_fall1_ns = (tq_floor-t_dn)*1e9
+let q_step_pct = 100*q1_high/q1_fs
+echo "q_step_pct = $&q_step_pct"
+echo "q_rise90_ns = $&q_rise90_ns"
+echo "q_fall10_ns = $&q_fall10_ns"
+echo "q_fall1_ns = $&q_fall1_ns"
 
 * LOAD ON THE MAIN COLLECTORS AND DIVIDER RATIO, FIRST STEP
 let ia = floor((t_s0+0.5*t_step)/t_res)
