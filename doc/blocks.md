@@ -106,12 +106,14 @@ adaptive bias, and go class AB with the drive.
 ## Base feed
 
 `base_feed` holds the output-pair centre tap `ct` at the replica voltage on `rep`. A PMOS follower from `ct` folds
-through an NMOS cascode (gate on `rep`) into a PMOS diode, which a 4x PMOS mirrors to source `ct`. A matched PMOS
-level shift draws 2.5 uA from `rep`, which is part of the replica current. An NMOS gated by `rep` pulls the mirror
-node down while `ct` lags a rising `rep`. With EN low the mirror node goes to VDD, the sinks turn off and `ct` is
-pulled low. Each feed draws 26 to 64 uA from VDD. Its output impedance is about 300 ohm, so `ct` still sags by 65
-to 127 mV at the top of the drive, where the saturating pairs draw hundreds of uA of base current (`path_block`
-bench, schematic netlists, all three corners).
+through an NMOS cascode (gate on `rep`) at 120 uA into a PMOS diode, which an 8:1 PMOS mirror uses to source
+`ct`. A matched PMOS level shift draws 5 uA from `rep`, which is part of the replica current, and 50 fF from `rep`
+to its gate carries fast replica edges. A copy of the output device at a sixteenth of its size feeds back into
+the fold through a 20 kohm, 13 fF filter, which halves the sag under load, and a 1 um NMOS from the fold node
+pulls `ct` down after a falling `rep`. With EN low the mirror node goes to VDD, the sinks turn off and `ct` is
+pulled low. Each feed draws about 185 uA from VDD. The `feed_block` bench gives a sag of 7.2 mV (Main), 6.4 mV
+(Aux1) and 13.3 mV (Aux2) for a 150 uA (1x) and 300 uA (2x) base-current step, and a 10 to 90% rise of 0.19 and
+0.28 ns for the Aux taps, at tt on the schematic.
 
 | Pin | Direction | Level |
 |---|---|---|
@@ -125,10 +127,13 @@ bench, schematic netlists, all three corners).
 The adaptive bias senses both Main collectors through a divider of two cap_cmim (23 fF over 13 fF a side, 9 fF of
 load on each collector). Two PMOS followers with their bulk on their source pick up the troughs of both sides, and a
 matched replica pair sits on a bias set by an rppd divider on VCC, so the threshold is a fixed share of VCC
-(0.27 VCC) and follows the rail. A degenerated NMOS pair amplifies the difference, and a 90 uA tail is steered into
-a PMOS ramp diode that always carries the floor. Separate unit PMOS outputs feed `rep_a1` (one unit) and `rep_a2`
-(two units), so Aux2 gets exactly twice Aux1's current. ib_ref sets the tails, the floor and the full scale of
-about 95 uA into `rep_a1`.
+(0.25 VCC) and follows the rail. A degenerated NMOS gain stage (40 uA a side into 7.5 kohm) amplifies the
+difference, and a 120 uA tail is steered into a PMOS ramp diode that always carries a 10 uA floor. Separate unit
+PMOS outputs feed `rep_a1` (one unit) and `rep_a2` (two units), so Aux2 gets exactly twice Aux1's current, with
+full scale about 95 uA into `rep_a1`. Sinks take the floor back out of each output, and each output unit returns
+through 10 kohm to a rest node at the VBE of 30 replica units, so below the threshold the Aux replicas sit about
+0.15 V under conduction and follow it over temperature and process. The current then falls to 1% of full scale in
+0.69 ns after the swing drops (adaptive_block bench at tt, schematic).
 
 | Pin | Direction | Level |
 |---|---|---|
@@ -137,4 +142,4 @@ about 95 uA into `rep_a1`.
 | ib_ref | input | 10 uA reference from the bias generator |
 | en | input | VDD CMOS, high is on |
 | rep_a1, rep_a2 | output | Aux replica currents, floor to full scale, rep_a2 = 2 rep_a1 |
-| vdd, gnd | supply | 185 uA from VDD at tt with EN high |
+| vdd, gnd | supply | 408 uA from VDD at tt with EN high (adaptive_block bench, schematic) |

@@ -171,6 +171,35 @@ Second cut (detector on the Main collectors, threshold tied to VCC, fast steerin
 - **Off current read during the replica discharge.** Fix: the window moved to 21 to 25 ns after EN falls, past
   the 6 ns discharge of the replica node.
 
+Third cut (fast release, replica-tracked rest level), figures from the `adaptive_block` and `turn_on` benches on
+the schematic cores:
+
+- **Release of 2.6 ns.** The outputs settled on the 170 kohm replica pull-down when the steering turned off.
+  Attempts:
+  1. A detector pull-up of 18 uA with 5 or 7.5 kohm loads moved the threshold to 0.70 to 0.80 VCC and made the step
+     slower (1.3 to 1.4 ns to 90%, against 1.08), with full scale down from 75 to 34 uA. Back to 8 uA.
+  2. 20 or 40 kohm rppd pull-downs on the outputs cut the release to 1.8 ns, but the rest level is then a fixed
+     I R that does not follow VBE, so the floor at fast_hot would pass 1%. Dropped.
+  3. Outputs returned through a resistor to a replica-VBE node with 200 fF on it released in 1.2 to 1.6 ns, but
+     the node moved 35 mV between on and off. A single Nx=30 device at zero current stopped the run (timestep too
+     small); three Nx=10 devices work.
+  Fix kept: a rest node at the VBE of 30 replica units fed with 100 uA, each output unit returned to it through
+  10 kohm, sinks that take the ramp floor back out, and a 10 uA floor in the ramp diode. The current falls to 1%
+  of full scale in 0.69 ns at tt (was 2.0), 0.64 ns at slow_cold and 0.83 ns at fast_hot, and the floor is 0.005
+  to 0.06% of full scale. VDD current rises from 185 to 408 uA at tt.
+- **Turn-on 3.4 to 3.6 dB below Main's own 1 dB input at tt and fast_hot.** A threshold at 0.72 VCC with a gentle
+  ramp gave no figure at tt and slow_cold, because full scale fell to 41 and 25 uA and a tenth of it sat in the
+  floor. A 0.24 VCC threshold with a 16u steering pair gave 2.73, 4.13 and 2.54 dB. Fix kept: 0.25 VCC, 40 uA a
+  side into 7.5 kohm in the gain stage, a 120 uA steering tail: 2.73 dB at tt, 2.19 at slow_cold and 2.56 at
+  fast_hot (turn_on bench, schematic cores, earlier base feed).
+- **Still open: turn-on at the crossed corners.** 8.69 dB at fast_cold_low, where Main expands by 1.6 dB at
+  -12 dBm, and -1.65 dB at slow_hot_high, where Main compresses gradually from -20 dBm and its swing reaches the
+  threshold only at 0 dBm. In both, Main's compression is not set by its collector swing, so a threshold that
+  follows VCC cannot track it.
+- **Still open: the detector reads about 40 mV lower on a falling envelope than on a rising one**, the pull-up
+  current against the capacitance on its output. Less capacitance costs sensitivity and ramp slope, which the
+  tracking needs.
+
 ## Whole amplifier
 
 - **First cut: OP1dB read 4.7 dBm at tt from unsettled steps.** The tran bench stepped the drive every 1.5 ns
