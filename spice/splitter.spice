@@ -4,10 +4,12 @@
 * ends are the coupled ports (0 deg), their far ends the isolated ports in rppd terminations. The Aux2 winding works
 * at half the impedance, so its port takes twice the power. The default values come from spice/tune_splitter.py
 * (bench splitter_search), which loads each port with the measured input of its stage and holds the split and the
-* phases at the band centre and edges, with the Aux inputs both off and on.
+* phases at the band centre and edges, with the Aux inputs both off and on. The Aux1 port leads its -90 deg by 12 deg
+* and the Aux2 port lags by 12 deg, which takes out the phase that the Aux stages add at large signal, so that the
+* collector currents meet I_a2 = 2j I_a1.
 .subckt splitter rfin main aux1 aux2 gnd
-+ lin=395.4p lmain=560.4p laux=234.7p lport=184.1p cmain=67.82f caux=5f cmutm=22.73f cmuta=110.3f k=0.66
-+ wterm_main=0.9799u wterm_aux=4.143u
++ lin=324.3p lmain=756.5p laux=172.3p lport=181.3p cmain=39.46f caux=12.67f cmutm=24.86f cmuta=149.5f k=0.66
++ wterm_main=0.8784u wterm_aux=2.268u
 .param w0 = {2*3.14159265*28e9}
 
 * Windings

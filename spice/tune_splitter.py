@@ -22,6 +22,17 @@ PATHS = ["main", "aux1", "aux2"]
 STATES = ["off", "on"]
 CELLS = ["path_1x", "path_2x", "base_feed"]
 
+# PORT TARGETS
+# The ports are skewed so that the collector currents, not the port voltages, come out at 0, -90 and 0 degrees.
+# At large signal the Aux drivers and output pairs add phase that the small-signal stage gains below do not show.
+# With the ports in exact quadrature the tran bench at tt had Aux1 lagging Main by 99 to 109 degrees and Aux2
+# leading it by 11, so that I_a2 came out 110 to 120 degrees ahead of I_a1. The Aux1 port therefore leads by
+# 12 degrees and the Aux2 port lags by 12.
+PHASE_AUX1 = -78.0
+PHASE_AUX2 = -12.0
+AUX2_TO_AUX1 = 2.0
+MAIN_SHARE = 0.25
+
 # STAGE INPUTS
 # Each stage drives its interstage balun and, from its output pair, the first section of its combiner line into
 # R_opt, with the device capacitance taken out of the line capacitor as at the top level.
@@ -255,31 +266,31 @@ def within_bounds(values):
     return capacitors.min() >= 5e-15 and widths.min() >= 0.5e-6 and widths.max() <= 40e-6
 
 
-def cost(result):
+def cost(result, targets):
     total = 0
     for state in STATES:
         for index in range(len(FREQUENCIES)):
             shares = np.array([result["share_" + path, state, index] for path in PATHS])
             delivered = shares.sum()
-            lag = (result["phase_aux1", state, index] + 90 + 180) % 360 - 180
-            skew = (result["phase_aux2", state, index] + 180) % 360 - 180
+            lag = (result["phase_aux1", state, index] - targets["phase_aux1"] + 180) % 360 - 180
+            skew = (result["phase_aux2", state, index] - targets["phase_aux2"] + 180) % 360 - 180
             weight = 1 if FREQUENCIES[index] == F0 else EDGE_WEIGHT
-            total += weight * (-2 * delivered + 50 * np.sum((shares / delivered - [0.25, 0.25, 0.5]) ** 2)
+            total += weight * (-2 * delivered + 50 * np.sum((shares / delivered - targets["shares"]) ** 2)
                                + (lag / 20) ** 2 + (skew / 20) ** 2 + 3 * result["s11", state, index] ** 2)
     return total / len(STATES)
 
 
-def search(start, loads, header, folder, iterations):
+def search(start, loads, header, folder, iterations, targets, workers):
     decks = [folder / "split_a.sp", folder / "split_b.sp"]
 
     def score(point, deck):
         values = np.exp(point)
         if not within_bounds(values):
             return 1e9
-        return cost(measure_split(values, loads, header, deck))
+        return cost(measure_split(values, loads, header, deck), targets)
 
     def scores(points):
-        with ThreadPoolExecutor(max_workers=2) as pool:
+        with ThreadPoolExecutor(max_workers=workers) as pool:
             return list(pool.map(score, points, [decks[index % 2] for index in range(len(points))]))
 
     simplex = [np.log(start)] + [np.log(start) + 0.25 * row for row in np.eye(len(start))]
@@ -291,7 +302,7 @@ def search(start, loads, header, folder, iterations):
         reflected = centre + (centre - simplex[-1])
         expanded = centre + 2 * (centre - simplex[-1])
 
-        # reflection and expansion run together, two ngspice at once
+        # reflection and expansion run together
         reflected_score, expanded_score = scores([reflected, expanded])
         if reflected_score < values[0]:
             if expanded_score < reflected_score:
@@ -331,6 +342,8 @@ def report(prefix, result, gains):
             # Output-pair currents that these port voltages give through the measured stage gains, with the Aux
             # pairs on. The 2x pair works into half the load, so equal currents per unit need equal differential
             # voltages.
+            # These are small-signal figures, so with the skewed ports the Aux2 phase reads about 22 degrees
+            # short of the quadrature that the tran bench shows.
             if state == "off":
                 continue
             output = {path: complex(result["vr_" + path, state, index], result["vi_" + path, state, index])
@@ -351,6 +364,10 @@ def main():
     parser.add_argument("--rep-aux2-off", type=float, default=10e-6)
     parser.add_argument("--rep-aux1-on", type=float, default=100e-6)
     parser.add_argument("--rep-aux2-on", type=float, default=200e-6)
+    parser.add_argument("--workers", type=int, default=2, help="ngspice runs at once")
+    parser.add_argument("--phase-aux1", type=float, default=PHASE_AUX1, help="Aux1 port against the Main port, deg")
+    parser.add_argument("--phase-aux2", type=float, default=PHASE_AUX2, help="Aux2 port against the Main port, deg")
+    parser.add_argument("--aux2-to-aux1", type=float, default=AUX2_TO_AUX1, help="Aux2 port power over Aux1's")
     args = parser.parse_args()
 
     header = os.environ["SIGNOFF_HEADER"]
@@ -375,7 +392,10 @@ def main():
 
     start = default_values()
     report("start_", measure_split(start, loads, header, folder / "split_start.sp"), gains)
-    values, _ = search(start, loads, header, folder, args.iterations)
+    aux1 = (1 - MAIN_SHARE) / (1 + args.aux2_to_aux1)
+    targets = {"phase_aux1": args.phase_aux1, "phase_aux2": args.phase_aux2,
+               "shares": np.array([MAIN_SHARE, aux1, 1 - MAIN_SHARE - aux1])}
+    values, _ = search(start, loads, header, folder, args.iterations, targets, args.workers)
     print("splitter values: " + " ".join(f"{name}={spice_number(value, unit)}"
                                          for name, value, unit in zip(NAMES, values, UNITS)))
     report("", measure_split(values, loads, header, folder / "split_found.sp"), gains)
