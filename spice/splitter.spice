@@ -8,8 +8,8 @@
 * and the Aux2 port lags by 12 deg, which takes out the phase that the Aux stages add at large signal, so that the
 * collector currents meet I_a2 = 2j I_a1.
 .subckt splitter rfin main aux1 aux2 gnd
-+ lin=324.3p lmain=756.5p laux=172.3p lport=181.3p cmain=39.46f caux=12.67f cmutm=24.86f cmuta=149.5f k=0.66
-+ wterm_main=0.8784u wterm_aux=2.268u
++ lin=339p lmain=782.9p laux=205p lport=182.6p cmain=44.13f caux=14.02f cmutm=22.08f cmuta=131.2f k=0.66
++ wterm_main=0.5u wterm_aux=2.182u
 .param w0 = {2*3.14159265*28e9}
 
 * Windings
