@@ -3,7 +3,7 @@
 * section with L = Zo/w and C = 1/(Zo w) at 28 GHz. The device capacitances are taken out of the section capacitors
 * that they sit on: cmain and caux1 per side for the 20-unit pairs, caux2 for the 40-unit pair.
 .subckt combiner main_p main_n a1_p a1_n a2_p a2_n rfout vcc gnd
-+ cmain=99f caux1=87f caux2=175f k1=0.8 k2=0.8 xmag=0.4 khalf=0.8 lchm=1.0n lcha1=3.0n lcha2=0.5n cabs=15f
++ cmain=99f caux1=87f caux2=175f k1=0.8 k2=0.8 xmag=0.4 khalf=0.8 lchm=0.6n lcha1=3.0n lcha2=0.5n cabs=15f
 .param w0 = {2*3.14159265*28e9}
 .param ropt = 100
 .param ltl1 = {ropt/w0/2}               $ per side

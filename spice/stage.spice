@@ -66,9 +66,10 @@ Lst drv_c stx 0.275n
 Rst stx sty {rq(0.275n)}
 XCst sty gnd cap_cmim w={cmim_side(2p)} l={cmim_side(2p)} m=2
 
-* CENTRE TAP
+* CENTRE TAP, with a feed for each half of the pair so that the tap holds as well as stage_1x's
 XCct ct gnd cap_cmim w={cmim_side(cct)} l={cmim_side(cct)} m=2
 Xfeed rep ct en vdd gnd base_feed
+Xfeed2 rep ct en vdd gnd base_feed
 
 * WIRE LOADS
 XCw1 rf_in gnd cparasitic C={6f*wires}

@@ -127,7 +127,7 @@ pulled low. Each feed draws about 185 uA from VDD. The `feed_block` bench gives 
 The adaptive bias senses both Main collectors through a divider of two cap_cmim (23 fF over 13 fF a side, 9 fF of
 load on each collector). Two PMOS followers with their bulk on their source pick up the troughs of both sides, and a
 matched replica pair sits on a bias set by an rppd divider on VCC, so the threshold is a fixed share of VCC
-(0.25 VCC) and follows the rail. A degenerated NMOS gain stage (40 uA a side into 7.5 kohm) amplifies the
+(0.27 VCC) and follows the rail. A degenerated NMOS gain stage (40 uA a side into 7.5 kohm) amplifies the
 difference, and a 120 uA tail is steered into a PMOS ramp diode that always carries a 10 uA floor. Separate unit
 PMOS outputs feed `rep_a1` (one unit) and `rep_a2` (two units), so Aux2 gets exactly twice Aux1's current, with
 full scale about 95 uA into `rep_a1`. Sinks take the floor back out of each output, and each output unit returns

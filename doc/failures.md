@@ -30,6 +30,24 @@ Each entry gives what was seen, its cause and the fix. Figures name the bench an
   50 ohm ports delivered only 38% of the input power. Fix: shunt port inductors in the splitter, searched with the
   other values against the path inputs.
 
+- **Aux2 led Aux1 by 120 degrees at the collectors, against 90.** The splitter gave 90 degrees at its ports, and
+  an AC run of the whole amplifier with the Aux inputs forced on gave 94.9 degrees, with the 1x and 2x paths
+  within 5 degrees and `interstage_2x` under 1 degree off the 1x balun. A tran at tt with more nodes saved showed
+  where the rest builds up at the top step: 95.6 degrees at the splitter ports (the drivers' input impedance moves
+  with drive), 8.5 more in the drivers, 0.9 in the interstage and 15 in the output pairs. Fix: the splitter
+  search aims the port phases at -78 degrees (Aux1) and -12 degrees (Aux2) against Main, which gives 84.4 to
+  96.2 degrees at the collectors (tran at tt, schematic cores). Attempts on the split, at the same skew:
+  1. 2:1: ratio 0.78 at the top, S11 -22.1 dB, turn-on margin 3.53 dB.
+  2. 2.4:1: 1.04 at mid drive but still 0.78 at the top, and 1.42 at the fast_hot turn-on step. Rejected.
+  3. A Main share of 0.21 with 2.4:1: ratio 0.77, PAE 14.3% and gain 11.8 dB, worse than 2:1. Rejected.
+  4. 2.2:1: 0.78 at the top. 2:1 kept.
+- **Still open: Aux2 delivers 0.78 of twice Aux1 at the top of the sweep** (tran at tt, schematic cores). Above
+  +2 dBm both Aux pairs saturate, Aux2 sees 68 - j12 ohm instead of 50 ohm, and its centre tap sags about 34 mV
+  more than Aux1's, because `stage_2x` had one base feed for twice the pair. A lab copy with two feeds on the 2x
+  stage gave 0.873. Fix: `stage_2x` has two feeds on its tap. With the reworked feed, the adaptive bias's third
+  cut and the extracted cores, the ratio is 0.87 at tt (0.85 with one feed) and the settling 0.66 dB (2.3), tran
+  at tt.
+
 ## Path cells
 
 - **Bias 7% low at 100 uA.** The feed-resistor base-current drops and the pull-down current starved the replicas
@@ -191,7 +209,10 @@ the schematic cores:
   ramp gave no figure at tt and slow_cold, because full scale fell to 41 and 25 uA and a tenth of it sat in the
   floor. A 0.24 VCC threshold with a 16u steering pair gave 2.73, 4.13 and 2.54 dB. Fix kept: 0.25 VCC, 40 uA a
   side into 7.5 kohm in the gain stage, a 120 uA steering tail: 2.73 dB at tt, 2.19 at slow_cold and 2.56 at
-  fast_hot (turn_on bench, schematic cores, earlier base feed).
+  fast_hot (turn_on bench, schematic cores, earlier base feed). On the extracted cores with the reworked base feed
+  the same threshold gave 3.67, 3.28 and 3.25 dB, because Main with a stiff tap compresses later. Rth at 43 um
+  gave 2.11, 2.94 and 1.74 dB but only 36 uA of full scale at slow_cold. Fix kept: Rth at 38.9 um (0.27 VCC),
+  2.30, 2.55 and 2.83 dB with 67, 51 and 89 uA of full scale (turn_on bench, extracted cores).
 - **Still open: turn-on at the crossed corners.** 8.69 dB at fast_cold_low, where Main expands by 1.6 dB at
   -12 dBm, and -1.65 dB at slow_hot_high, where Main compresses gradually from -20 dBm and its swing reaches the
   threshold only at 0 dBm. In both, Main's compression is not set by its collector swing, so a threshold that
@@ -231,6 +252,17 @@ the schematic cores:
   0.27 VCC moved the turn-on input by 0.2 dB, and a larger shunt in the sense divider (13 fF, then 17 fF) by 0.4
   and 0.3 dB more, because the Main swing compresses there. With 17 fF the Aux bias reached only 40% of its full
   scale at the top of the sweep, so 13 fF is kept (turn_on bench at tt, schematic).
+- **Still open: collector peak over 1.6 V.** The peak sits on the Aux1 collectors (node A1), at the top step and
+  at the edges of the steps. A1 is the far end of TL1, whose voltage is Zo times Main's fundamental current, so
+  it passes Main's own swing once Main's load falls under Zo at the top of the sweep, where the Aux pairs
+  saturate and cannot carry their share. The stiff base feeds removed the sag that used to cap the drive, and the
+  designed limit of the plan (the driver current capping the drive of each pair) is not built. Attempts (tran,
+  extracted cores):
+  1. A centre-tapped choke at A1, returning its second harmonic: 1.76 to 1.61 V at fast_hot before the driver
+     collector tuning, which then gave back 1.5 dB of gain and 1.70 V.
+  2. The B1 ratio at 1.6 and 2.0 against 1.8 (reworked feed and adaptive bias, before the splitter skew):
+     1.75 and 1.81 V against 1.78 V at fast_hot.
+  3. A stronger common-mode return at A1 (1.5 nH a side against 3 nH): 1.88 against 1.89 V at fast_hot.
 
 ## Extracted cores
 
