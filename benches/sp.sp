@@ -14,6 +14,11 @@ V1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 V2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 Xdut rfin rfout vcc vdd en 0 harka
 
+* The class-AB operating point at slow_cold fails with every stepping method on the extracted cores. A 1e12 ohm
+* shunt at every node lets it converge and is nothing against the small-signal impedances. It stays out of the
+* transient benches, where it delays the bias generator's start at -20 C.
+.option rshunt=1e12
+
 .control
 sp lin 237 1e9 60e9
 write sp_quiescent.raw s_1_1 s_1_2 s_2_1 s_2_2

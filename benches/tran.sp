@@ -106,11 +106,17 @@ while k < count
 end
 echo "sweep_pin_bo_dbm = $&bo"
 
-* BACK-OFF STEP, driven at its own level from its start
+* BACK-OFF STEP, driven at its own level from its start; reset drops the save list, so it is given again
 set bo_level = $&bo
 alterparam pin_bo = $&bo
 alterparam run_bo = 1
 reset
+save v(src) v(rfin) v(rfout) v(en) i(vcc) i(vdd) i(ven)
+save v(xdut.main_c_p) v(xdut.main_c_n) i(v.xdut.xamp.v_main_c_p) i(v.xdut.xamp.v_main_c_n)
+save v(xdut.xamp.a1_p) v(xdut.xamp.a1_n) i(v.xdut.xamp.v_aux1_c_p) i(v.xdut.xamp.v_aux1_c_n)
+save v(xdut.xamp.a2_p) v(xdut.xamp.a2_n) i(v.xdut.xamp.v_aux2_c_p) i(v.xdut.xamp.v_aux2_c_n)
+save v(xdut.xamp.drv_main) v(xdut.xamp.drv_aux1) v(xdut.xamp.drv_aux2)
+save v(xdut.xamp.ct_main) v(xdut.xamp.ct_aux1) v(xdut.xamp.ct_aux2)
 let t_end = t_wake + t_dwell
 tran $&t_step $&t_end 0 $&t_step
 let pin_bo_set = 0*time + $bo_level

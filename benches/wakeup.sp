@@ -30,6 +30,8 @@ tran $&t_step $&t_stop 0 $&t_step
 write wakeup.raw
 alterparam run_bo = 1
 reset
+* reset drops the save list
+save v(rfout) v(src)
 tran $&t_step $&t_stop 0 $&t_step
 write wakeup_bo.raw
 .endc

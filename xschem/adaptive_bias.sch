@@ -168,8 +168,8 @@ C {lab_pin.sym} 1680 -200 0 0 {name=l48 lab=rg}
 T {THRESHOLD} -640 -260 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} -500 0 0 0 {name=R1 w=0.5e-6 l=42.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -500 -30 0 0 {name=l49 lab=vcc}
-C {sg13g2_pr/rppd.sym} -500 120 0 0 {name=Rth w=0.5e-6 l=38.9e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {threshold: vb - vbr = 0.27 vcc} -480 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -500 120 0 0 {name=Rth w=0.5e-6 l=41e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {threshold: vb - vbr = 0.28 vcc} -480 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -500 240 0 0 {name=R2 w=0.5e-6 l=62.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} -520 360 0 0 {name=Sv l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"

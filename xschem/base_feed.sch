@@ -47,11 +47,9 @@ C {lab_pin.sym} 240 -520 0 0 {name=l16 lab=gnd}
 C {lab_pin.sym} 240 -550 0 0 {name=l17 lab=g}
 C {lab_pin.sym} 240 -490 0 0 {name=l18 lab=gnd}
 T {Mn3: 5 uA} 270 -540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 220 -400 0 0 {name=Cff model=cap_cmim w=5.72e-6 l=5.72e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 220 -430 0 0 {name=l19 lab=rep}
 C {lab_pin.sym} 220 -370 0 0 {name=l20 lab=g}
-T {Cff: 50 fF, about the gate load of g} 250 -420 0 0 0.2 0.2 {}
-T {Cff carries replica edges to g and holds g against the pull of M1's gate as ct slews. A larger Cff lifts g above its level at enable, with Mn3 alone to bring it down.} 200 -320 0 0 0.2 0.2 {}
+T {No capacitor from rep to g. 50 fF there lifted the Main tap to 1.0 V at enable at slow_cold, and the amplifier woke with an overshoot that drifted past 25 ns.} 200 -320 0 0 0.2 0.2 {}
 T {FOLLOWER} 700 -760 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 -640 0 0 {name=M1 l=0.13u w=100u ng=50 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"

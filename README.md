@@ -96,20 +96,20 @@ is on the pending list with its cause, and `doc/failures.md` records what was tr
 On a fresh machine with the PDK under `$PDK_ROOT`, these two commands do all the set-up and run the work:
 
 ```
-make typ     # sp and tran benches at tt through signoff sim, run/harka.s2p, and a table of the sweep
+make typ     # draws and extracts the cores, sp and tran at tt through signoff sim, run/harka.s2p, the sweep table
 make test    # pytest on the measurement code, then signoff run on each configuration in signoff/
 ```
 
 | Target | What it does |
 |---|---|
-| `make typ` | sp and tran at tt on the schematic netlists, `run/harka.s2p`, and the sweep table |
+| `make typ` | sp and tran at tt on the extracted cores, `run/harka.s2p` and the sweep table, then the Main load of a tran on the schematic cores |
 | `make sweep FREQ=28e9 PIN=-20:1:6` | the tran bench at any frequency and drive list, with Pout, gain, PAE and the Main load at each step |
 | `make corners` | the tran sweep from -20 dBm in 2 dB steps at tt, slow_cold and fast_hot, recorded in `doc/corner_sweeps.md` |
 | `make crossed` | the shortest bench of each block at the crossed corners of `benches/crossed.toml` (outside CI) |
-| `make layout` | draws, checks and extracts path_1x and path_2x, and writes `doc/layout_path_*.png` |
+| `make layout` | draws path_1x and path_2x, extracts them through `signoff extract`, eliminates their floating conductors (`layout/reduce.py`), and writes `doc/layout_path_*.png` |
 | `make test` | pytest, then `signoff run` on `signoff/path_1x.toml`, `signoff/path_2x.toml` and `signoff/harka.toml` |
 
-`python -m harka.fund build/typ/spec/tran/tt/tran.raw --f0 28e9 --node main_c --shunt-ff 48.9` prints the
+`python -m harka.fund build/typ/spec/tran/tt/tran.raw --f0 28e9 --node main_c --shunt-ff 62.5` prints the
 fundamental voltage, current and impedance at the Main collectors by hand (the shunt is half of `cout_main`).
 
 The project needs the `signoff` command, the project's sign-off tool, on the PATH, with ngspice, xschem, Magic,
@@ -123,7 +123,7 @@ model` and `make datasheet` are not built yet.
 |---|---|
 | `xschem/` | leaf cells with symbols: `path_1x`, `path_2x` (the drawn cores), `base_feed`, `adaptive_bias`, `bias_gen` |
 | `spice/` | the top level `harka`, the stages, splitter, interstage baluns, combiner, and the splitter search |
-| `layout/` | the Magic script that draws the cores, and its finishing and picture script |
+| `layout/` | the Magic script that draws the cores, its finishing and picture script, and the reduction of the extracted netlists |
 | `benches/` | ngspice decks of the amplifier, block benches in `benches/blocks/`, the crossed-corner configuration |
 | `harka/` | measurement code: raw reader, fundamentals, sweep, envelope, turn-on, S-parameter and wake-up figures |
 | `signoff/` | sign-off configurations, the locked limits, and the pending list |

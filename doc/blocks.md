@@ -107,13 +107,13 @@ adaptive bias, and go class AB with the drive.
 
 `base_feed` holds the output-pair centre tap `ct` at the replica voltage on `rep`. A PMOS follower from `ct` folds
 through an NMOS cascode (gate on `rep`) at 120 uA into a PMOS diode, which an 8:1 PMOS mirror uses to source
-`ct`. A matched PMOS level shift draws 5 uA from `rep`, which is part of the replica current, and 50 fF from `rep`
-to its gate carries fast replica edges. A copy of the output device at a sixteenth of its size feeds back into
+`ct`. A matched PMOS level shift draws 5 uA from `rep`, which is part of the replica current. A copy of the output device at a sixteenth of its size feeds back into
 the fold through a 20 kohm, 13 fF filter, which halves the sag under load, and a 1 um NMOS from the fold node
 pulls `ct` down after a falling `rep`. With EN low the mirror node goes to VDD, the sinks turn off and `ct` is
 pulled low. Each feed draws about 185 uA from VDD. The `feed_block` bench gives a sag of 7.2 mV (Main), 6.4 mV
 (Aux1) and 13.3 mV (Aux2) for a 150 uA (1x) and 300 uA (2x) base-current step, and a 10 to 90% rise of 0.19 and
-0.28 ns for the Aux taps, at tt on the schematic.
+0.28 ns for the Aux taps, at tt on the schematic, with a 50 fF capacitor from `rep` to the level-shift gate that
+was later taken out for the wake-up at slow_cold.
 
 | Pin | Direction | Level |
 |---|---|---|
@@ -127,7 +127,7 @@ pulled low. Each feed draws about 185 uA from VDD. The `feed_block` bench gives 
 The adaptive bias senses both Main collectors through a divider of two cap_cmim (23 fF over 13 fF a side, 9 fF of
 load on each collector). Two PMOS followers with their bulk on their source pick up the troughs of both sides, and a
 matched replica pair sits on a bias set by an rppd divider on VCC, so the threshold is a fixed share of VCC
-(0.27 VCC) and follows the rail. A degenerated NMOS gain stage (40 uA a side into 7.5 kohm) amplifies the
+(0.28 VCC) and follows the rail. A degenerated NMOS gain stage (40 uA a side into 7.5 kohm) amplifies the
 difference, and a 120 uA tail is steered into a PMOS ramp diode that always carries a 10 uA floor. Separate unit
 PMOS outputs feed `rep_a1` (one unit) and `rep_a2` (two units), so Aux2 gets exactly twice Aux1's current, with
 full scale about 95 uA into `rep_a1`. Sinks take the floor back out of each output, and each output unit returns

@@ -34,8 +34,10 @@ Every node loses the same, so `harka.sweep` scales the RF powers of each window 
 ## Crossed corners
 
 The ranges of the specification also allow corners that the three locked ones do not cover. We ran the shortest
-bench of each block once at four of them, outside CI, with `make crossed` (`benches/crossed.toml`, schematic
-netlists of this landing, one run a bench and corner):
+bench of each block once at four of them, outside CI, with `make crossed` (`benches/crossed.toml`). The figures
+below come from the run on the extracted cores with the reworked base feed and the adaptive bias's third cut (the
+commit "Two base feeds on the 2x tap ..."), one run a bench and corner. The earlier run on the schematic cores is
+kept in the second table for comparison.
 
 | Corner | Process | Passives and HBT | VDD | VCC | Temperature |
 |---|---|---|---|---|---|
@@ -44,36 +46,40 @@ netlists of this landing, one run a bench and corner):
 | fast_devices_slow_passives | ff | res, cap wcs, hbt bcs | 1.2 V | 0.85 V | 27 C |
 | slow_devices_fast_passives | ss | res, cap bcs, hbt wcs | 1.2 V | 0.85 V | 27 C |
 
-| Bench and figure | fast_cold_low | slow_hot_high | fast_dev slow_pass | slow_dev fast_pass |
+| Bench and figure (extracted cores) | fast_cold_low | slow_hot_high | fast_dev slow_pass | slow_dev fast_pass |
 |---|---|---|---|---|
 | bias_block: core current | 18.8 uA | 23.3 uA | 19.4 uA | 22.8 uA |
-| bias_block: Main driver reference ib_md | 106.8 uA | 89.3 uA | 91.8 uA | 105.3 uA |
 | bias_block: ib_ref | 11.5 uA | 9.2 uA | 9.6 uA | 11.1 uA |
+| bias_block: reference settled (t_ref) | 11.8 ns | 11.1 ns | 11.0 ns | 13.7 ns |
 | bias_block: off current | 0.043 uA | 0.046 uA | 0.054 uA | 0.041 uA |
-| startup: core current after the EN edge | 18.8 uA | 23.2 uA | 19.4 uA | 22.7 uA |
+| startup: core current after the EN edge | 18.8 uA | 23.2 uA | 19.4 uA | 22.8 uA |
+| quiescent: power | 9.38 mW | 12.48 mW | 9.73 mW | 11.71 mW |
+| path_block: Main gain at the lowest drive | 25.4 dB | 18.5 dB | 24.5 dB | 19.0 dB |
+| path_block: Main collector peak | **1.704 V** | **1.630 V** | **1.730 V** | 1.544 V |
+| path_block: Main centre-tap sag at the top | -16 mV | -22 mV | -19 mV | -20 mV |
+| adaptive_block: Aux replica 10 to 90% rise | 0.48 ns | 0.53 ns | 0.46 ns | 0.52 ns |
+| adaptive_block: full scale into rep_a1 | 89.6 uA | 100.4 uA | 102.9 uA | 90.9 uA |
+| turn_on: Main 1 dB input less turn-on input | **4.89 dB** | **-0.45 dB** | **5.36 dB** | 1.41 dB |
+
+| Bench and figure (schematic cores, earlier landing) | fast_cold_low | slow_hot_high | fast_dev slow_pass | slow_dev fast_pass |
+|---|---|---|---|---|
 | quiescent: power | 8.41 mW | 11.31 mW | 8.89 mW | 10.79 mW |
-| path_block: Main gain at the lowest drive | 26.2 dB | 18.5 dB | 26.0 dB | 19.1 dB |
-| path_block: Main collector trough | 0.114 V | 0.161 V | 0.122 V | 0.137 V |
 | path_block: Main collector peak | 1.564 V | 1.524 V | **1.645 V** | 1.438 V |
 | path_block: centre-tap sag at the top | -96 mV | -113 mV | -110 mV | -110 mV |
-| adaptive_block: turn-on amplitude / VCC | 0.664 | 0.666 | 0.664 | 0.665 |
-| adaptive_block: Aux replica 10 to 90% rise | 0.25 ns | 0.28 ns | 0.24 ns | 0.28 ns |
-| adaptive_block: VDD current, EN high | 185 uA | 184 uA | 188 uA | 182 uA |
 | turn_on: Main 1 dB input less turn-on input | timed out | **-2.45 dB** | **8.87 dB** | **0.00 dB** |
 
 What failed there:
 
-- **Turn-on tracking fails at three crossed corners.** The adaptive bias's own threshold stays at 0.664 to 0.666
-  VCC everywhere, so the spread comes from the amplifier: Main's own 1 dB input moves from -5.6 to -7.7 dBm, and at
-  slow_hot_high and slow_devices_fast_passives the Aux bias never reaches more than 33 to 44 uA of its 95 uA full
-  scale inside the sweep, so its tenth-of-top point moves with it. At fast_devices_slow_passives the 5% floor of
-  the adaptive bias outputs sits close to the tenth of top, so the point is read 9 dB early. The own row
-  `turn_on_tracking` holds this at the three locked corners and is on the pending list; the crossed cases are
-  listed there too. At fast_cold_low the turn_on run did not finish inside its 12 minutes while the machine ran
-  the whole sign-off beside it, so that case has no figure.
-- **Main collector peak 1.645 V at fast devices with slow passives** in the path block bench, over the 1.6 V of the
-  specification, the same mechanism as at fast_hot (trough near 0.12 V, no designed swing limit yet).
-- The bias generator, start-up, quiescent power and the adaptive bias's own threshold and speed hold at every
+- **Turn-on tracking fails at three crossed corners** (4.89, -0.45 and 5.36 dB against 1 to 3 dB). At
+  fast_cold_low and fast devices with slow passives, Main expands before it compresses, so the Aux come in
+  early against its 1 dB point. At slow_hot_high Main compresses gradually from -20 dBm and its collector swing
+  reaches the threshold only near 0 dBm. In these cases Main's compression is not set by its collector swing,
+  so a threshold that follows VCC cannot track it. The own row `turn_on_tracking` is met at the three locked
+  corners, and the crossed cases stand on the pending list (`crossed_corners`).
+- **Main collector peak over 1.6 V in the path block bench at three crossed corners** (1.63 to 1.73 V), where
+  the stiff base feed now holds the bases at the top of the drive. This is the same mechanism as the open
+  `vce_peak` row at fast_hot: no designed swing limit.
+- The bias generator, start-up, quiescent power and the adaptive bias's speed and full scale hold at every
   crossed corner.
 
 No crossed corner is a configured corner of `signoff/harka.toml`: each one would rerun every row without a corners

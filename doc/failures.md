@@ -108,8 +108,9 @@ from the `path_block` bench on the schematic netlists.
   4. A copy of the output device at a sixteenth of its size feeds extra current back into the fold through a
      20 kohm, 13 fF filter. At an eighth the sag fell to 5 mV, but the whole amplifier found no operating point
      at slow_cold.
-  Fix kept: 8:1 mirror, 120 uA fold, 50 fF feed-forward, the sixteenth boost and a 1 um pull-down from the fold
-  node. The feed bench gives 7.2, 6.4 and 13.3 mV (Main, Aux1, Aux2) at tt, 10.0, 8.9 and 20.5 mV at slow_cold,
+  Fix kept: 8:1 mirror, 120 uA fold, the sixteenth boost and a 1 um pull-down from the fold node, first with
+  the 50 fF feed-forward capacitor (see the wake-up note below). The feed bench gives 7.2, 6.4 and 13.3 mV
+  (Main, Aux1, Aux2) at tt, 10.0, 8.9 and 20.5 mV at slow_cold,
   and a 10 to 90% rise of 0.19 and 0.28 ns (Aux1, Aux2) at tt. Each feed draws about 185 uA.
 - **Still open: ct sags 18 to 19 mV in the whole amplifier** (tran at the three corners, schematic cores), against
   10 mV, because the Main base current at +6 dBm is larger than the bench step. Halving it needs twice the fold
@@ -122,6 +123,10 @@ from the `path_block` bench on the schematic netlists.
   settling grew at the Aux turn-on step (tran bench at the three corners on the extracted cores), because the
   adaptive bias's loop through the Main swing now rings with a period near 1.7 ns and is no longer damped by the
   feed.
+- **Wake-up drifted past 25 ns at slow_cold with the 50 fF feed-forward capacitor.** On enable it lifted the
+  level-shift gate, the Main tap rose to about 1.0 V, and the output overshot to 470 mV at 15 ns and sank to
+  345 mV by 23 ns as the pairs cooled (wakeup at slow_cold, extracted cores). Fix: the capacitor is taken out.
+  The same bench then gives 15.2 ns at slow_cold.
 
 ## Bias generator
 
@@ -211,8 +216,10 @@ the schematic cores:
   side into 7.5 kohm in the gain stage, a 120 uA steering tail: 2.73 dB at tt, 2.19 at slow_cold and 2.56 at
   fast_hot (turn_on bench, schematic cores, earlier base feed). On the extracted cores with the reworked base feed
   the same threshold gave 3.67, 3.28 and 3.25 dB, because Main with a stiff tap compresses later. Rth at 43 um
-  gave 2.11, 2.94 and 1.74 dB but only 36 uA of full scale at slow_cold. Fix kept: Rth at 38.9 um (0.27 VCC),
-  2.30, 2.55 and 2.83 dB with 67, 51 and 89 uA of full scale (turn_on bench, extracted cores).
+  gave 2.11, 2.94 and 1.74 dB but only 36 uA of full scale at slow_cold. Rth at 38.9 um (0.27 VCC) gave 2.30,
+  2.55 and 2.83 dB with 67, 51 and 89 uA of full scale, and 2.59, 3.06 and 3.05 dB once the base feed's
+  feed-forward capacitor came out. Fix kept: Rth at 41 um (0.28 VCC), 2.43, 2.80 and 2.83 dB with 59, 44 and
+  82 uA of full scale (turn_on bench, extracted cores).
 - **Still open: turn-on at the crossed corners.** 8.69 dB at fast_cold_low, where Main expands by 1.6 dB at
   -12 dBm, and -1.65 dB at slow_hot_high, where Main compresses gradually from -20 dBm and its swing reaches the
   threshold only at 0 dBm. In both, Main's compression is not set by its collector swing, so a threshold that
@@ -291,8 +298,12 @@ the schematic cores:
 - **Operating point failed at slow_cold on the extracted cores.** With the Aux pairs at the bottom of their
   bias, ngspice's gmin and source stepping both failed and the transient fallback failed in the sp bench's
   class-AB state. The schematic had passed, and capacitance plays no part in the operating point, so the
-  matrix order alone decided it. Fix: `rshunt=1e12` in the sign-off options, 1 pA per volt at every node,
-  which is under a thousandth of the shutdown limit.
+  matrix order alone decided it. `rshunt=1e12` in the sign-off options passed it, but it delayed the wake-up at
+  slow_cold past the 25 ns run: 1 pA per volt at every node is not small against the start-up currents of the
+  bias generator at -20 C (wakeup at slow_cold, 4d8ae3d: 15.6 ns without it, drifting with it, and drifting on
+  the schematic with it). Fix: no rshunt in the sign-off options, and the sp deck alone carries it, where the
+  operating point is not a start-up and 1e12 ohm is nothing against the small-signal impedances. Starting from
+  gmin stepping (`noopiter`) instead passed with the earlier base feed but failed with the reworked one.
 
 ## Planted faults
 
