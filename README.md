@@ -45,13 +45,13 @@ blocks.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/harka.toml` in `.ci/run` on a clean clone of this landing, on
-the schematic netlists of the leaf cells with their estimated wire loads and the passives of `spice/`. The drawn
-cores of path_1x and path_2x pass their own sign-off (`signoff/path_1x.toml`, `signoff/path_2x.toml`: zero DRC
-errors, LVS match, and a collector-current row on the extracted core), but the amplifier rows do not use the
-extracted cores yet. Mismatch rows use the kit's mismatch models with the fixed seeds that the sign-off tool draws.
-The model is not built, so no figure comes from it. The corner sweeps behind these figures are in
-`doc/corner_sweeps.md` (`make corners`), and the crossed corners in `doc/corners.md`.
+Every figure below comes from `signoff run signoff/harka.toml` in `.ci/run` on a clean clone of this landing. The
+drawn cores of path_1x and path_2x are simulated as extracted (capacitance only, from `make layout`, with their
+floating conductors eliminated by `layout/reduce.py`), the other leaf cells from their schematics, and the
+passives of `spice/` as written. The drawn cores also pass their own sign-off (`signoff/path_1x.toml`,
+`signoff/path_2x.toml`: zero DRC errors, LVS match, and a collector-current row on the extracted core). Mismatch
+rows use the kit's mismatch models with the fixed seeds that the sign-off tool draws. The model is not built, so
+no figure comes from it. The crossed corners are in `doc/corners.md`.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
