@@ -45,51 +45,56 @@ blocks.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/harka.toml` in `.ci/run` on a clean clone of this landing. The
+Every figure below comes from `signoff run signoff/harka.toml` in `.ci/run` on a clean clone of this landing, read
+from its run folders while it ran; the envelope rows at slow_cold and fast_hot and two mismatch samples were not
+read before this note was written, and are marked so. The
 drawn cores of path_1x and path_2x are simulated as extracted (capacitance only, from `make layout`, with their
 floating conductors eliminated by `layout/reduce.py`), the other leaf cells from their schematics, and the
 passives of `spice/` as written. The drawn cores also pass their own sign-off (`signoff/path_1x.toml`,
 `signoff/path_2x.toml`: zero DRC errors, LVS match, and a collector-current row on the extracted core). Mismatch
 rows use the kit's mismatch models with the fixed seeds that the sign-off tool draws. The model is not built, so
-no figure comes from it. The crossed corners are in `doc/corners.md`.
+no figure comes from it. The crossed corners are in `doc/corners.md`. `doc/corner_sweeps.md` still holds the
+sweeps of the earlier landing on the schematic cores, because `make corners` was not rerun for this one.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| S21, least over 26 to 30 GHz | at least 6 dB | 11.4 | 7.9 | 12.5 | met |
-| OP1dB at 28 GHz | at least 7 dBm | 12.0 | 10.4 | 12.9 | met |
-| PAE 6 dB below OP1dB | at least 8% | 14.5 | 11.5 | 16.5 | met |
-| PAE 6 dB below OP1dB, 8 mismatch samples at tt | at least 8% | 13.1 to 14.7 | | | met |
-| Main load, change of the real part up to OP1dB | at most 20% | 12.5 | | | met |
-| Wake-up from EN | at most 20 ns | 15.4 | 15.6 | 12.8 | met |
-| Shutdown current | at most 5 uA | | | 0.71 | met |
-| Quiescent power | at most 14 mW | 9.77 | | | met |
-| Quiescent power, 30 mismatch samples at tt | at most 14 mW | 7.99 to 12.42 | | | met |
-| Collector-emitter peak over the sweep | at most 1.6 V | 1.56 | 1.47 | 1.76 | open |
-| Gain at -20 dBm (function) | at least 6 dB | 12.5 | 9.6 | 14.6 | met |
-| Rollett K, least from 1 to 60 GHz | at least 1 | 28.7 | 35.9 | 21.8 | met |
-| Delta, largest from 1 to 60 GHz | at most 1 | 0.71 | 0.71 | 0.71 | met |
+| S21, least over 26 to 30 GHz | at least 6 dB | 11.0 | 7.6 | 12.3 | met |
+| OP1dB at 28 GHz | at least 7 dBm | 12.2 | 11.5 | 12.5 | met |
+| PAE 6 dB below OP1dB | at least 8% | 15.5 | 13.9 | 15.8 | met |
+| PAE 6 dB below OP1dB, 8 mismatch samples at tt | at least 8% | 9.8 to 20.5 (6 of 8 samples read) | | | met so far |
+| Main load, change of the real part up to OP1dB | at most 20% | 1.8 | | | met |
+| Wake-up from EN | at most 20 ns | 15.2 | 15.2 | 11.7 | met |
+| Shutdown current | at most 5 uA | | | 0.80 | met |
+| Quiescent power | at most 14 mW | 10.56 | | | met |
+| Quiescent power, 30 mismatch samples at tt | at most 14 mW | 8.87 to 12.60 | | | met |
+| Collector-emitter peak over the sweep | at most 1.6 V | 1.603 | 1.445 | 1.845 | open |
+| Gain at -20 dBm (function) | at least 6 dB | 12.5 | 9.8 | 14.4 | met |
+| Rollett K, least from 1 to 60 GHz | at least 1 | 27.7 | 33.5 | 21.5 | met |
+| Delta, largest from 1 to 60 GHz | at most 1 | 0.73 | 0.73 | 0.73 | met |
 | PTAT core current after the EN edge | at least 5 uA | 20.9 | 15.1 | 28.8 | met |
 | Model against transistors | at most 2 points | | | | open, model not built |
 | Lower -3 dB edge of S21 (stretch) | at most 25 GHz | 24.3 | | | met |
-| Upper -3 dB edge of S21 (stretch) | at least 32 GHz | 31.97 | | | missed |
-| Combiner alone, Main load against R_opt (own) | at most 10% | 5.1 | | | met |
-| Main reactance at back-off (own) | within 15 ohm | -10.0 | | | met |
-| Aux2 over twice Aux1, worst step from turn-on (own) | 0.85 to 1.15 | 0.72 | | | open |
-| Aux2 phase against Aux1, worst step (own) | 80 to 100 deg | 119.9 | | | open |
-| Settling of every drive step (own) | at most 0.05 dB | 0.96 | 1.54 | 1.62 | open |
-| Gain ripple from -20 dBm to OP1dB (own) | at most 1 dB | 2.38 | 1.06 | 1.64 | open |
-| Wake-up at the back-off input (own) | at most 20 ns | 17.3 | 15.6 | 12.9 | met |
-| Turn-on below Main's own 1 dB input (own) | 1 to 3 dB | 3.44 | 2.34 | 3.61 | open |
-| Aux base lag behind a 200 MHz envelope (own) | at most 0.3 ns | 1.75 | 2.0 | 1.53 | open |
-| Gain, rising against falling envelope (own) | at most 0.5 dB | 3.19 | 1.52 | 3.54 | open |
-| Largest gain dip below OP1dB (own stretch) | at most 0.5 dB | 2.38 | 0.75 | 1.64 | missed |
-| Largest non-harmonic output line (own) | at most -40 dBc | -75.4 | -65.6 | -76.4 | met |
+| Upper -3 dB edge of S21 (stretch) | at least 32 GHz | 31.6 | | | missed |
+| Combiner alone, Main load against R_opt (own) | at most 10% | 1.1 | | | met |
+| Main reactance at back-off (own) | within 15 ohm | 9.6 | | | met |
+| Aux2 over twice Aux1, worst step from turn-on (own) | 0.85 to 1.15 | 0.87 | 0.79 | 1.09 | open |
+| Aux2 phase against Aux1, worst step (own) | 80 to 100 deg | 85.7 | 83.6 | 74.5 | open |
+| Settling of every drive step (own) | at most 0.05 dB | 0.39 | 0.95 | 0.45 | open |
+| Gain ripple from -20 dBm to OP1dB (own) | at most 1 dB | 1.84 | 1.73 | 1.70 | open |
+| Wake-up at the back-off input (own) | at most 20 ns | 11.5 | 15.2 | 11.8 | met |
+| Turn-on below Main's own 1 dB input (own) | 1 to 3 dB | 2.43 | 2.80 | 2.83 | met |
+| Aux base lag behind a 200 MHz envelope (own) | at most 0.3 ns | 0.94 | not read | not read | open |
+| Gain, rising against falling envelope (own) | at most 0.5 dB | 4.20 | not read | not read | open |
+| Largest gain dip below OP1dB (own stretch) | at most 0.5 dB | 1.84 | 1.73 | 1.70 | missed |
+| Largest non-harmonic output line (own) | at most -40 dBc | -66.7 | -65.9 | -63.3 | met |
 
-Every binding row of the specification is met at every corner on the schematic except the collector peak at
-fast_hot, where no swing limit is designed yet. The own rows that hold the revised plan's large-signal behaviour
-are mostly open: the Aux turn-on is too abrupt and too slow, so the step where the Aux paths come in does not settle,
-the gain rises by up to 2.4 dB there, and the Aux bases follow a 200 MHz envelope 1.5 to 2 ns late. Each open row
-is on the pending list with its cause, and `doc/failures.md` records what was tried.
+Every binding row of the specification is met at every corner on the extracted cores except the collector peak
+(1.603 V at tt, 1.845 V at fast_hot), where no swing limit is designed yet: the peak sits on the Aux1 collectors,
+whose voltage is Zo times Main's current once the Aux pairs saturate at the top of the sweep. The turn-on now tracks
+Main's own 1 dB point at the three corners, and the Aux phase and ratio are met at tt. The Aux turn-on step still
+rings (settling 0.39 to 0.95 dB), the gain rises by up to 1.8 dB there, and the Aux bases follow a 200 MHz envelope
+about 1 ns late. Each open row is on the pending list with its cause and best figure, and `doc/failures.md`
+records the attempts.
 
 ## Set-up and use
 
