@@ -37,9 +37,12 @@ def parameters(path, seen=None):
 
 
 def netlist(folder):
-    """Which netlist a signoff sim run folder simulated, from the headers of its cells.spice."""
+    """Which netlist a signoff sim run folder simulated, from the cell headers of its cells.spice."""
     text = (Path(folder) / "cells.spice").read_text(errors="replace")
-    extracted = re.findall(r"(?m)^\* (\w+), extracted by ", text)
+    headers = re.findall(r"(?m)^\* (\w+)(, extracted by [^\n]*)?\n(?:\*[^\n]*\n)*\.subckt \1\b", text)
+    if not headers:
+        raise ValueError(f"no cell headers in {folder}/cells.spice")
+    extracted = [cell for cell, how in headers if how]
     if extracted:
         return f"extracted layout of {', '.join(extracted)}, schematics of the other cells"
     return "schematics of every cell"

@@ -43,6 +43,9 @@ def reduce(text):
         live.update(nodes_of(line))
         kept.append(line)
 
+    if not capacitors:
+        raise ValueError("the extraction holds no capacitors")
+
     names = sorted({node for a, b, _ in capacitors for node in (a, b)} | live)
     index = {name: number for number, name in enumerate(names)}
     matrix = np.zeros((len(names), len(names)))
@@ -83,7 +86,11 @@ def main(argv=None):
     parser.add_argument("output")
     args = parser.parse_args(argv)
     with open(args.extracted) as handle:
-        text, floating, total_in, total_out = reduce(handle.read())
+        try:
+            text, floating, total_in, total_out = reduce(handle.read())
+        except (ValueError, StopIteration, np.linalg.LinAlgError) as error:
+            print(f"layout/reduce.py: {args.extracted}: {error}", file=sys.stderr)
+            return 1
     with open(args.output, "w") as handle:
         handle.write(text)
     print(f"{args.output}: {floating} floating nets eliminated, {total_out * 1e15:.1f} fF of "

@@ -5,8 +5,9 @@
 .include stage.spice
 
 * Device capacitance per side that the combiner sections absorb, off-state for the Aux pairs, from the path
-* block bench on the extracted cores (imaginary part of the collector admittance at 28 GHz, Cbc and
-* neutralization included). The schematic cores with their wire loads give 88.1, 79.2 and 158.8 fF.
+* block bench at tt on the extracted cores (imaginary part of the collector admittance at 28 GHz, Cbc and
+* neutralization included), run with the base feed and adaptive bias before their rework; not rerun since. The
+* schematic cores with their wire loads give 88.1, 79.2 and 158.8 fF in the same bench.
 .param cout_main = 125.0f
 .param cout_aux1 = 117.4f
 .param cout_aux2 = 226.7f

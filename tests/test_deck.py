@@ -26,3 +26,15 @@ def test_numbers(text, value):
 def test_bad_number():
     with pytest.raises(ValueError):
         deck.number("vdd")
+
+
+def test_netlist_names_extracted_cells_and_refuses_a_folder_without_headers(tmp_path):
+    (tmp_path / "cells.spice").write_text(
+        "* The cells of bench tran\n* path_1x, extracted by the project\n* path_1x\n.subckt path_1x a gnd\n.ends\n"
+        "* base_feed\n.subckt base_feed a gnd\n.ends\n")
+    assert deck.netlist(tmp_path) == "extracted layout of path_1x, schematics of the other cells"
+    (tmp_path / "cells.spice").write_text("* base_feed\n.subckt base_feed a gnd\n.ends\n")
+    assert deck.netlist(tmp_path) == "schematics of every cell"
+    (tmp_path / "cells.spice").write_text(".subckt base_feed a gnd\n.ends\n")
+    with pytest.raises(ValueError):
+        deck.netlist(tmp_path)

@@ -45,23 +45,23 @@ blocks.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/harka.toml` in `.ci/run` on a clean clone of this landing, read
-from its run folders while it ran; the envelope rows at slow_cold and fast_hot and two mismatch samples were not
-read before this note was written, and are marked so. The
+Every figure below comes from `signoff run signoff/harka.toml` in `.ci/run` on a clean clone of commit c1e63a8,
+read from its run folders (that run failed only on two stale pending rows, since removed). Figures in parentheses
+belong to rows judged at tt only. The
 drawn cores of path_1x and path_2x are simulated as extracted (capacitance only, from `make layout`, with their
 floating conductors eliminated by `layout/reduce.py`), the other leaf cells from their schematics, and the
 passives of `spice/` as written. The drawn cores also pass their own sign-off (`signoff/path_1x.toml`,
 `signoff/path_2x.toml`: zero DRC errors, LVS match, and a collector-current row on the extracted core). Mismatch
 rows use the kit's mismatch models with the fixed seeds that the sign-off tool draws. The model is not built, so
-no figure comes from it. The crossed corners are in `doc/corners.md`. `doc/corner_sweeps.md` still holds the
-sweeps of the earlier landing on the schematic cores, because `make corners` was not rerun for this one.
+no figure comes from it. The crossed corners are in `doc/corners.md`. The sweeps at each corner, -20 dBm to
++6 dBm in 2 dB steps on the same netlists, are in `doc/corner_sweeps.md` (`make corners`).
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
 | S21, least over 26 to 30 GHz | at least 6 dB | 11.0 | 7.6 | 12.3 | met |
 | OP1dB at 28 GHz | at least 7 dBm | 12.2 | 11.5 | 12.5 | met |
 | PAE 6 dB below OP1dB | at least 8% | 15.5 | 13.9 | 15.8 | met |
-| PAE 6 dB below OP1dB, 8 mismatch samples at tt | at least 8% | 9.8 to 20.5 (6 of 8 samples read) | | | met so far |
+| PAE 6 dB below OP1dB, 8 mismatch samples at tt | at least 8% | 8.9 to 20.5 | | | met |
 | Main load, change of the real part up to OP1dB | at most 20% | 1.8 | | | met |
 | Wake-up from EN | at most 20 ns | 15.2 | 15.2 | 11.7 | met |
 | Shutdown current | at most 5 uA | | | 0.80 | met |
@@ -83,8 +83,8 @@ sweeps of the earlier landing on the schematic cores, because `make corners` was
 | Gain ripple from -20 dBm to OP1dB (own) | at most 1 dB | 1.84 | 1.73 | 1.70 | open |
 | Wake-up at the back-off input (own) | at most 20 ns | 11.5 | 15.2 | 11.8 | met |
 | Turn-on below Main's own 1 dB input (own) | 1 to 3 dB | 2.43 | 2.80 | 2.83 | met |
-| Aux base lag behind a 200 MHz envelope (own) | at most 0.3 ns | 0.94 | not read | not read | open |
-| Gain, rising against falling envelope (own) | at most 0.5 dB | 4.20 | not read | not read | open |
+| Aux base lag behind a 200 MHz envelope (own) | at most 0.3 ns | 0.94 | 1.21 | 0.76 | open |
+| Gain, rising against falling envelope (own) | at most 0.5 dB | 4.20 | 6.50 | 3.96 | open |
 | Largest gain dip below OP1dB (own stretch) | at most 0.5 dB | 1.84 | 1.73 | 1.70 | missed |
 | Largest non-harmonic output line (own) | at most -40 dBc | -66.7 | -65.9 | -63.3 | met |
 
@@ -95,6 +95,11 @@ Main's own 1 dB point at the three corners, and the Aux phase and ratio are met 
 rings (settling 0.39 to 0.95 dB), the gain rises by up to 1.8 dB there, and the Aux bases follow a 200 MHz envelope
 about 1 ns late. Each open row is on the pending list with its cause and best figure, and `doc/failures.md`
 records the attempts.
+
+Two cautions on these figures. The back-off step that gives PAE at back-off has not settled: its output still
+changes by 0.38 dB (tt), 0.95 dB (slow_cold) and 0.10 dB (fast_hot) between its last two windows, because the Aux
+turn-on rings (the open `settle` row). And under mismatch PAE at back-off spreads from 8.9 to 20.5% around 15.5%,
+which puts the lowest sample within 0.9 points of the limit; the cause of that spread has not been traced.
 
 ## Set-up and use
 

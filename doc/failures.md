@@ -270,6 +270,13 @@ the schematic cores:
   2. The B1 ratio at 1.6 and 2.0 against 1.8 (reworked feed and adaptive bias, before the splitter skew):
      1.75 and 1.81 V against 1.78 V at fast_hot.
   3. A stronger common-mode return at A1 (1.5 nH a side against 3 nH): 1.88 against 1.89 V at fast_hot.
+- **Main back-off reactance -31.7 ohm at tt after the splitter skew.** With the Aux currents at the right phase,
+  the Main port at back-off turned capacitive (tran at tt, extracted cores). Fix: the Main choke at 0.6 nH
+  against 1.0 nH, which gives 9.6 ohm at tt in the sign-off run of this landing.
+- **Still open: the back-off step does not settle.** Its output changes by 0.38 dB (tt), 0.95 dB (slow_cold) and
+  0.10 dB (fast_hot) between its last two windows in the sign-off run of this landing, so PAE at back-off is read
+  from a ringing Aux turn-on. Under mismatch it spreads from 8.9 to 20.5% at tt; the cause of that spread has not
+  been traced.
 
 ## Extracted cores
 
@@ -278,7 +285,8 @@ the schematic cores:
   158.8 fF for the schematic cores with their wire loads (path_block at tt). Main and Aux1 then carry more than the
   113.7 fF of TL1's first capacitor, which would have to go negative. Fix: the Main choke also takes up 15 fF
   (cabs), and a third centre-tapped choke (3 nH a side) at A1 takes up 10.8 fF there, so both line capacitors stay
-  positive. The combiner bench at tt gives a Main load change of 4.7% with them (5.1% before).
+  positive. The combiner bench at tt gave a Main load change of 4.7% with them and the Main choke at 1.0 nH (5.1%
+  before), and 1.1% with the choke at 0.6 nH (sign-off run of this landing).
 - **The whole-amplifier tran did not finish in 20 minutes on the extracted cores.** Magic's extraction holds 29
   nets in path_1x and 58 in path_2x that connect to no device and no port, beside the ends of the rppd segments,
   and signoff ties each to ground through 1e15 ohm. With those near-singular nodes ngspice's default Sparse solver
@@ -293,8 +301,10 @@ the schematic cores:
   at tt) and to 6.1 dB at slow_cold. An AC run of the path block fixtures showed the gain peak moved from 26 to
   24 GHz, and the driver collector with it. The drawn core puts 33 fF on drv_c, half of it to the bypassed
   emitter, against the 5 fF estimate. Scaling the interstage windings did not move the peak. Fix: a shunt
-  inductor through a 2 pF block at each driver collector (0.55 nH for 1x, 0.275 nH for 2x, chosen from 0.4 to
-  1.6 nH by the sp bench at tt). S21 is then 11.0 dB at tt and the lower -3 dB edge 24.8 GHz.
+  inductor through a 2 pF block at each driver collector (0.55 nH for 1x, 0.275 nH for 2x), chosen by an AC run
+  of the path block fixtures over 0.4 to 1.6 nH and then by the sp bench at tt over 0.45 to 0.55 nH. The sp bench
+  then gave 11.0 dB at tt and a lower -3 dB edge of 24.8 GHz (before the base feed rework; the sign-off run of
+  this landing gives 11.0 dB and 24.3 GHz).
 - **Operating point failed at slow_cold on the extracted cores.** With the Aux pairs at the bottom of their
   bias, ngspice's gmin and source stepping both failed and the transient fallback failed in the sp bench's
   class-AB state. The schematic had passed, and capacitance plays no part in the operating point, so the
