@@ -12,6 +12,7 @@ from . import deck, fund, raw
 
 OUTPUT_COLLECTORS = ["main_c_p", "main_c_n", "a1_p", "a1_n", "a2_p", "a2_n"]
 DRIVER_COLLECTORS = ["drv_main", "drv_aux1", "drv_aux2"]
+COMMON_MODE_PAIRS = [("main_c_p", "main_c_n"), ("a2_p", "a2_n")]
 
 
 def dbm(watts):
@@ -138,6 +139,17 @@ def waveform_extreme(plot, nodes, after, pick):
     return float(pick([pick(fund._find(plot, "voltage", node)[keep]) for node in nodes]))
 
 
+def common_mode_swing(plot, pairs, start, stop):
+    """Half the peak-to-peak common-mode voltage of each collector pair, largest of the pairs."""
+    time = plot.scale.real
+    keep = (time >= start) & (time <= stop)
+    swings = []
+    for positive, negative in pairs:
+        common = (fund._find(plot, "voltage", positive)[keep] + fund._find(plot, "voltage", negative)[keep]) / 2
+        swings.append((common.max() - common.min()) / 2)
+    return float(max(swings))
+
+
 def spur(plot, f0, start, stop):
     """Largest line at the output that is not a harmonic of f0, in dBc, over a Hann window."""
     time = plot.scale.real
@@ -208,6 +220,7 @@ def analyse(folder, deck_path):
     figures["vce_peak_v"] = max(waveform_extreme(sweep, nodes, 0.0, np.max), waveform_extreme(backoff, nodes, 0.0, np.max))
     end = wake + len(pin) * dwell
     figures["spur_dbc"] = spur(sweep, f0, end - dwell + 0.25e-9, end)
+    figures["cm_swing_mv"] = 1e3 * common_mode_swing(sweep, COMMON_MODE_PAIRS, end - periods / f0, end)
     return figures, [(level, dbm(row["p_out"]), level_gain, pae(row), row["z_main"], settling(row),
                       abs(row["i_aux1"]), abs(row["i_aux2"])) for level, row, level_gain in zip(pin, rows, gain)]
 
