@@ -45,6 +45,7 @@ save v(xdut.xamp.a1_p) v(xdut.xamp.a1_n) i(v.xdut.xamp.v_aux1_c_p) i(v.xdut.xamp
 save v(xdut.xamp.a2_p) v(xdut.xamp.a2_n) i(v.xdut.xamp.v_aux2_c_p) i(v.xdut.xamp.v_aux2_c_n)
 save v(xdut.xamp.drv_main) v(xdut.xamp.drv_aux1) v(xdut.xamp.drv_aux2)
 save v(xdut.xamp.ct_main) v(xdut.xamp.ct_aux1) v(xdut.xamp.ct_aux2)
+save v(xdut.xamp.rep_main) v(xdut.rep_a1) v(xdut.rep_a2)
 
 let count = steps + 1
 let t_end = t_wake + count*t_dwell
@@ -117,6 +118,7 @@ save v(xdut.xamp.a1_p) v(xdut.xamp.a1_n) i(v.xdut.xamp.v_aux1_c_p) i(v.xdut.xamp
 save v(xdut.xamp.a2_p) v(xdut.xamp.a2_n) i(v.xdut.xamp.v_aux2_c_p) i(v.xdut.xamp.v_aux2_c_n)
 save v(xdut.xamp.drv_main) v(xdut.xamp.drv_aux1) v(xdut.xamp.drv_aux2)
 save v(xdut.xamp.ct_main) v(xdut.xamp.ct_aux1) v(xdut.xamp.ct_aux2)
+save v(xdut.xamp.rep_main) v(xdut.rep_a1) v(xdut.rep_a2)
 let t_end = t_wake + t_dwell
 tran $&t_step $&t_end 0 $&t_step
 let pin_bo_set = 0*time + $bo_level

@@ -13,6 +13,7 @@ from . import deck, fund, raw
 OUTPUT_COLLECTORS = ["main_c_p", "main_c_n", "a1_p", "a1_n", "a2_p", "a2_n"]
 DRIVER_COLLECTORS = ["drv_main", "drv_aux1", "drv_aux2"]
 COMMON_MODE_PAIRS = [("main_c_p", "main_c_n"), ("a2_p", "a2_n")]
+TAPS = [("ct_main", "rep_main"), ("ct_aux1", "rep_a1"), ("ct_aux2", "rep_a2")]
 
 
 def dbm(watts):
@@ -90,6 +91,9 @@ def step(plot, stop, periods, f0, volts, shunts, level):
         "p_out_earlier": abs(earlier) ** 2 / (2 * 50.0) * 1e-3 * 10 ** (level / 10) / (abs(earlier_source) ** 2 / 400.0),
         "p_dc": supply_power(plot, start, stop, volts),
     }
+    keep = (time >= start) & (time <= stop)
+    figures["tap_offsets"] = [float(np.mean(fund._find(plot, "voltage", tap)[keep] - fund._find(plot, "voltage", replica)[keep]))
+                              for tap, replica in TAPS]
     _, i_main, z_main = fund.load(plot, "main_c", f0, start, periods, shunts["main"])
     figures.update(z_main=z_main, i_main=i_main,
                    i_aux1=device_current(plot, "aux1_c", "a1", f0, start, periods, shunts["aux1"]),
@@ -220,6 +224,9 @@ def analyse(folder, deck_path):
     figures["vce_peak_v"] = max(waveform_extreme(sweep, nodes, 0.0, np.max), waveform_extreme(backoff, nodes, 0.0, np.max))
     end = wake + len(pin) * dwell
     figures["spur_dbc"] = spur(sweep, f0, end - dwell + 0.25e-9, end)
+    quiet = rows[0]["tap_offsets"]
+    figures["tap_shift_mv"] = 1e3 * max(abs(offset - rest) for row in rows
+                                        for offset, rest in zip(row["tap_offsets"], quiet))
     figures["cm_swing_mv"] = 1e3 * common_mode_swing(sweep, COMMON_MODE_PAIRS, end - periods / f0, end)
     return figures, [(level, dbm(row["p_out"]), level_gain, pae(row), row["z_main"], settling(row),
                       abs(row["i_aux1"]), abs(row["i_aux2"])) for level, row, level_gain in zip(pin, rows, gain)]

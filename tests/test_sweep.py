@@ -116,3 +116,19 @@ def test_off_pair_capacitance_is_taken_out():
     raw_current = sweep.fund.phasor(time, sweep.probe_current(Plot, "aux1_c"), f0, 1e-9, 20)
     assert abs(raw_current) > 1e-3
     assert abs(sweep.device_current(Plot, "aux1_c", "a1", f0, 1e-9, 20, shunt)) < 1e-3 * abs(raw_current)
+
+
+def test_common_mode_swing_ignores_the_differential_swing():
+    f0 = 28e9
+    time = np.linspace(0, 1e-9, 20001)
+    w = 2 * np.pi * f0
+    differential = 0.6 * np.cos(w * time)
+    common = 0.85 + 0.03 * np.cos(2 * w * time)
+
+    class Plot:
+        names = ["time", "v(xdut.main_c_p)", "v(xdut.main_c_n)", "v(xdut.xamp.a2_p)", "v(xdut.xamp.a2_n)"]
+        kinds = ["time", "voltage", "voltage", "voltage", "voltage"]
+        data = np.array([time, common + differential / 2, common - differential / 2, 0.85 + differential, 0.85 - differential])
+        scale = time
+
+    assert sweep.common_mode_swing(Plot, sweep.COMMON_MODE_PAIRS, 0.5e-9, 1e-9) == pytest.approx(0.03, rel=1e-3)
