@@ -143,8 +143,9 @@ The figures in the failing cases come from those runs on the schematic netlists.
      - high
      - The ramp node carries 0.3 pF of gates driven by a few uA, so the Aux current still rises after 6 ns.
      - Aux base driven from a low impedance with a standing current in the ramp.
-     - Own rows ``envelope_lag`` and ``envelope_memory`` at every corner; the ``adaptive_block`` bench prints
-       the 10 to 90% rise of the Aux replica node.
+     - Own rows ``envelope_lag`` and ``envelope_memory`` at every corner, and ``aux_base_rise`` on the 10 to 90%
+       rise of the Aux1 replica node (``adaptive_block`` bench). Own rows ``aux_floor`` and ``aux2_floor`` hold
+       the Aux replica currents below the threshold at 1% of full scale.
    * - T3
      - high
      - Aux drivers and pairs fed from one ramp give a square-law gain step of 3 dB.
@@ -167,8 +168,9 @@ The figures in the failing cases come from those runs on the schematic netlists.
        threshold does not follow Main's gain over the corners.
      - Main reactance under 15 ohm, a second-harmonic return at the Main and Aux2 collectors, turn-on sensed on
        the Main collector swing.
-     - ``op1db`` at every corner; own rows ``main_reactance`` (tt) and ``turn_on_tracking`` (every corner); the
-       centre-tapped ``cm_return`` in ``spice/combiner.spice``; crossed-corner runs in ``doc/corners.md``.
+     - ``op1db`` at every corner; own rows ``main_reactance`` (tt), ``turn_on_tracking`` and ``cm_swing``
+       (common-mode swing of the Main and Aux2 pairs at the top step, every corner); the centre-tapped
+       ``cm_return`` in ``spice/combiner.spice``; crossed-corner runs in ``doc/corners.md``.
    * - T7
      - high
      - Aux1 collector peaks at 1.80 V at fast_hot.
@@ -221,7 +223,8 @@ Review of the revised plan
      - high
      - Class-A Aux drivers take the quiescent power over 14 mW under mismatch.
      - Class-AB Aux drivers at a fixed current from the flat reference, centre taps fed by a PMOS loop.
-     - ``quiescent`` and ``quiescent_mismatch`` rows.
+     - ``quiescent`` and ``quiescent_mismatch`` rows; own row ``tap_hold`` on the largest difference between
+       each centre tap and its replica over the sweep.
    * - P3
      - high
      - A start-up bench with EN tied to VDD needs no kick.

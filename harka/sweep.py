@@ -224,9 +224,7 @@ def analyse(folder, deck_path):
     figures["vce_peak_v"] = max(waveform_extreme(sweep, nodes, 0.0, np.max), waveform_extreme(backoff, nodes, 0.0, np.max))
     end = wake + len(pin) * dwell
     figures["spur_dbc"] = spur(sweep, f0, end - dwell + 0.25e-9, end)
-    quiet = rows[0]["tap_offsets"]
-    figures["tap_shift_mv"] = 1e3 * max(abs(offset - rest) for row in rows
-                                        for offset, rest in zip(row["tap_offsets"], quiet))
+    figures["tap_error_mv"] = 1e3 * max(abs(offset) for row in rows for offset in row["tap_offsets"])
     figures["cm_swing_mv"] = 1e3 * common_mode_swing(sweep, COMMON_MODE_PAIRS, end - periods / f0, end)
     return figures, [(level, dbm(row["p_out"]), level_gain, pae(row), row["z_main"], settling(row),
                       abs(row["i_aux1"]), abs(row["i_aux2"])) for level, row, level_gain in zip(pin, rows, gain)]
