@@ -20,6 +20,22 @@ is taken. The step is set by the truncation-error control, not by the maximum st
 2 ps), which is why 2 ps saves little time. A run with `reltol=1e-3` was 2.4 times faster but moved the gain at
 -20 dBm by 1.05 dB and the back-off PAE by 2 points, so the sign-off tolerance stays.
 
+We repeated the comparison on the extracted cores with the circuit of commit 2328b42, one tran run at tt each
+(`signoff sim signoff/harka.toml tran --corner tt`, the second with `--at t_step=1p`), on a machine shared with
+other runs:
+
+| Figure | 1 ps | 2 ps |
+|---|---|---|
+| Gain at -20 dBm | 12.457 dB | 12.457 dB |
+| OP1dB | 12.241 dBm | 12.241 dBm |
+| PAE at back-off | 15.480% | 15.485% |
+| Main load change | 1.756% | 1.752% |
+| settle_db | 0.3849 dB | 0.3851 dB |
+| Collector peak | 1.6034 V | 1.6031 V |
+| CPU time | 428 s | 424 s |
+
+They agree within 0.001 dB and 0.005 points, so 2 ps stays.
+
 Each drive step of the tran bench lasts 3 ns, after 2 ns with no drive, and its figures come from its last 1 ns;
 settle_db compares that window with the one before it. The clean-clone CI run with 3.5 ns steps took 196
 CPU-minutes, over the 180 that CI may take, so the steps were cut to 3 ns, the wake-up runs to 25 ns and the
