@@ -18,7 +18,7 @@ C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=Csp model=cap_cmim w=3.85e-6 l=3.85e-6 
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=sense_p}
 C {sg13g2_pr/cap_cmim.sym} 0 120 0 0 {name=Chp model=cap_cmim w=2.89e-6 l=2.89e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 150 0 0 {name=l2 lab=gnd}
-C {sg13g2_pr/rppd.sym} -120 120 0 0 {name=Rbp w=0.5e-6 l=4.75e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -120 120 0 0 {name=Rbp w=0.5e-6 l=19e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -120 150 0 0 {name=l3 lab=vb}
 C {sg13g2_pr/sg13_lv_pmos.sym} 160 60 0 0 {name=Mdp l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -34,7 +34,7 @@ C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=Csn model=cap_cmim w=3.85e-6 l=3.85e-
 C {lab_pin.sym} 0 370 0 0 {name=l6 lab=sense_n}
 C {sg13g2_pr/cap_cmim.sym} 0 520 0 0 {name=Chn model=cap_cmim w=2.89e-6 l=2.89e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 550 0 0 {name=l7 lab=gnd}
-C {sg13g2_pr/rppd.sym} -120 520 0 0 {name=Rbn w=0.5e-6 l=4.75e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -120 520 0 0 {name=Rbn w=0.5e-6 l=19e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -120 550 0 0 {name=l8 lab=vb}
 C {sg13g2_pr/sg13_lv_pmos.sym} 160 460 0 0 {name=Mdn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -47,7 +47,7 @@ N 180 460 180 430 {}
 N 180 430 260 430 {}
 C {lab_pin.sym} 0 490 0 0 {name=l10 lab=dn}
 T {23 fF over 13 fF: the divider passes 0.62 of the collector swing and loads it with 9 fF} -100 -100 0 0 0.2 0.2 {}
-T {2.5k, bias from the threshold divider; short, because a wider one adds its own capacitance to Ch} -280 200 0 0 0.2 0.2 {}
+T {10k, bias from the threshold divider} -280 200 0 0 0.2 0.2 {}
 T {0.8 fF of gate, under a tenth of Ch; bulk on its source} 200 110 0 0 0.2 0.2 {}
 N 260 30 260 430 {}
 C {lab_pin.sym} 260 430 0 0 {name=l11 lab=e}
@@ -139,20 +139,20 @@ N 920 -200 1680 -200 {}
 N 1080 -100 1080 -200 {}
 N 1120 -70 1160 -70 {}
 N 1160 -70 1160 -200 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -100 0 0 {name=Po1 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -100 0 0 {name=Po1 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=4.8p ad=4.8p ps=32.6u pd=32.6u}
+as=2.4p ad=2.4p ps=16.6u pd=16.6u}
 C {lab_pin.sym} 1320 -130 0 0 {name=l40 lab=vdd}
 C {lab_pin.sym} 1320 -100 0 0 {name=l41 lab=vdd}
 T {separate unit devices, 1:1:1} 1340 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -100 0 0 {name=Po2 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -100 0 0 {name=Po2 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=4.8p ad=4.8p ps=32.6u pd=32.6u}
+as=2.4p ad=2.4p ps=16.6u pd=16.6u}
 C {lab_pin.sym} 1520 -130 0 0 {name=l42 lab=vdd}
 C {lab_pin.sym} 1520 -100 0 0 {name=l43 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -100 0 0 {name=Po3 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -100 0 0 {name=Po3 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=4.8p ad=4.8p ps=32.6u pd=32.6u}
+as=2.4p ad=2.4p ps=16.6u pd=16.6u}
 C {lab_pin.sym} 1720 -130 0 0 {name=l44 lab=vdd}
 C {lab_pin.sym} 1720 -100 0 0 {name=l45 lab=vdd}
 N 1280 -100 1280 -200 {}
@@ -166,14 +166,14 @@ N 1720 0 1720 -70 {}
 C {lab_pin.sym} 1520 0 0 0 {name=l47 lab=rep_a2}
 C {lab_pin.sym} 1680 -200 0 0 {name=l48 lab=rg}
 T {THRESHOLD} -640 -260 0 0 0.4 0.4 {}
-C {sg13g2_pr/rppd.sym} -500 0 0 0 {name=R1 w=2e-6 l=42.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -500 0 0 0 {name=R1 w=0.5e-6 l=42.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -500 -30 0 0 {name=l49 lab=vcc}
-C {sg13g2_pr/rppd.sym} -500 120 0 0 {name=Rth w=2e-6 l=41e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -500 120 0 0 {name=Rth w=0.5e-6 l=41e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 T {threshold: vb - vbr = 0.28 vcc} -480 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -500 240 0 0 {name=R2 w=2e-6 l=62.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} -520 360 0 0 {name=Sv l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/rppd.sym} -500 240 0 0 {name=R2 w=0.5e-6 l=62.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} -520 360 0 0 {name=Sv l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.2p ad=1.2p ps=8.6u pd=8.6u}
+as=0.3p ad=0.3p ps=2.6u pd=2.6u}
 C {lab_pin.sym} -500 390 0 0 {name=l50 lab=gnd}
 C {lab_pin.sym} -540 360 0 1 {name=l51 lab=en}
 C {lab_pin.sym} -500 360 0 0 {name=l52 lab=gnd}
@@ -183,8 +183,7 @@ N -500 150 -500 210 {}
 N -500 270 -500 330 {}
 C {lab_pin.sym} -500 90 0 0 {name=l53 lab=vb}
 C {lab_pin.sym} -500 210 0 0 {name=l54 lab=vbr}
-T {45 uA from vcc. The sense capacitors pump dp by 10 to 20 mV when the carrier steps, and at 10k the bias} -700 420 0 0 0.2 0.2 {}
-T {network took 2 ns to return it, which read as a threshold drifting through every step} -700 440 0 0 0.2 0.2 {}
+T {11 uA from vcc, 0.6 ns with the detector bias network} -700 420 0 0 0.2 0.2 {}
 T {BIAS} -640 1340 0 0 0.4 0.4 {}
 T {every sink opens with en low through the switch above it} -640 1300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -500 1500 0 0 {name=M0 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
@@ -321,56 +320,56 @@ C {lab_pin.sym} 2700 -170 0 0 {name=l118 lab=gnd}
 C {sg13g2_pr/cap_cpara.sym} 2800 -200 0 0 {name=Cw10 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 2800 -230 0 0 {name=l119 lab=rep_a2}
 C {lab_pin.sym} 2800 -170 0 0 {name=l120 lab=gnd}
-T {output sinks: take the floor back out of rep_a1 and rep_a2, and 30 uA more a unit} 1740 1300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1500 0 0 {name=Mk1 l=0.5u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+T {output sinks: take the floor back out of rep_a1 and rep_a2, and 15 uA more a unit} 1740 1300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1500 0 0 {name=Mk1 l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.5p ad=1.5p ps=10.6u pd=10.6u}
+as=0.75p ad=0.75p ps=5.6u pd=5.6u}
 C {lab_pin.sym} 1820 1530 0 0 {name=l200 lab=gnd}
 C {lab_pin.sym} 1780 1500 0 1 {name=l201 lab=ib_ref}
 C {lab_pin.sym} 1820 1500 0 0 {name=l202 lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1380 0 0 {name=Sk1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1380 0 0 {name=Sk1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.6p ad=0.6p ps=4.6u pd=4.6u}
+as=0.3p ad=0.3p ps=2.6u pd=2.6u}
 C {lab_pin.sym} 1820 1350 0 0 {name=l203 lab=rep_a1}
 C {lab_pin.sym} 1780 1380 0 1 {name=l204 lab=en}
 C {lab_pin.sym} 1820 1380 0 0 {name=l205 lab=gnd}
 N 1820 1410 1820 1470 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2050 1500 0 0 {name=Mk2 l=0.5u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2050 1500 0 0 {name=Mk2 l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.5p ad=1.5p ps=10.6u pd=10.6u}
+as=0.75p ad=0.75p ps=5.6u pd=5.6u}
 C {lab_pin.sym} 2070 1530 0 0 {name=l206 lab=gnd}
 C {lab_pin.sym} 2030 1500 0 1 {name=l207 lab=ib_ref}
 C {lab_pin.sym} 2070 1500 0 0 {name=l208 lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2050 1380 0 0 {name=Sk2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2050 1380 0 0 {name=Sk2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.6p ad=0.6p ps=4.6u pd=4.6u}
+as=0.3p ad=0.3p ps=2.6u pd=2.6u}
 C {lab_pin.sym} 2070 1350 0 0 {name=l209 lab=rep_a2}
 C {lab_pin.sym} 2030 1380 0 1 {name=l210 lab=en}
 C {lab_pin.sym} 2070 1380 0 0 {name=l211 lab=gnd}
 N 2070 1410 2070 1470 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1500 0 0 {name=Mk3 l=0.5u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1500 0 0 {name=Mk3 l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.5p ad=1.5p ps=10.6u pd=10.6u}
+as=0.75p ad=0.75p ps=5.6u pd=5.6u}
 C {lab_pin.sym} 2320 1530 0 0 {name=l212 lab=gnd}
 C {lab_pin.sym} 2280 1500 0 1 {name=l213 lab=ib_ref}
 C {lab_pin.sym} 2320 1500 0 0 {name=l214 lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1380 0 0 {name=Sk3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1380 0 0 {name=Sk3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.6p ad=0.6p ps=4.6u pd=4.6u}
+as=0.3p ad=0.3p ps=2.6u pd=2.6u}
 C {lab_pin.sym} 2320 1350 0 0 {name=l215 lab=rep_a2}
 C {lab_pin.sym} 2280 1380 0 1 {name=l216 lab=en}
 C {lab_pin.sym} 2320 1380 0 0 {name=l217 lab=gnd}
 N 2320 1410 2320 1470 {}
-T {50 uA} 1840 1530 0 0 0.2 0.2 {}
+T {25 uA} 1840 1530 0 0 0.2 0.2 {}
 T {REST LEVEL} 1060 200 0 0 0.4 0.4 {}
-T {vr: the Vbe of 60 replica units at about 2 uA each, so it follows the Aux replicas over temperature and process} 1060 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 340 0 0 {name=Pv l=0.5u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
+T {vr: the Vbe of 30 replica units at about 2 uA each, so it follows the Aux replicas over temperature and process} 1060 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 340 0 0 {name=Pv l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=12p ad=12p ps=80.6u pd=80.6u}
+as=6p ad=6p ps=40.6u pd=40.6u}
 C {lab_pin.sym} 1220 310 0 0 {name=l218 lab=vdd}
 C {lab_pin.sym} 1180 340 0 1 {name=l219 lab=pt}
 C {lab_pin.sym} 1220 340 0 0 {name=l220 lab=vdd}
-T {200 uA, twice what the output sinks draw through Rv at rest} 1240 370 0 0 0.2 0.2 {}
+T {100 uA, twice what the output sinks draw through Rv at rest} 1240 370 0 0 0.2 0.2 {}
 N 1220 370 1220 400 {}
 N 1220 400 1820 400 {}
 C {lab_pin.sym} 1220 400 0 0 {name=l221 lab=vr}
@@ -396,63 +395,17 @@ C {sg13g2_pr/rppd.sym} 1820 480 0 0 {name=Rvp w=0.5e-6 l=325e-6 model=rppd body=
 N 1820 450 1820 400 {}
 C {lab_pin.sym} 1820 510 0 0 {name=l228 lab=gnd}
 T {pull-down as on every replica input} 1840 510 0 0 0.2 0.2 {}
-T {Rv: 5k from each output unit to vr. The output sinks hold rep 0.15 V under vr at rest, and} 1060 590 0 0 0.2 0.2 {}
+T {Rv: 10k from each output unit to vr. The output sinks hold rep 0.15 V under vr at rest, and} 1060 590 0 0 0.2 0.2 {}
 T {rep settles with Rv and its own load, not with the few uA that the replica takes near cut-off} 1060 610 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1300 700 0 0 {name=Rv1 w=1e-6 l=19e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1300 700 0 0 {name=Rv1 w=0.5e-6 l=19e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 670 0 0 {name=l229 lab=rep_a1}
 C {lab_pin.sym} 1300 730 0 0 {name=l230 lab=vr}
-C {sg13g2_pr/rppd.sym} 1450 700 0 0 {name=Rv2 w=1e-6 l=19e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1450 700 0 0 {name=Rv2 w=0.5e-6 l=19e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1450 670 0 0 {name=l231 lab=rep_a2}
 C {lab_pin.sym} 1450 730 0 0 {name=l232 lab=vr}
-C {sg13g2_pr/rppd.sym} 1600 700 0 0 {name=Rv3 w=1e-6 l=19e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 700 0 0 {name=Rv3 w=0.5e-6 l=19e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 670 0 0 {name=l233 lab=rep_a2}
 C {lab_pin.sym} 1600 730 0 0 {name=l234 lab=vr}
 C {sg13g2_pr/cap_cpara.sym} 2900 -200 0 0 {name=Cw11 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 2900 -230 0 0 {name=l235 lab=vr}
 C {lab_pin.sym} 2900 -170 0 0 {name=l236 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 2000 480 0 0 {name=Qv4 model=npn13G2 spiceprefix=X Nx=10}
-N 2020 450 2020 420 {}
-N 1980 480 1980 420 {}
-N 1980 420 2020 420 {}
-C {lab_pin.sym} 2020 420 0 0 {name=l301 lab=vr}
-C {lab_pin.sym} 2020 510 0 0 {name=l302 lab=gnd}
-C {lab_pin.sym} 2020 480 0 0 {name=l303 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 2150 480 0 0 {name=Qv5 model=npn13G2 spiceprefix=X Nx=10}
-N 2170 450 2170 420 {}
-N 2130 480 2130 420 {}
-N 2130 420 2170 420 {}
-C {lab_pin.sym} 2170 420 0 0 {name=l304 lab=vr}
-C {lab_pin.sym} 2170 510 0 0 {name=l305 lab=gnd}
-C {lab_pin.sym} 2170 480 0 0 {name=l306 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 2300 480 0 0 {name=Qv6 model=npn13G2 spiceprefix=X Nx=10}
-N 2320 450 2320 420 {}
-N 2280 480 2280 420 {}
-N 2280 420 2320 420 {}
-C {lab_pin.sym} 2320 420 0 0 {name=l307 lab=vr}
-C {lab_pin.sym} 2320 510 0 0 {name=l308 lab=gnd}
-C {lab_pin.sym} 2320 480 0 0 {name=l309 lab=gnd}
-T {LOCAL REPLICAS} 1960 640 0 0 0.4 0.4 {}
-T {one plain diode-connected unit beside each Aux replica unit. The replica in the path core has a 38k base} 1960 680 0 0 0.2 0.2 {}
-T {resistor, which makes rep inductive and overshoot an envelope step by 10 to 15 mV; this unit takes half the} 1960 700 0 0 0.2 0.2 {}
-T {current at once, so every output, sink and Rv is doubled to keep the ratio and the rest level} 1960 720 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 2000 820 0 0 {name=Ql1 model=npn13G2 spiceprefix=X Nx=1}
-N 2020 790 2020 760 {}
-N 1980 820 1980 760 {}
-N 1980 760 2020 760 {}
-C {lab_pin.sym} 2020 760 0 0 {name=l310 lab=rep_a1}
-C {lab_pin.sym} 2020 850 0 0 {name=l311 lab=gnd}
-C {lab_pin.sym} 2020 820 0 0 {name=l312 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 2150 820 0 0 {name=Ql2 model=npn13G2 spiceprefix=X Nx=1}
-N 2170 790 2170 760 {}
-N 2130 820 2130 760 {}
-N 2130 760 2170 760 {}
-C {lab_pin.sym} 2170 760 0 0 {name=l313 lab=rep_a2}
-C {lab_pin.sym} 2170 850 0 0 {name=l314 lab=gnd}
-C {lab_pin.sym} 2170 820 0 0 {name=l315 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 2300 820 0 0 {name=Ql3 model=npn13G2 spiceprefix=X Nx=1}
-N 2320 790 2320 760 {}
-N 2280 820 2280 760 {}
-N 2280 760 2320 760 {}
-C {lab_pin.sym} 2320 760 0 0 {name=l316 lab=rep_a2}
-C {lab_pin.sym} 2320 850 0 0 {name=l317 lab=gnd}
-C {lab_pin.sym} 2320 820 0 0 {name=l318 lab=gnd}

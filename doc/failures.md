@@ -127,6 +127,15 @@ from the `path_block` bench on the schematic netlists.
   level-shift gate, the Main tap rose to about 1.0 V, and the output overshot to 470 mV at 15 ns and sank to
   345 mV by 23 ns as the pairs cooled (wakeup at slow_cold, extracted cores). Fix: the capacitor is taken out.
   The same bench then gives 15.2 ns at slow_cold.
+- **The Aux tap overshoot at the turn-on step is not the feed's.** A shortened tran (-20 dBm, then -8, -6 and
+  -4 dBm in 3 ns steps, tt, extracted cores, run by hand with extra saves) showed ct_aux1 following rep_a1 within
+  0.2 ns and 2 mV, while rep_a1 itself overshot by 16 mV at -6 dBm and 9 mV at -4 dBm (see the adaptive bias
+  notes). cct_aux at 50 and 200 fF moved the step settling by under 0.03 dB in the same run.
+- **Filtering the follower gate to cancel the replica's lag was dropped.** A 10 or 20 kohm resistor between the
+  level-shift gate and the output device's gate, with 15 to 30 fF to ground there, was meant to make ct follow the
+  replica base rather than rep. The gate then no longer followed the carrier ripple on ct, the output device
+  rectified it, and ct sat 12 to 20 mV under rep with a creep of several ns, while the Main tap sagged 3 mV more
+  (shortened tran at tt). The step settling read 0.19 to 0.31 dB only because the Aux output was 0.8 dB lower.
 
 ## Bias generator
 
@@ -227,6 +236,53 @@ the schematic cores:
 - **Still open: the detector reads about 40 mV lower on a falling envelope than on a rising one**, the pull-up
   current against the capacitance on its output. Less capacitance costs sensitivity and ramp slope, which the
   tracking needs.
+
+Fourth cut (settling of the Aux turn-on), on the extracted cores. "Shortened tran" is the tran deck run by hand
+with extra saves at tt: -20 dBm, then -8, -6 and -4 dBm in 3 ns steps, and separately the back-off step alone.
+The design of the last attempt is commit ce31a57 on the `settle` branch; it was reverted, see the end.
+
+- **rep_a1 overshoots the envelope step, not ct.** In the shortened tran rep_a1 rose 0.5 ns after the step,
+  peaked 2 ns after it and fell back by 16 mV (-6 dBm) and 9 mV (-4 dBm), while the ramp node and the output
+  current rose without overshoot and ct followed rep within 2 mV. The replica base in the path core lagged rep
+  by about 0.45 ns. Its 38 kohm base resistor with the base capacitance makes the replica input inductive, so
+  rep runs ahead of the replica's own VBE and falls back once the base catches up. Near -4 dBm the output moves
+  by up to 0.09 dB per mV of ct. Attempts:
+  1. A series RC from each output to ground (2.7 kohm with 150 fF, 5 kohm with 80 fF, 2.7 kohm with 80 fF) to
+     damp the node. The capacitor has to follow the DC step and slowed the rise, 0.40 to 0.59 dB at -6 dBm
+     against 0.30. Dropped.
+  2. A gain stage twice as fast (loads and degeneration halved at twice the current): 0.38 and 0.33 dB at -6
+     and -4 dBm against 0.30 and 0.40. A steering pair of 8 um moved the threshold. Dropped.
+  3. A plain diode-connected unit beside each Aux replica unit in the adaptive bias, with every output PMOS, output
+     sink and Rv doubled and the rest-node feed and diodes doubled too, so that the ratio and the rest level hold.
+     The rep overshoot at -4 dBm fell from 9 to 2 mV. Tran at tt: the sweep steps settle to 0.006, 0.124, 0.055 and
+     0.055 dB from -6 to 0 dBm (0.384, 0.385, 0.196 and 0.143 before), but settle_db reads 0.817 from the back-off
+     step (below). OP1dB 12.50 dBm, PAE at back-off 16.5%, turn-on 2.49 dB (turn_on), envelope lag 0.96 ns and gain
+     difference 4.75 dB (envelope, against 0.94 and 4.20).
+- **The detector bias drifts through every step.** The sense capacitors pump dp down by 10 to 20 mV when the
+  carrier steps up, and the 10 kohm bias resistors with the 75 kohm divider take about 2 ns to bring it back, so
+  e and the Aux current creep through each 3 ns step (e rose 1.4 to 3.5 mV in the last 2 ns of the -6 and -4 dBm
+  steps). Attempts, on top of attempt 3:
+  1. Bias resistors at 2.5 kohm and the divider at a quarter of its resistance, made 2 um wide (45 uA from vcc).
+     vb recovered within 0.5 ns, but the wide resistors added about 2.5 fF to the 13 fF shunt, the dp swing fell
+     3.5% and the threshold rose with it: at a constant -4 dBm for 12 ns e settled 10 mV higher and Pout at
+     7.47 against 8.36 dBm. Tran at tt: settle_db 0.209, but OP1dB 10.60 dBm and PAE at back-off 13.4%.
+     Dropped.
+  2. The same with bias resistors 0.5 um wide and 4.75 um long, which add no capacitance at dp (commit ce31a57).
+     Tran, sweep steps at most / back-off step / OP1dB / PAE at back-off: 0.134 dB / 0.936 dB / 12.73 dBm / 16.7%
+     at tt, 0.150 / 1.735 / 11.80 / 15.3 at slow_cold, 0.148 / 0.299 / 13.47 / 17.2 at fast_hot, against 0.385 /
+     0.38, 0.607 / 0.95 and 0.451 / 0.09 before (tran at tt on b292208, and corner sweeps from -18 dBm with the
+     same adaptive bias and base feed). turn_on 2.53 dB, wakeup 15.3 and 13.7 ns, envelope 0.94 ns and 4.75 dB,
+     aux_ratio 0.865 and aux_phase 85.6 deg, all at tt. The collector peak rose to 1.639 V at tt and 1.894 V at
+     fast_hot.
+  Reverted, because settle_db itself got worse at tt and slow_cold and the envelope gain difference did not
+  improve. Attempt 3 with the bias fix cut the worst sweep step by three to four times at every corner, and
+  what sets settle_db is now the back-off step.
+- **Still open: the back-off step cannot settle in 3 ns.** It starts from no carrier, so it holds the whole Aux
+  turn-on from rest. e slews from its idle level of 1.11 V to about 0.92 V in 0.75 ns and the gain stage leaves
+  saturation (x1 from 0.63 V), so ct starts to move 1.0 ns after the carrier and arrives 2.25 ns after it. Its
+  figure grows with the drive at which it runs: the design of b292208 gives 0.38 dB at -6.91 dBm and 0.86 dB at
+  -6.51 dBm (shortened tran at tt), so any change that raises OP1dB or the Aux current there reads as a worse
+  settle_db.
 
 ## Whole amplifier
 
