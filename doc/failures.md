@@ -283,6 +283,12 @@ The design of the last attempt is commit ce31a57 on the `settle` branch; it was 
   figure grows with the drive at which it runs: the design of b292208 gives 0.38 dB at -6.91 dBm and 0.86 dB at
   -6.51 dBm (shortened tran at tt), so any change that raises OP1dB or the Aux current there reads as a worse
   settle_db.
+- **A resistor across the gain stage outputs shortens the turn-on from rest but softens the ramp.** With 20 kohm
+  (an ideal resistor, decks run by hand on the netlists of ce31a57) from x1 to x2, the gain stage no longer
+  saturates at rest and ct starts 0.25 ns earlier. Tran at tt: settle_db 0.403 (worst sweep step 0.156 dB, the
+  back-off step at -7.20 dBm 0.40 dB), OP1dB 12.31 dBm, PAE at back-off 16.0%. Envelope at tt: lag 0.84 ns, gain
+  difference 3.56 dB. The turn-on margin grew to 4.33 dB (turn_on at tt, limit 3), so the threshold would have
+  to rise by about 1.5 dB with it. Not kept, and not run at the other corners.
 
 ## Whole amplifier
 
