@@ -277,6 +277,62 @@ the schematic cores:
   0.10 dB (fast_hot) between its last two windows in the sign-off run of this landing, so PAE at back-off is read
   from a ringing Aux turn-on. Under mismatch it spreads from 8.9 to 20.5% at tt; the cause of that spread has not
   been traced.
+- **Gain ripple 1.84 dB at tt (1.73 slow_cold, 1.71 fast_hot), all of it Main's own expansion.** The tran bench
+  at tt on the extracted cores gave 12.46 dB at -20 dBm and 13.65 dB at -10 dBm, with the Aux pairs still off. A
+  hand copy of that deck with the Main bases and the tap current saved split the path up from -20 to -10 dBm:
+  the driver's collector voltage over the input fell by 1.15 dB, the interstage (driver collector to the bases)
+  stayed within 0.1 dB, and the pair's fundamental collector current over its base voltage rose by 2.3 dB. The
+  pair already sees 36 mV a side of base drive at -20 dBm, about 1.4 VT, and the feed holds its base voltage,
+  so it rectifies like a class-AB stage: its collector current rises from 4.4 mA at rest to 5.7 mA at -20 dBm and
+  13.5 mA at -10 dBm, with the tap moving by under 1 mV. The driver compresses because its 40 ohm emitter holds
+  its DC current. Self-heating plays no part within the 3 ns steps: the same hand run with `selft=0` on the four
+  pair devices gave 2.25 dB against 2.27 dB. Attempts (tran at tt, extracted cores):
+  1. An rppd between the Main feed and the tap, with the feed's 300 fF on its side and another 300 fF at the tap.
+     300, 600 and 1000 ohm gave 1.94, 1.60 and 0.84 dB. 1000 ohm sags the tap 9 mV from -20 to -10 dBm, which
+     takes only 0.6 dB off the expansion, and 90 mV by +6 dBm. Main then compresses on its base current before
+     its swing reaches the threshold, and the Aux come in 2 to 4 dB later: OP1dB 11.1, 7.4 and 5.6 dBm, PAE at
+     back-off 14.0, 8.1 and 5.9%. Dropped.
+  2. The Main pair current 25% and 50% higher, from an ideal source beside ib_mo (with 100 ohm left in the tap
+     from attempt 1). The gain at -20 dBm rose by 1.4 and 2.7 dB and the expansion fell to 0.4 and 0.0 dB, but
+     the amplifier reached its 1 dB point at -5.2 and -8.5 dBm, before the Aux could hold Main's compression:
+     1.16 and 0.33 dB, OP1dB 7.7 and 5.6 dBm, PAE at back-off 8.3 and 5.6%. Dropped, and 50% is past the
+     quiescent budget.
+  3. The pair current 25% higher and the driver at 80% (same set-up), which holds the gain at -20 dBm: expansion
+     0.24 dB, but Main is 1 dB compressed at -6 dBm before the Aux turn on, so 1.23 dB and OP1dB 5.9 dBm.
+     Without its expansion Main compresses at a smaller swing than the threshold expects. A hand run with the
+     threshold moved from 0.28 to 0.25 VCC (Rth at 35 um, in a copy of the netlist) gave 0.80 dB and 12.7 dBm,
+     and 31.5 um brought the Aux in too early (1.22 dB).
+  Kept in `bias_gen`: Mmo at 31 units (Main pair 5.7 mA at rest, was 4.4) and the Main driver at eight ib_ref
+  pairs (2.4 mA, was 3 mA). This change alone leaves the threshold late: 1.32 dB, OP1dB 7.8 dBm and PAE at
+  back-off 8.5% at tt (tran, extracted cores), so it must land with Rth at 35 um in `adaptive_bias`. The startup
+  and bias_block benches take the core current as a fifth of ib_mo, so they now read 1.24 times it (25.9 uA at
+  tt, bias_block) until their divisor follows Mmo. Together with Rth at 35 um (signoff sim on the extracted
+  cores, Rth patched into the schematic netlist of the run):
+
+  | Figure | tt | slow_cold | fast_hot |
+  |---|---|---|---|
+  | gain_ripple_db | 0.79 | 1.07 | 1.43 |
+  | Gain at -20 dBm | 12.76 | 10.19 | 14.56 |
+  | op1db_dbm | 12.73 | 11.83 | 13.56 |
+  | pae_bo_pct | 19.4 | 19.6 | 17.7 |
+  | turn_on_margin_db | 1.69 | 1.74 | 2.37 |
+  | settle_db | 1.51 | 3.71 | 1.04 |
+  | vce_peak_v | 1.686 | 1.462 | 1.936 |
+  | aux_ratio | 0.849 | (0.78) | (0.94) |
+  | aux_phase_deg | 95.5 | (84.1) | (101.2) |
+  | S21, least from 26 to 30 GHz (sp) | 11.65 | 8.24 | 12.36 |
+  | k_min (sp) | 27.2 | 32.8 | 21.3 |
+  | delta_max (sp) | 0.73 | 0.73 | 0.73 |
+  | Wake-up, and at the back-off input (wakeup) | 14.4, 13.8 ns | 17.2, 17.2 ns | 11.3, 12.1 ns |
+
+  Quiescent power (quiescent bench at tt) is 11.18 mW, and at most 13.64 mW over 30 mismatch samples (was
+  12.60). Main's own expansion is now 0.33 dB at tt, 0.28 dB at slow_cold and 0.31 dB at fast_hot. What remains
+  at slow_cold and fast_hot comes from the Aux turn-on, which lifts the gain 0.5 and 0.4 dB over the gain at
+  -20 dBm, and from the 2 dB grid: at fast_hot the last step below the 1 dB point sits 1.0 dB under the gain at
+  -20 dBm. The earlier threshold also makes the turn-on ring harder (settling 1.51, 3.71 and 1.04 dB against
+  0.39, 0.95 and 0.45), raises the collector peak (1.686 V at tt, 1.936 V at fast_hot, against 1.603 and 1.845),
+  and takes aux_ratio at tt to 0.849, just under its 0.85. Those belong to the adaptive bias and are left to it.
+  Not run: PAE at back-off under mismatch, and any bench at the crossed corners.
 
 ## Extracted cores
 
