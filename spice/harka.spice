@@ -54,7 +54,7 @@ V_aux2_c_n a2_n a2_dev_n 0
 * OUTPUT COMBINER
 Xcomb main_c_p main_c_n a1_p a1_n a2_p a2_n rfout vcc gnd combiner cmain={cout_main} caux1={cout_aux1} caux2={cout_aux2}
 
-* BIAS, with a probe on the Main output replica feed (6.2 times the PTAT core current)
+* BIAS, with a probe on the Main output replica feed (five times the PTAT core current)
 Xbias en ib_md ib_mo_src ib_ref ib_a1d ib_a2d vdd gnd bias_gen
 V_ib_mo ib_mo_src rep_main 0
 .ends amplifier

@@ -27,8 +27,8 @@ T {20 kohm: cuts loop gain so Cx stays small and X slews fast} 2790 -45 0 0 0.2 
 T {takes what Q3 leaves of Ma} 3200 130 0 0 0.2 0.2 {}
 T {2 units, carries VBE/R2} 3590 -485 0 0 0.2 0.2 {}
 T {holds the VBE/R mirror gate at vdd when off} 3780 -485 0 0 0.2 0.2 {}
-T {31 units: Main pair at 5.7 mA, which holds its class-AB gain expansion to 0.3 dB at tt} 4200 -485 0 0 0.2 0.2 {}
-T {Main driver 80 uA, eight times ib_ref: 2.4 mA keeps the Main gain at -20 dBm with the larger pair current} 4440 -485 0 0 0.2 0.2 {}
+T {25 units: exactly 5 times M1} 4200 -485 0 0 0.2 0.2 {}
+T {Main driver 100 uA, ten times ib_ref: PTAT share, same units as Mrp} 4440 -485 0 0 0.2 0.2 {}
 T {VBE/R share, same units as Mrc, so the sum is flat} 4440 -265 0 0 0.2 0.2 {}
 T {Aux1 driver 40 uA, four times ib_ref: 1.2 mA standing current, class AB with the drive} 4875 -485 0 0 0.2 0.2 {}
 T {Aux2 driver 80 uA into the 2:60 replica: 2.4 mA} 5300 -485 0 0 0.2 0.2 {}
@@ -308,10 +308,10 @@ as=0.18p ad=0.18p ps=1.8u pd=1.8u}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2240 -40 0 1 {name=Mr l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.6p ad=0.6p ps=4.6u pd=4.6u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4400 -400 0 0 {name=Mmd l=0.35u w=0.15u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 4400 -400 0 0 {name=Mmd l=0.35u w=0.15u ng=1 m=10 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.045p ad=0.045p ps=0.9u pd=0.9u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4400 -180 0 0 {name=Mmdc l=0.35u w=0.5u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 4400 -180 0 0 {name=Mmdc l=0.35u w=0.5u ng=1 m=20 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.15p ad=0.15p ps=1.6u pd=1.6u}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4835 -400 0 0 {name=Ma1d l=0.35u w=0.15u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X
@@ -326,7 +326,7 @@ as=0.045p ad=0.045p ps=0.9u pd=0.9u}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5260 -180 0 0 {name=Ma2dc l=0.35u w=0.5u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.15p ad=0.15p ps=1.6u pd=1.6u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4160 -400 0 0 {name=Mmo l=0.35u w=0.5u ng=1 m=31 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 4160 -400 0 0 {name=Mmo l=0.35u w=0.5u ng=1 m=25 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.15p ad=0.15p ps=1.6u pd=1.6u}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2520 -400 0 0 {name=Ma l=0.35u w=0.5u ng=1 m=3 model=sg13_lv_pmos spiceprefix=X

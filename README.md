@@ -28,7 +28,7 @@ A bias generator with an enable pin gives a defined wake-up for TDD switching.
 Each path is a drawn core (`path_1x` for Main and Aux1, `path_2x` for Aux2: a common-emitter driver, a differential
 output pair of 20 or 40 unit emitters a side and their replicas) inside a SPICE stage that adds the capacitors and
 a base feed. The base feed (`base_feed`) sources the output-pair centre tap from a PMOS loop around the replica
-voltage. Main's driver runs class A at 2.4 mA, the Aux drivers at a fixed 1.2 and 2.4 mA, all from the
+voltage. Main's driver runs class A at 3 mA, the Aux drivers at a fixed 1.2 and 2.4 mA, all from the
 temperature-flat reference. The adaptive bias moves only the Aux output-pair bias. `doc/blocks.md` describes the
 blocks.
 

@@ -17,25 +17,22 @@ of that loop. The Mp gate is the VBE/R mirror gate, and each flat output pairs a
 transistor on it.
 
 - ib_ref is Mrp plus Mrc, the reference for the adaptive bias threshold.
-- ib_md, ib_a1d and ib_a2d repeat the ib_ref pair 8, 4 and 8 times (2.4 mA of Main driver current, and 1.2 mA and
-  2.4 mA of Aux driver current, through the 1:30 replicas).
-- ib_mo is Mmo alone, 31 units and so 6.2 times M1. The Main pair runs at 5.7 mA at rest, because at 4.4 mA its
-  gain expanded by 1.2 dB before the Aux came in (`doc/failures.md`, whole amplifier).
+- ib_md, ib_a1d and ib_a2d repeat the ib_ref pair 10, 4 and 8 times (3 mA, 1.2 mA and 2.4 mA of driver current
+  through the 1:30 replicas).
+- ib_mo is Mmo alone, 25 units and so exactly 5 times M1.
 
 Cw1 to Cw8 are wire-capacitance estimates. They stay in the schematic until the block is drawn.
 
 The figures below come from `signoff sim signoff/harka.toml bias_block --corner C` on the schematic netlist, at tt,
 slow_cold and fast_hot. That bench loads ib_md, ib_mo, ib_a1d and ib_a2d each with a diode-connected npn13G2 and a
 100 kohm pull-down, and ib_ref with 40 kohm of rppd. Every current had settled by 40 ns after the EN edge, and the
-figures are averages from 80 to 100 ns. The bench and the startup bench still take the core current as a fifth of
-ib_mo, so with Mmo at 31 units they read 1.24 times the core current (25.9 uA at tt). The core current below is
-ib_mo over 6.2.
+figures are averages from 80 to 100 ns.
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | Core current | 20.9 uA | 15.2 uA | 28.8 uA |
-| ib_md | 77.8 uA | 65.9 uA | 91.4 uA |
-| ib_mo | 129.7 uA | 93.8 uA | 178.7 uA |
+| ib_md | 97.1 uA | 82.2 uA | 114.2 uA |
+| ib_mo | 104.7 uA | 75.8 uA | 144.2 uA |
 | ib_ref | 10.19 uA | 8.88 uA | 11.75 uA |
 | ib_a1d | 39.1 uA | 33.1 uA | 45.9 uA |
 | ib_a2d | 78.1 uA | 66.2 uA | 91.7 uA |
@@ -69,8 +66,8 @@ Currents are at tt, with slow_cold and fast_hot in parentheses.
 | Pin | Direction | Current or level |
 |---|---|---|
 | en | input | VDD CMOS, high turns the block on |
-| ib_md | output | 77.8 uA (65.9, 91.4) to the Main driver |
-| ib_mo | output | 129.7 uA (93.8, 178.7), PTAT, to the Main output-pair replica |
+| ib_md | output | 97.1 uA (82.2, 114.2) to the Main driver |
+| ib_mo | output | 104.7 uA (75.8, 144.2), PTAT, to the Main output-pair replica |
 | ib_ref | output | 10.19 uA (8.88, 11.75) to the adaptive bias reference |
 | ib_a1d | output | 39.1 uA (33.1, 45.9) to the Aux1 driver |
 | ib_a2d | output | 78.1 uA (66.2, 91.7) to the Aux2 driver |
@@ -92,7 +89,7 @@ damping load, a shunt inductor that tunes out the drawn driver collector's capac
 the base feed. The sign-off simulates the cores as extracted from `make layout`, with their floating conductors
 eliminated by `layout/reduce.py`. A schematic run (`--schematic --at wires=1`) adds estimated wire loads instead,
 and then needs the schematic's device capacitance at the combiner (the `SCHEMATIC` options in the Makefile). Main's driver
-runs class A at 2.4 mA. The Aux drivers run at 1.2 and 2.4 mA, set by the bias generator and never moved by the
+runs class A at 3 mA. The Aux drivers run at 1.2 and 2.4 mA, set by the bias generator and never moved by the
 adaptive bias, and go class AB with the drive.
 
 | Pin (core) | Direction | Level |
@@ -102,8 +99,8 @@ adaptive bias, and go class AB with the drive.
 | e_drv | bidirectional | driver emitter, bypassed in the stage |
 | b_p, b_n | input | output-pair bases, from the interstage secondary |
 | c_p, c_n | output | output-pair collectors, to the combiner |
-| ib_drv | input | driver replica current, 80 uA for the Main class-A driver |
-| rep | input | output replica current, 130 uA for Main, from the adaptive bias for Aux |
+| ib_drv | input | driver replica current, 100 uA for class A |
+| rep | input | output replica current, 105 uA for Main, from the adaptive bias for Aux |
 | gnd | ground | emitters and substrate |
 
 ## Base feed

@@ -277,8 +277,8 @@ the schematic cores:
   0.10 dB (fast_hot) between its last two windows in the sign-off run of this landing, so PAE at back-off is read
   from a ringing Aux turn-on. Under mismatch it spreads from 8.9 to 20.5% at tt; the cause of that spread has not
   been traced.
-- **Gain ripple 1.84 dB at tt (1.73 slow_cold, 1.71 fast_hot), all of it Main's own expansion.** The tran bench
-  at tt on the extracted cores gave 12.46 dB at -20 dBm and 13.65 dB at -10 dBm, with the Aux pairs still off. A
+- **Still open: gain ripple 1.84 dB at tt (1.73 slow_cold, 1.71 fast_hot), mostly Main's own expansion.** The
+  tran bench at tt on the extracted cores gave 12.46 dB at -20 dBm and 13.65 dB at -10 dBm, with the Aux pairs still off. A
   hand copy of that deck with the Main bases and the tap current saved split the path up from -20 to -10 dBm:
   the driver's collector voltage over the input fell by 1.15 dB, the interstage (driver collector to the bases)
   stayed within 0.1 dB, and the pair's fundamental collector current over its base voltage rose by 2.3 dB. The
@@ -302,12 +302,12 @@ the schematic cores:
      Without its expansion Main compresses at a smaller swing than the threshold expects. A hand run with the
      threshold moved from 0.28 to 0.25 VCC (Rth at 35 um, in a copy of the netlist) gave 0.80 dB and 12.7 dBm,
      and 31.5 um brought the Aux in too early (1.22 dB).
-  Kept in `bias_gen`: Mmo at 31 units (Main pair 5.7 mA at rest, was 4.4) and the Main driver at eight ib_ref
-  pairs (2.4 mA, was 3 mA). This change alone leaves the threshold late: 1.32 dB, OP1dB 7.8 dBm and PAE at
-  back-off 8.5% at tt (tran, extracted cores), so it must land with Rth at 35 um in `adaptive_bias`. The startup
-  and bias_block benches take the core current as a fifth of ib_mo, so they now read 1.24 times it (25.9 uA at
-  tt, bias_block) until their divisor follows Mmo. Together with Rth at 35 um (signoff sim on the extracted
-  cores, Rth patched into the schematic netlist of the run):
+  The same in `bias_gen`: Mmo at 31 units (Main pair 5.7 mA at rest, was 4.4) and the Main driver at eight ib_ref
+  pairs (2.4 mA, was 3 mA). Alone it leaves the threshold late: 1.32 dB, OP1dB 7.8 dBm and PAE at back-off 8.5%
+  at tt (tran, extracted cores), so it needs Rth at 35 um in `adaptive_bias`. The startup and bias_block benches
+  take the core current as a fifth of ib_mo, so with it they read 1.24 times the core current (25.9 uA at tt,
+  bias_block). Together with Rth at 35 um (signoff sim on the extracted cores, Rth patched into the schematic
+  netlist of the run):
 
   | Figure | tt | slow_cold | fast_hot |
   |---|---|---|---|
@@ -332,7 +332,16 @@ the schematic cores:
   -20 dBm. The earlier threshold also makes the turn-on ring harder (settling 1.51, 3.71 and 1.04 dB against
   0.39, 0.95 and 0.45), raises the collector peak (1.686 V at tt, 1.936 V at fast_hot, against 1.603 and 1.845),
   and takes aux_ratio at tt to 0.849, just under its 0.85. Those belong to the adaptive bias and are left to it.
-  Not run: PAE at back-off under mismatch, and any bench at the crossed corners.
+  Rth at 37 um with the same bias_gen gave 0.98 dB at tt and 0.89 dB at fast_hot (OP1dB 12.4 and 13.0 dBm, PAE at
+  back-off 16.8% at both, aux_ratio 0.855 at tt), but at slow_cold the whole amplifier found no operating point:
+  gmin stepping, source stepping and the transient fallback all failed, with the PTAT core resistor of the bias
+  generator past its vmax during the search. The bias_gen change with Rth at 41 um fails the same way at
+  slow_cold (tran), while Rth at 35 um passes through the transient fallback, as the present design does. The
+  quiescent bench at slow_cold still finds its operating point with it (7.95 mW).
+  Dropped from the branch for that reason (commit 02e9e39, reverted): it would take the slow_cold tran rows with
+  it, and it only helps together with a threshold move that belongs to the adaptive bias. To land it, the
+  slow_cold operating point must be found without the fallback first, and the two benches' divisor of 5 must
+  follow Mmo. Not run: PAE at back-off under mismatch, and any bench at the crossed corners.
 
 ## Extracted cores
 
