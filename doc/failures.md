@@ -278,8 +278,9 @@ the schematic cores:
   from a ringing Aux turn-on. Under mismatch it spreads from 8.9 to 20.5% at tt; the cause of that spread has not
   been traced.
 - **Still open: gain ripple 1.84 dB at tt (1.73 slow_cold, 1.71 fast_hot), mostly Main's own expansion.** The
-  tran bench at tt on the extracted cores gave 12.46 dB at -20 dBm and 13.65 dB at -10 dBm, with the Aux pairs still off. A
-  hand copy of that deck with the Main bases and the tap current saved split the path up from -20 to -10 dBm:
+  tran bench at tt on the extracted cores gave 12.46 dB at -20 dBm and 13.65 dB at -10 dBm, with the Aux pairs
+  still off. A hand copy of that deck with the Main bases and the tap current saved split the path up from -20 to
+  -10 dBm:
   the driver's collector voltage over the input fell by 1.15 dB, the interstage (driver collector to the bases)
   stayed within 0.1 dB, and the pair's fundamental collector current over its base voltage rose by 2.3 dB. The
   pair already sees 36 mV a side of base drive at -20 dBm, about 1.4 VT, and the feed holds its base voltage,
