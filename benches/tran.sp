@@ -3,7 +3,8 @@ harka 28 GHz power sweep
 
 * SWEEP
 * One step at pin_low, then steps from pin_start in pin_step. Every step lasts t_dwell, and its figures come from
-* the last t_window of it; settle_db compares that window with the one before it.
+* the last t_window of it; settle_db compares that window with the one before it. The back-off step starts from
+* no drive, so it holds the whole Aux turn-on from rest and lasts t_dwell_bo.
 .param f0 = 28e9
 .param pin_low = -20
 .param pin_start = -12
@@ -12,6 +13,7 @@ harka 28 GHz power sweep
 .param t_wake = 2n
 .param t_dwell = 3n
 .param t_window = 1n
+.param t_dwell_bo = 6n
 .param t_step = 2p
 .param pin_bo = -10
 .param run_bo = 0
@@ -23,6 +25,7 @@ harka 28 GHz power sweep
 .csparam t_wake = {t_wake}
 .csparam t_dwell = {t_dwell}
 .csparam t_window = {t_window}
+.csparam t_dwell_bo = {t_dwell_bo}
 .csparam t_step = {t_step}
 
 * SUPPLIES AND ENABLE, the amplifier starts enabled from its operating point
@@ -119,7 +122,7 @@ save v(xdut.xamp.a2_p) v(xdut.xamp.a2_n) i(v.xdut.xamp.v_aux2_c_p) i(v.xdut.xamp
 save v(xdut.xamp.drv_main) v(xdut.xamp.drv_aux1) v(xdut.xamp.drv_aux2)
 save v(xdut.xamp.ct_main) v(xdut.xamp.ct_aux1) v(xdut.xamp.ct_aux2)
 save v(xdut.xamp.rep_main) v(xdut.rep_a1) v(xdut.rep_a2)
-let t_end = t_wake + t_dwell
+let t_end = t_wake + t_dwell_bo
 tran $&t_step $&t_end 0 $&t_step
 let pin_bo_set = 0*time + $bo_level
 write tran_bo.raw

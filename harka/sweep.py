@@ -195,7 +195,7 @@ def analyse(folder, deck_path):
     figures["pin_1db_dbm"] = math.nan if pin_1db is None else pin_1db
     top = pin_1db if pin_1db is not None else pin[-1]
 
-    bo = step(backoff, wake + dwell, periods, f0, volts, shunts, backoff_level(backoff))
+    bo = step(backoff, wake + params["t_dwell_bo"], periods, f0, volts, shunts, backoff_level(backoff))
     if pin_1db is not None:
         wanted = crossing(list(pin), list(-pout), -(figures["op1db_dbm"] - 6))
         if wanted is None or abs(dbm(bo["p_avail"]) - wanted) > 0.25:
