@@ -335,10 +335,20 @@ The design of the last attempt is commit ce31a57 on the `settle` branch; it was 
 - **Main back-off reactance -31.7 ohm at tt after the splitter skew.** With the Aux currents at the right phase,
   the Main port at back-off turned capacitive (tran at tt, extracted cores). Fix: the Main choke at 0.6 nH
   against 1.0 nH, which gives 9.6 ohm at tt in the sign-off run of this landing.
-- **Still open: the back-off step does not settle.** Its output changes by 0.38 dB (tt), 0.95 dB (slow_cold) and
-  0.10 dB (fast_hot) between its last two windows in the sign-off run of this landing, so PAE at back-off is read
-  from a ringing Aux turn-on. Under mismatch it spreads from 8.9 to 20.5% at tt; the cause of that spread has not
-  been traced.
+- **The back-off step did not settle in 3 ns.** Its output changed by 0.38 dB (tt), 0.95 dB (slow_cold) and
+  0.10 dB (fast_hot) between its last two windows in the sign-off run of c1e63a8, so PAE at back-off was read
+  from a ringing Aux turn-on. The step starts from no drive, so it holds the whole Aux turn-on from rest (see the
+  adaptive bias notes). Fix: the back-off run lasts 6 ns (`t_dwell_bo`). At tt its output then reads 6.155,
+  6.088, 5.952 and 5.917 dBm at 5, 6, 7 and 8 ns, its last two windows differ by 0.036 dB, and PAE at back-off is
+  15.44% against 15.49% from the 3 ns step (tran at tt, extracted cores, commit 8b782fe).
+- **PAE at back-off spreads from 8.9 to 20.5% over the 8 mismatch samples at tt** (sign-off run of c1e63a8). The
+  back-off input (-6.91 dBm at tt) sits 1 dB above the Aux turn-on (-7.86 dBm, turn_on bench), where the Aux
+  current rises fastest with the drive, so any shift of the threshold moves the Aux current there. The
+  adaptive_block bench with 8 mismatch samples at tt (schematic) gives a turn-on swing of 0.727 to 0.829 VCC
+  (sigma 0.039), which is -2.76 to -1.63 dB in drive (sigma 0.43 dB), and a full scale of 77 to 103 uA into the
+  Aux1 replica. Samples whose Aux come in early spend their DC current at a low efficiency at back-off. Not
+  mended: larger detector and gain-stage devices would cut the offset at the cost of the capacitance on the sense
+  divider and the ramp, which the tracking and the envelope rows need.
 - **Still open: gain ripple 1.84 dB at tt (1.73 slow_cold, 1.71 fast_hot), mostly Main's own expansion.** The
   tran bench at tt on the extracted cores gave 12.46 dB at -20 dBm and 13.65 dB at -10 dBm, with the Aux pairs
   still off. A hand copy of that deck with the Main bases and the tap current saved split the path up from -20 to
