@@ -21,6 +21,36 @@ Each entry gives what was seen, its cause and the fix. Figures name the bench an
   halves are coupled (k = 0.8), as the halves of one centre-tapped winding are, so the tap presents only its small
   common-mode inductance. The turns ratio was set again on the combiner bench. The tran bench then gave 1.57 V at tt.
 
+- **Common-mode swing of 103.5 mV at the Main collectors and 90.9 mV at Aux2 at +6 dBm, against 50 mV** (cm_swing_mv,
+  tran at tt, extracted cores). The second harmonic was not the cause. A harmonic split of the last window of the
+  top step gave 7.8 and 7.4 mV at 2 f0, where the 2 f0 taps leave 3.6 and 4.4 ohm of common-mode impedance. The
+  swing was made up of 4 f0 (43 and 49 mV), 6 f0 at Main (21 mV), and f0 and 3 f0 (27 and 15 mV at Main, 33 and
+  18 mV at Aux2). The pairs put about 6 mA (Main) and 9 mA (Aux2) of even-mode current into 4 f0, and the combiner
+  side was 34 ohm and 150 ohm there, so that current flowed into the devices' own capacitance. The odd orders come
+  from the imbalance of the pairs (0.5 to 1.1 mA). A tap tuned to 2 f0 leaves the common mode capacitive at f0, and
+  at Aux2 that resonated with TL2's arms to B2's tap, 45 - j52 ohm at f0. An AC run of the combiner with the
+  devices as their absorbed capacitance matched these impedances within a few ohm, and it was used to choose the
+  values below. A1 (103.8 mV) shows the same orders, returned through B1's primary leakage. Attempts (tran,
+  extracted cores, Main and Aux2 half peak-to-peak):
+  1. A series trap at 4 f0 from each side of Main (20 fF) and Aux2 (40 fF): 61.9 and 94.7 mV at tt, because the
+     fundamental at Aux2 rose to 47 mV. Dropped.
+  2. Attempt 1, plus 60 fF a side more shunt capacitance at Main taken up by its choke, and Aux2 on a 0.2 nH choke
+     fed from VCC with traps at 2 f0 and 4 f0 on each side: 45.0 and 61.2 mV at tt. The VCC feed lifted the Aux2
+     collectors from 0.79 to 0.83 V DC, and the first cycle of the top step took them to 1.635 V (vce_peak at tt).
+     Dropped.
+  3. Attempt 2 with the Aux2 tap tuned to f0 (2.9 pF to ground, so the DC path stays through TL2 and B2) and a 10 fF
+     trap at 3 f0 on each Aux2 side: 44.4 and 46.7 mV at tt, 54.7 and 84.7 mV at slow_cold, 65.6 and 90.5 mV at
+     fast_hot, against 103.5 and 90.9, 95.1 and 73.4, and 106.5 and 95.0 mV before. The traps have a Q near 50 at
+     their own harmonic, and the 10% more cap_cmim capacitance at slow_cold tunes them 5% low, so the 2 f0 and 4 f0
+     parts come back there (38 mV of 4 f0 at Main, 32 and 46 mV of 2 f0 and 4 f0 at Aux2), and Aux2 is worse than
+     before at slow_cold. Kept for tt, where the figure is read.
+  With attempt 3 the combiner bench gives a Main load change of 6.4% (1.1% before) and 48.7% passive efficiency at
+  back-off (51.0% before), and the tran and sp benches give, at tt, slow_cold and fast_hot: S21 10.6, 6.8 and 11.9 dB
+  (11.0, 7.6 and 12.3), Rollett K at least 21.6 and delta at most 0.73, OP1dB 12.2, 11.0 and 12.4 dBm (12.2, 11.5 and
+  12.5), PAE at back-off 15.4, 12.6 and 15.4% (15.5, 13.9 and 15.8), and vce_peak 1.558, 1.473 and 1.800 V (1.603,
+  1.445 and 1.845). At tt the Main load change is 2.6%, the back-off reactance 7.5 ohm, the Aux ratio 0.89 and the Aux
+  phase 80.4 degrees (85.7 before), the gain ripple 1.92 dB (1.84) and the settling 0.41 dB (0.39).
+
 ## Input splitter
 
 - **First cut split 13/48/16% with equal coupling capacitors.** With one coupling capacitor for both coupled
@@ -270,6 +300,24 @@ the schematic cores:
   2. The B1 ratio at 1.6 and 2.0 against 1.8 (reworked feed and adaptive bias, before the splitter skew):
      1.75 and 1.81 V against 1.78 V at fast_hot.
   3. A stronger common-mode return at A1 (1.5 nH a side against 3 nH): 1.88 against 1.89 V at fast_hot.
+  4. Traps at 3 f0 and 4 f0 on each A1 side (20 fF each, the A1 choke at 0.6 nH to take them up), on top of
+     common-mode attempt 2 under Output combiner: 1.629 V at tt and 1.728 V at fast_hot, with the Aux phase at
+     79.8 degrees at tt. At the fast_hot top step the A1 peak of 1.845 V is made of 0.853 V DC, 0.637 V of
+     fundamental, 0.241 V of differential 3 f0 and 0.060 V of 4 f0 common mode. B1's primary and the Aux1 device
+     capacitance resonate differentially near 3 f0 (about 100 ohm in an AC run of the combiner). The traps took
+     the third harmonic out, but the fundamental rose to 0.795 V, because the saturated Aux1 pair still pulls A1
+     down to about 0.05 V and the peak stays near twice the DC minus that trough. Dropped.
+  5. A clamp of two diode-connected npn13G2 (Nx = 20) from each A1 side to ground, which passes 0.5 mA at 1.5 V at tt
+     and 4.3 mA at fast_hot (DC sweep of the stack), on top of common-mode attempt 3: every tran run stopped with
+     "timestep too small" at a step edge (5.1, 8.1 or 17.1 ns), in a Main or Aux1 output device at tt and fast_hot and
+     in a clamp device at slow_cold. That held with the clamp's self-heating on or off (six runs with the A1 choke at
+     1.5 nH, two at 3 nH). No figure. Dropped.
+  The common-mode attempts under Output combiner moved the peak too: attempt 1 gave 1.579 V at tt, attempt 2
+  1.635 V at tt, and attempt 3 (kept) 1.558, 1.473 and 1.800 V at tt, slow_cold and fast_hot. With attempt 3 the
+  peak at fast_hot is on A1 alone (Main 1.58 V, Aux2 1.60 V), again mostly DC, fundamental and 0.21 to 0.26 V of
+  differential 3 f0. Note that the collectors sit 30 to 85 mV below VCC at the top step (A1 0.818 V, Aux2 0.787 V,
+  Main 0.765 V at tt), because the Q = 12 series resistance of the windings also acts at DC. A winding has less
+  resistance at DC than at 28 GHz, so these peaks may be low by up to that much.
 - **Main back-off reactance -31.7 ohm at tt after the splitter skew.** With the Aux currents at the right phase,
   the Main port at back-off turned capacitive (tran at tt, extracted cores). Fix: the Main choke at 0.6 nH
   against 1.0 nH, which gives 9.6 ohm at tt in the sign-off run of this landing.
