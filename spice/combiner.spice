@@ -3,8 +3,7 @@
 * section with L = Zo/w and C = 1/(Zo w) at 28 GHz. The device capacitances are taken out of the section capacitors
 * that they sit on: cmain and caux1 per side for the 20-unit pairs, caux2 for the 40-unit pair.
 .subckt combiner main_p main_n a1_p a1_n a2_p a2_n rfout vcc gnd
-+ cmain=99f caux1=87f caux2=175f k1=0.8 k2=0.8 xmag=0.4 khalf=0.8 lchm=0.6n lcha1=3.0n lcha2=0.2n cabs=60f
-+ ct4m=20f ct2a2=40f ct3a2=10f ct4a2=30f
++ cmain=99f caux1=87f caux2=175f k1=0.8 k2=0.8 xmag=0.4 khalf=0.8 lchm=0.6n lcha1=3.0n lcha2=0.5n cabs=15f
 .param w0 = {2*3.14159265*28e9}
 .param ropt = 100
 .param ltl1 = {ropt/w0/2}               $ per side
@@ -31,32 +30,15 @@
 .param cseries = {1/(w0*xleak)}         $ leakage of both baluns, seen from the string
 
 * SECOND-HARMONIC RETURNS
-* A centre-tapped choke across the Main and the Aux1 collectors. Its coupled halves leave the common mode only
-* their leakage, which the tap capacitor resonates at 2 f0, so the even harmonics of each pair return right at its
-* collectors and not through TL1's arms. Across the pair it is lchm (lcha1) a side. At Main it also cancels the
-* susceptance that the baluns leave at back-off, and there and at A1 it takes up the device and wiring
-* capacitance that the extracted cores bring beyond the line capacitor. At Main that is 15 fF of cabs, and the
-* other 45 fF of it is shunt capacitance that lowers the common-mode impedance at 5 f0 and 6 f0.
-.param lmain = {1/(1/lchm + w0*w0*(cabs + ct4m*16/15))}
+* A centre-tapped choke across the Main, the Aux1 and the Aux2 collectors. Its coupled halves leave the common
+* mode only their leakage, which the tap capacitor resonates at 2 f0, so the even harmonics of each pair return
+* right at its collectors and not through TL1's arms. Across the pair it is lchm (lcha1, lcha2) a side. At Main it
+* also cancels the susceptance that the baluns leave at back-off, and there and at A1 it takes up the device and
+* wiring capacitance that the extracted cores bring beyond the line capacitor (cabs at Main).
+.param lmain = {1/(1/lchm + w0*w0*cabs)}
 XCHM main_p main_n gnd cm_return lside={lmain}
 XCH1 a1_p a1_n gnd cm_return lside={lcha1}
-
-* HARMONIC TRAPS
-* The pairs put about 6 mA (Main) and 9 mA (Aux2) of even-mode current into 4 f0 at the top step, and with no
-* low path on the combiner side it flowed into the devices' own capacitance. So each side of both pairs has a
-* trap to ground at 4 f0. A tap tuned to 2 f0 leaves the common mode capacitive at f0, and at Aux2 that resonated
-* with TL2's arms and put 33 to 47 mV of fundamental on the pair's common mode. So the Aux2 choke has its tap
-* tuned to f0, and Aux2 takes its second and third harmonics in per-side traps. Each trap's capacitance at f0
-* comes out of the line capacitor beside it or is taken up by the choke.
-XT4MP main_p gnd trap c={ct4m} f={4*28e9}               $ 0.10 nH, 1.5 ohm at 4 f0
-XT4MN main_n gnd trap c={ct4m} f={4*28e9}
-XCHA a2_p a2_n gnd cm_return lside={lcha2} ftap=28e9    $ 2.9 pF tap
-XT2AP a2_p gnd trap c={ct2a2} f={2*28e9}                $ 0.20 nH, 3.0 ohm at 2 f0
-XT2AN a2_n gnd trap c={ct2a2} f={2*28e9}
-XT3AP a2_p gnd trap c={ct3a2} f={3*28e9}                $ small, because it also shorts the differential 3 f0
-XT3AN a2_n gnd trap c={ct3a2} f={3*28e9}
-XT4AP a2_p gnd trap c={ct4a2} f={4*28e9}                $ a larger trap resonates with the device near 5 f0
-XT4AN a2_n gnd trap c={ct4a2} f={4*28e9}
+XCHA a2_p a2_n gnd cm_return lside={lcha2}
 
 * TL1, Main to node A1
 XC1 main_p main_n gnd shunt_pair c={ctl1-cmain+cabs}
@@ -67,7 +49,7 @@ R1N t1n a1_n {rq(ltl1)}
 XC2 a1_p a1_n gnd shunt_pair c={ctl1-caux1+1/(w0*w0*lcha1)}
 
 * TL2, Aux2 to node C
-XC3 a2_p a2_n gnd shunt_pair c={ctl2-caux2+1/(w0*w0*lcha2)-ct2a2*4/3-ct3a2*9/8-ct4a2*16/15}
+XC3 a2_p a2_n gnd shunt_pair c={ctl2-caux2+1/(w0*w0*lcha2)}
 L2P a2_p t2p {ltl2}
 R2P t2p c_p {rq(ltl2)}
 L2N a2_n t2n {ltl2}
@@ -107,11 +89,11 @@ XCV vcc gnd cap_cmim w=40u l=40u m=1
 .ends combiner
 
 * Centre-tapped choke: lside across each side in the differential mode, lside (1 - k)/(1 + k) in the common mode,
-* tap to ground through a capacitor resonant with the common-mode inductance of both halves at ftap
-.subckt cm_return p n gnd lside=1n k=0.8 ftap=56e9
-.param wtap = {2*3.14159265*ftap}
+* tap to ground through a capacitor resonant with the common-mode inductance of both halves at 2 f0
+.subckt cm_return p n gnd lside=1n k=0.8
+.param w2 = {4*3.14159265*28e9}
 .param lhalf = {lside/(1 + k)}
-.param ctap = {1/(wtap*wtap*lhalf*(1 - k)/2)}
+.param ctap = {1/(w2*w2*lhalf*(1 - k)/2)}
 LP p xp {lhalf}
 RP xp tap {rq(lhalf)}
 LN tap xn {lhalf}
@@ -119,11 +101,3 @@ RN xn n {rq(lhalf)}
 KH LP LN {k}
 XCT tap gnd cap_cmim w={cmim_side(ctap)} l={cmim_side(ctap)} m=1
 .ends cm_return
-
-* Series-resonant trap at f from one side to ground, with the Q = 12 inductor loss of passives.spice
-.subckt trap p gnd c=20f f=112e9
-.param l = {1/((2*3.14159265*f)**2*c)}
-L1 p x {l}
-R1 x y {rq(l)}
-XC y gnd cap_cmim w={cmim_side(c)} l={cmim_side(c)} m=1
-.ends trap

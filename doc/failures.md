@@ -21,17 +21,17 @@ Each entry gives what was seen, its cause and the fix. Figures name the bench an
   halves are coupled (k = 0.8), as the halves of one centre-tapped winding are, so the tap presents only its small
   common-mode inductance. The turns ratio was set again on the combiner bench. The tran bench then gave 1.57 V at tt.
 
-- **Common-mode swing of 103.5 mV at the Main collectors and 90.9 mV at Aux2 at +6 dBm, against 50 mV** (cm_swing_mv,
-  tran at tt, extracted cores). The second harmonic was not the cause. A harmonic split of the last window of the
-  top step gave 7.8 and 7.4 mV at 2 f0, where the 2 f0 taps leave 3.6 and 4.4 ohm of common-mode impedance. The
-  swing was made up of 4 f0 (43 and 49 mV), 6 f0 at Main (21 mV), and f0 and 3 f0 (27 and 15 mV at Main, 33 and
-  18 mV at Aux2). The pairs put about 6 mA (Main) and 9 mA (Aux2) of even-mode current into 4 f0, and the combiner
-  side was 34 ohm and 150 ohm there, so that current flowed into the devices' own capacitance. The odd orders come
-  from the imbalance of the pairs (0.5 to 1.1 mA). A tap tuned to 2 f0 leaves the common mode capacitive at f0, and
-  at Aux2 that resonated with TL2's arms to B2's tap, 45 - j52 ohm at f0. An AC run of the combiner with the
+- **Still open: common-mode swing of 103.5 mV at the Main collectors and 90.9 mV at Aux2 at +6 dBm, against 50 mV**
+  (cm_swing_mv, tran at tt, extracted cores). The second harmonic was not the cause. A harmonic split of the last
+  window of the top step gave 7.8 and 7.4 mV at 2 f0, where the 2 f0 taps leave 3.6 and 4.4 ohm of common-mode
+  impedance. The swing was made up of 4 f0 (43 and 49 mV), 6 f0 at Main (21 mV), and f0 and 3 f0 (27 and 15 mV at
+  Main, 33 and 18 mV at Aux2). The pairs put about 6 mA (Main) and 9 mA (Aux2) of even-mode current into 4 f0, and the
+  combiner side was 34 ohm and 150 ohm there, so that current flowed into the devices' own capacitance. The odd orders
+  come from the imbalance of the pairs (0.5 to 1.1 mA). A tap tuned to 2 f0 leaves the common mode capacitive at f0,
+  and at Aux2 that resonated with TL2's arms to B2's tap, 45 - j52 ohm at f0. An AC run of the combiner with the
   devices as their absorbed capacitance matched these impedances within a few ohm, and it was used to choose the
-  values below. A1 (103.8 mV) shows the same orders, returned through B1's primary leakage. Attempts (tran,
-  extracted cores, Main and Aux2 half peak-to-peak):
+  values below. A1 (103.8 mV) shows the same orders, returned through B1's primary leakage. Attempts (tran, extracted
+  cores, Main and Aux2 half peak-to-peak):
   1. A series trap at 4 f0 from each side of Main (20 fF) and Aux2 (40 fF): 61.9 and 94.7 mV at tt, because the
      fundamental at Aux2 rose to 47 mV. Dropped.
   2. Attempt 1, plus 60 fF a side more shunt capacitance at Main taken up by its choke, and Aux2 on a 0.2 nH choke
@@ -43,13 +43,16 @@ Each entry gives what was seen, its cause and the fix. Figures name the bench an
      fast_hot, against 103.5 and 90.9, 95.1 and 73.4, and 106.5 and 95.0 mV before. The traps have a Q near 50 at
      their own harmonic, and the 10% more cap_cmim capacitance at slow_cold tunes them 5% low, so the 2 f0 and 4 f0
      parts come back there (38 mV of 4 f0 at Main, 32 and 46 mV of 2 f0 and 4 f0 at Aux2), and Aux2 is worse than
-     before at slow_cold. Kept for tt, where the figure is read.
+     before at slow_cold. Dropped, see below.
   With attempt 3 the combiner bench gives a Main load change of 6.4% (1.1% before) and 48.7% passive efficiency at
   back-off (51.0% before), and the tran and sp benches give, at tt, slow_cold and fast_hot: S21 10.6, 6.8 and 11.9 dB
   (11.0, 7.6 and 12.3), Rollett K at least 21.6 and delta at most 0.73, OP1dB 12.2, 11.0 and 12.4 dBm (12.2, 11.5 and
   12.5), PAE at back-off 15.4, 12.6 and 15.4% (15.5, 13.9 and 15.8), and vce_peak 1.558, 1.473 and 1.800 V (1.603,
   1.445 and 1.845). At tt the Main load change is 2.6%, the back-off reactance 7.5 ohm, the Aux ratio 0.89 and the Aux
-  phase 80.4 degrees (85.7 before), the gain ripple 1.92 dB (1.84) and the settling 0.41 dB (0.39).
+  phase 80.4 degrees (85.7 before), the gain ripple 1.92 dB (1.84) and the settling 0.41 dB (0.39). The turn_on bench
+  then gave 2.82, 5.00 and 3.20 dB of turn-on below Main's own 1 dB input at tt, slow_cold and fast_hot (2.43, 2.80
+  and 2.83 before, limit 1 to 3 dB), with Main's own 1 dB input at -5.1, -3.9 and -6.1 dBm. That row was met at every
+  corner, so attempt 3 was taken out again and the combiner is as before. The cause of the shift was not traced.
 
 ## Input splitter
 
@@ -313,7 +316,7 @@ the schematic cores:
      in a clamp device at slow_cold. That held with the clamp's self-heating on or off (six runs with the A1 choke at
      1.5 nH, two at 3 nH). No figure. Dropped.
   The common-mode attempts under Output combiner moved the peak too: attempt 1 gave 1.579 V at tt, attempt 2
-  1.635 V at tt, and attempt 3 (kept) 1.558, 1.473 and 1.800 V at tt, slow_cold and fast_hot. With attempt 3 the
+  1.635 V at tt, and attempt 3 (dropped) 1.558, 1.473 and 1.800 V at tt, slow_cold and fast_hot. With attempt 3 the
   peak at fast_hot is on A1 alone (Main 1.58 V, Aux2 1.60 V), again mostly DC, fundamental and 0.21 to 0.26 V of
   differential 3 f0. Note that the collectors sit 30 to 85 mV below VCC at the top step (A1 0.818 V, Aux2 0.787 V,
   Main 0.765 V at tt), because the Q = 12 series resistance of the windings also acts at DC. A winding has less
