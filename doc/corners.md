@@ -51,9 +51,9 @@ Every node loses the same, so `harka.sweep` scales the RF powers of each window 
 
 The ranges of the specification also allow corners that the three locked ones do not cover. We ran the shortest
 bench of each block once at four of them, outside CI, with `make crossed` (`benches/crossed.toml`). The figures
-below come from the run on the extracted cores with the reworked base feed and the adaptive bias's third cut (the
-commit "Two base feeds on the 2x tap ..."), one run a bench and corner. The earlier run on the schematic cores is
-kept in the second table for comparison.
+below come from that run on the extracted cores with the circuit of commit 3edf3e4 (base feed without its
+feed-forward capacitor, threshold at 0.28 VCC), run at commit 2013843 (the circuit had not changed), one run a
+bench and corner. The earlier run on the schematic cores is kept in the second table for comparison.
 
 | Corner | Process | Passives and HBT | VDD | VCC | Temperature |
 |---|---|---|---|---|---|
@@ -66,16 +66,22 @@ kept in the second table for comparison.
 |---|---|---|---|---|
 | bias_block: core current | 18.8 uA | 23.3 uA | 19.4 uA | 22.8 uA |
 | bias_block: ib_ref | 11.5 uA | 9.2 uA | 9.6 uA | 11.1 uA |
-| bias_block: reference settled (t_ref) | 11.8 ns | 11.1 ns | 11.0 ns | 13.7 ns |
+| bias_block: reference settled (t_ref) | 11.0 ns | 11.1 ns | 11.0 ns | 11.0 ns |
 | bias_block: off current | 0.043 uA | 0.046 uA | 0.054 uA | 0.041 uA |
 | startup: core current after the EN edge | 18.8 uA | 23.2 uA | 19.4 uA | 22.8 uA |
 | quiescent: power | 9.38 mW | 12.48 mW | 9.73 mW | 11.71 mW |
-| path_block: Main gain at the lowest drive | 25.4 dB | 18.5 dB | 24.5 dB | 19.0 dB |
-| path_block: Main collector peak | **1.704 V** | **1.630 V** | **1.730 V** | 1.544 V |
-| path_block: Main centre-tap sag at the top | -16 mV | -22 mV | -19 mV | -20 mV |
-| adaptive_block: Aux replica 10 to 90% rise | 0.48 ns | 0.53 ns | 0.46 ns | 0.52 ns |
-| adaptive_block: full scale into rep_a1 | 89.6 uA | 100.4 uA | 102.9 uA | 90.9 uA |
-| turn_on: Main 1 dB input less turn-on input | **4.89 dB** | **-0.45 dB** | **5.36 dB** | 1.41 dB |
+| path_block: Main gain at the lowest drive | 25.5 dB | 18.5 dB | 24.5 dB | 19.0 dB |
+| path_block: Main collector peak | **1.718 V** | **1.633 V** | **1.743 V** | 1.547 V |
+| path_block: Main centre-tap sag at the top | -12 mV | -19 mV | -14 mV | -16 mV |
+| adaptive_block: Aux replica 10 to 90% rise | 0.57 ns | 0.63 ns | 0.54 ns | 0.62 ns |
+| adaptive_block: full scale into rep_a1 | 87.2 uA | 97.8 uA | 100.9 uA | 88.3 uA |
+| adaptive_block: Aux1 replica floor against full scale | 0.005% | 0.010% | 0.007% | 0.005% |
+| turn_on: Main 1 dB input less turn-on input | **3.81 dB** | **0.93 dB** | **5.20 dB** | **no figure** |
+
+At slow devices with fast passives the turn_on bench gave no figure: Main alone reaches its 1 dB point at
+-4.5 dBm, but by the top of the sweep (+4 dBm) the Aux1 replica current has risen only from its floor of 3.4 uA to
+31 uA, so a tenth of the top lies under the floor. Read against a tenth of the 88 uA full scale, or a tenth of the
+rise above the floor, the Aux come in 1.3 to 2.6 dB after Main's own 1 dB point (from the run's waveform, by hand).
 
 | Bench and figure (schematic cores, earlier landing) | fast_cold_low | slow_hot_high | fast_dev slow_pass | slow_dev fast_pass |
 |---|---|---|---|---|
@@ -86,17 +92,20 @@ kept in the second table for comparison.
 
 What failed there:
 
-- **Turn-on tracking fails at three crossed corners** (4.89, -0.45 and 5.36 dB against 1 to 3 dB). At
-  fast_cold_low and fast devices with slow passives, Main expands before it compresses, so the Aux come in
-  early against its 1 dB point. At slow_hot_high Main compresses gradually from -20 dBm and its collector swing
-  reaches the threshold only near 0 dBm. In these cases Main's compression is not set by its collector swing,
-  so a threshold that follows VCC cannot track it. The own row `turn_on_tracking` is met at the three locked
-  corners, and the crossed cases stand on the pending list (`crossed_corners`).
-- **Main collector peak over 1.6 V in the path block bench at three crossed corners** (1.63 to 1.73 V), where
-  the stiff base feed now holds the bases at the top of the drive. This is the same mechanism as the open
-  `vce_peak` row at fast_hot: no designed swing limit.
-- The bias generator, start-up, quiescent power and the adaptive bias's speed and full scale hold at every
-  crossed corner.
+- **Turn-on tracking fails at all four crossed corners** (3.81, 0.93 and 5.20 dB against 1 to 3 dB, and the Aux
+  1.3 to 2.6 dB late at slow devices with fast passives). With fast devices Main expands before it compresses, so
+  the Aux come in early against its 1 dB point. With slow devices Main compresses gradually from -20 dBm and its
+  collector swing reaches the threshold only after its 1 dB point. In these cases Main's compression is not set by
+  its collector swing, so a threshold that follows VCC cannot track it. The slow-device case gave 1.41 dB (met)
+  in the earlier run, before the base feed lost its feed-forward capacitor and the threshold moved to 0.28 VCC
+  for the locked corners. The own row
+  `turn_on_tracking` is met at the three locked corners, and the crossed cases stand on the pending list
+  (`crossed_corners`).
+- **Main collector peak over 1.6 V in the path block bench at three crossed corners** (1.63 to 1.74 V), where the
+  stiff base feed holds the bases at the top of the drive. This is the same mechanism as the open `vce_peak` row at
+  fast_hot: no designed swing limit.
+- The bias generator, start-up, quiescent power and the adaptive bias's full scale and floor hold at every crossed
+  corner. The Aux replica rise (0.54 to 0.63 ns) misses the plan's 0.3 ns here as at the locked corners.
 
 No crossed corner is a configured corner of `signoff/harka.toml`: each one would rerun every row without a corners
 list, about 45 CPU-minutes a corner, which CI cannot carry.
