@@ -45,24 +45,26 @@ blocks.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/harka.toml` in `.ci/run` on a clean clone of commit c1e63a8,
-read from its run folders (that run failed only on two stale pending rows, since removed). Figures in parentheses
-belong to rows judged at tt only. The
-drawn cores of path_1x and path_2x are simulated as extracted (capacitance only, from `make layout`, with their
-floating conductors eliminated by `layout/reduce.py`), the other leaf cells from their schematics, and the
-passives of `spice/` as written. The drawn cores also pass their own sign-off (`signoff/path_1x.toml`,
+Every figure below comes from `signoff run signoff/harka.toml` in `.ci/run` on a clean clone of commit 6399eea,
+read from its run folders. That run ended SIGNOFF OPEN, with every failing row on the pending list, in 1086 s of
+wall time and 130 CPU-minutes. Figures in parentheses belong to rows judged at tt only. The drawn cores of path_1x
+and path_2x are simulated as extracted (capacitance only, from `make layout`, with their floating conductors
+eliminated by `layout/reduce.py`), the other leaf cells from their schematics, and the passives of `spice/` as
+written. The sign-off table labels its rows "on the schematic", but the `cells.spice` of every amplifier run holds
+path_1x and path_2x as extracted by the project (`harka.deck.netlist` reads it); the adaptive_block rows run the
+adaptive_bias schematic alone. The drawn cores also pass their own sign-off (`signoff/path_1x.toml`,
 `signoff/path_2x.toml`: zero DRC errors, LVS match, and a collector-current row on the extracted core). Mismatch
 rows use the kit's mismatch models with the fixed seeds that the sign-off tool draws. The model is not built, so
 no figure comes from it. The crossed corners are in `doc/corners.md`. The sweeps at each corner, -20 dBm to
-+6 dBm in 2 dB steps on the same netlists, are in `doc/corner_sweeps.md` (`make corners`).
++6 dBm in 2 dB steps, are in `doc/corner_sweeps.md` (`make corners`, an earlier run on the same circuit).
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
 | S21, least over 26 to 30 GHz | at least 6 dB | 11.0 | 7.6 | 12.3 | met |
 | OP1dB at 28 GHz | at least 7 dBm | 12.2 | 11.5 | 12.5 | met |
-| PAE 6 dB below OP1dB | at least 8% | 15.5 | 13.9 | 15.8 | met |
-| PAE 6 dB below OP1dB, 8 mismatch samples at tt | at least 8% | 8.9 to 20.5 | | | met |
-| Main load, change of the real part up to OP1dB | at most 20% | 1.8 | | | met |
+| PAE 6 dB below OP1dB | at least 8% | 15.4 | 13.5 | 15.9 | met |
+| PAE 6 dB below OP1dB, 8 mismatch samples at tt | at least 8% | 8.9 to 16.8 | | | met |
+| Main load, change of the real part up to OP1dB | at most 20% | 1.6 | | | met |
 | Wake-up from EN | at most 20 ns | 15.2 | 15.2 | 11.7 | met |
 | Shutdown current | at most 5 uA | | | 0.80 | met |
 | Quiescent power | at most 14 mW | 10.56 | | | met |
@@ -76,30 +78,40 @@ no figure comes from it. The crossed corners are in `doc/corners.md`. The sweeps
 | Lower -3 dB edge of S21 (stretch) | at most 25 GHz | 24.3 | | | met |
 | Upper -3 dB edge of S21 (stretch) | at least 32 GHz | 31.6 | | | missed |
 | Combiner alone, Main load against R_opt (own) | at most 10% | 1.1 | | | met |
-| Main reactance at back-off (own) | within 15 ohm | 9.6 | | | met |
-| Aux2 over twice Aux1, worst step from turn-on (own, tt) | 0.85 to 1.15 | 0.87 | (0.79) | (1.09) | met |
-| Aux2 phase against Aux1, worst step (own, tt) | 80 to 100 deg | 85.7 | (83.6) | (74.5) | met |
-| Settling of every drive step (own) | at most 0.05 dB | 0.39 | 0.95 | 0.45 | open |
+| Main reactance at back-off (own) | within 15 ohm | 10.5 | | | met |
+| Aux2 over twice Aux1, worst step from turn-on (own, tt) | 0.85 to 1.15 | 0.87 | | | met |
+| Aux2 phase against Aux1, worst step (own, tt) | 80 to 100 deg | 85.7 | | | met |
+| Settling of every drive step (own) | at most 0.05 dB | 0.39 | 0.61 | 0.45 | open |
 | Gain ripple from -20 dBm to OP1dB (own) | at most 1 dB | 1.84 | 1.73 | 1.70 | open |
 | Wake-up at the back-off input (own) | at most 20 ns | 11.5 | 15.2 | 11.8 | met |
 | Turn-on below Main's own 1 dB input (own) | 1 to 3 dB | 2.43 | 2.80 | 2.83 | met |
 | Aux base lag behind a 200 MHz envelope (own) | at most 0.3 ns | 0.94 | 1.21 | 0.76 | open |
 | Gain, rising against falling envelope (own) | at most 0.5 dB | 4.20 | 6.50 | 3.96 | open |
+| Common-mode swing of the Main and Aux2 pairs at the top step (own) | at most 50 mV | 103.5 | 95.1 | 106.5 | open |
+| Centre tap against its replica over the sweep (own) | at most 10 mV | 38.9 | 45.3 | 35.4 | open |
+| Aux1 replica rise, 10 to 90% (own, adaptive_bias schematic) | at most 0.3 ns | 0.59 | 0.62 | 0.50 | open |
+| Aux1 and Aux2 replica current below the threshold (own, adaptive_bias schematic) | at most 1% | 0.005, 0.007 | -0.027, -0.016 | 0.042, 0.041 | met |
 | Largest gain dip below OP1dB (own stretch) | at most 0.5 dB | 1.84 | 1.73 | 1.70 | missed |
 | Largest non-harmonic output line (own) | at most -40 dBc | -66.7 | -65.9 | -63.3 | met |
 
+The floors are the replica currents less the sinks that take the ramp's standing current back out, so at
+slow_cold they read slightly below zero.
+
 Every binding row of the specification is met at every corner on the extracted cores except the collector peak
-(1.603 V at tt, 1.845 V at fast_hot), where no swing limit is designed yet: the peak sits on the Aux1 collectors,
-whose voltage is Zo times Main's current once the Aux pairs saturate at the top of the sweep. The turn-on now tracks
-Main's own 1 dB point at the three corners, and the Aux phase and ratio are met at tt. The Aux turn-on step still
-rings (settling 0.39 to 0.95 dB), the gain rises by up to 1.8 dB there, and the Aux bases follow a 200 MHz envelope
-about 1 ns late. Each open row is on the pending list with its cause and best figure, and `doc/failures.md`
+(1.603 V at tt, 1.845 V at fast_hot), where no swing limit is designed: the peak sits on the Aux1 collectors, whose
+voltage is Zo times Main's current once the Aux pairs saturate at the top of the sweep. Five attempts at it are
+recorded, and the combiner alone cannot bring it under 1.6 V. The turn-on tracks Main's own 1 dB point at the three
+corners, and the Aux phase and ratio are met at tt. The Aux turn-on steps still ring (settling 0.39 to 0.61 dB),
+Main expands by 1.2 dB before it compresses, the Aux bases follow a 200 MHz envelope about 1 ns late, the
+collector pairs carry about 100 mV of common-mode swing (mostly 4 f0), and the Aux taps rest about 40 mV above
+their replica nodes. Each open row is on the pending list with its cause and best figure, and `doc/failures.md`
 records the attempts.
 
-Two cautions on these figures. The back-off step that gives PAE at back-off has not settled: its output still
-changes by 0.38 dB (tt), 0.95 dB (slow_cold) and 0.10 dB (fast_hot) between its last two windows, because the Aux
-turn-on rings (the open `settle` row). And under mismatch PAE at back-off spreads from 8.9 to 20.5% around 15.5%,
-which puts the lowest sample within 0.9 points of the limit; the cause of that spread has not been traced.
+The back-off step now runs 6 ns, because it starts from no drive and holds the whole Aux turn-on from rest; at tt
+it settles to 0.036 dB. Under mismatch PAE at back-off spreads from 8.9 to 16.8%, which puts the lowest sample
+within 0.9 points of the limit. The back-off input sits about 1 dB above the Aux turn-on, where the Aux current
+rises fastest with the drive, and the threshold spreads by 0.43 dB (sigma) in drive under mismatch, so samples
+whose Aux come in early spend more DC current at back-off (`doc/failures.md`, Whole amplifier).
 
 ## Set-up and use
 
