@@ -169,6 +169,33 @@ from the `path_block` bench on the schematic netlists.
   replica base rather than rep. The gate then no longer followed the carrier ripple on ct, the output device
   rectified it, and ct sat 12 to 20 mV under rep with a creep of several ns, while the Main tap sagged 3 mV more
   (shortened tran at tt). The step settling read 0.19 to 0.31 dB only because the Aux output was 0.8 dB lower.
+- **Aux taps rested 39 mV above their replica nodes.** With the Aux off, rep_a1 sits at 0.494 V and ct_aux1 at 0.533 V
+  (tran, extracted cores: tap_error_mv 38.9 at tt, 45.3 at slow_cold, 35.4 at fast_hot). The cause is the level shift,
+  not the cascode. Mls with its bulk on vdd needs about 0.47 V of Vsg at 5 uA, so below rep of about 0.6 V the node g
+  falls under 0.1 V, Mn3 leaves saturation and ct stops following rep. A DC sweep of the feed alone (tt, schematic,
+  2 uA load) gives ct - rep of 40.5 mV at rep = 0.49 V, 18.9 mV at 0.55 V and 8.7 mV at 0.60 V. Attempts, with every
+  tran on the extracted cores and the figures before the change in brackets (the first attempt is in the adaptive bias
+  notes):
+  2. Mls and M1 with their bulk on their source, and M1 cut from 50 to 46 fingers to set the offset to zero at Main's
+     level again. The DC sweep then gives 6.0 mV at rep = 0.49 V and -1.2 mV at 0.85 V (-1.6). Tran, tap_error_mv /
+     settle_db / vce_peak_v: 10.9 / 1.12 / 1.653 at tt (38.9 / 0.39 / 1.603), 17.5 / 0.46 / 1.458 at slow_cold and
+     10.8 / 1.17 / 1.897 at fast_hot (settling 0.61 and 0.45 dB, 1.845 V at fast_hot). The feed bench (tt, schematic)
+     showed why: a rep step overshot 41% at ct (21%) and fell in 2.8 ns (1.0). With the bulk on ct, both gate
+     capacitances of M1 tie g to ct, and g hangs on the 5 uA of Mls. Dropped.
+  3. Attempt 2 with 20 fF (cap_cmim, 3.6 by 3.6 um) from g to ground. Feed bench at tt (schematic): overshoot 18.8%,
+     fall 1.02 ns, rise 0.24 ns (0.21), and a sag of 7.65 mV on Main and 7.64 mV on Aux1 (6.87 and 7.01). Tran at tt:
+     ct - rep of 7.5 mV on the Aux taps at rest, 0.6 to 4.0 mV on them through the turn-on and -14.3 mV on Main at
+     +6 dBm (-15.7), so tap_error_mv reads 14.3 and comes from the Main sag alone. settle_db 0.459 (0.385), vce_peak_v
+     1.614 (1.603), cm_swing_mv 104.9 (103.5), OP1dB 12.28 dBm, PAE at back-off 15.4%, aux_ratio 0.870 and aux_phase
+     85.7 deg. At slow_cold and fast_hot: tap_error_mv 11.6 and 17.7, the Aux taps at rest 11.6 and 3.5 mV, the Main
+     tap at +6 dBm -11.3 and -17.8 mV, settle_db 0.63 and 0.53 (0.61 and 0.45), gain_ripple_db 1.78 and 2.11 (1.73 and
+     1.70), vce_peak_v 1.445 and 1.848 (1.445 and 1.845), OP1dB 11.44 and 13.14 dBm, PAE at back-off 13.4 and 16.8%.
+     At tt: turn_on 2.47 dB (2.43), wakeup 15.1 and 11.9 ns (15.2 and 11.5), quiescent 10.49 mW (10.56). turn_on at
+     fast_hot 3.12 dB (2.83, limit 3), because the Aux taps no longer wait for rep to reach the feed's range and the
+     Aux comes in earlier. Not kept.
+  Attempt 3 is the best so far. The Aux offset at rest falls from 39 to 8 mV at tt, but the turn-on margin at fast_hot
+  leaves its window, the row still fails on the Main sag and on the cold Aux rest level, and the settling and gain
+  ripple get worse. Keeping it needs the threshold moved for fast_hot, with turn-on and wake-up rerun at slow_cold.
 
 ## Bias generator
 
@@ -322,6 +349,16 @@ The design of the last attempt is commit ce31a57 on the `settle` branch; it was 
   back-off step at -7.20 dBm 0.40 dB), OP1dB 12.31 dBm, PAE at back-off 16.0%. Envelope at tt: lag 0.84 ns, gain
   difference 3.56 dB. The turn-on margin grew to 4.33 dB (turn_on at tt, limit 3), so the threshold would have
   to rise by about 1.5 dB with it. Not kept, and not run at the other corners.
+
+- **Aux rest level below the base feed's range** (attempt 1 on the Aux tap offset, see the base feed notes). A
+  resistor in series with the rest diodes lifts vr and both Aux replica nodes. Decks run by hand on the schematic
+  adaptive_block bench at fast_hot, with an ideal resistor: rep_a1 at rest 460, 492 and 519 mV for 0, 1 and 2 kohm,
+  floor_q1_pct 0.038, 0.095 and 0.21%, rise_ns 0.57, 0.45 and 0.39, and turn_on_db -2.34, -2.63 and -2.85 dB. The
+  floor holds, but the Aux turns on 0.29 to 0.51 dB earlier, which would take the turn-on margin at fast_hot (2.83 dB,
+  limit 3) out of its window unless the threshold moved too. In the whole amplifier rep_a1 rests about 50 mV lower
+  than on this bench, because the feed's level shift draws 5 uA through the 10 kohm. The feed needs rep near 0.6 V at
+  tt to hold 10 mV, about 100 mV more, which extrapolates to a floor near 0.7% and a turn-on about 0.9 dB earlier at
+  fast_hot. Dropped without a tran.
 
 ## Whole amplifier
 
