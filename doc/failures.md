@@ -188,7 +188,7 @@ from the `path_block` bench on the schematic netlists.
      +6 dBm (-15.7), so tap_error_mv reads 14.3 and comes from the Main sag alone. settle_db 0.459 (0.385), vce_peak_v
      1.614 (1.603), cm_swing_mv 104.9 (103.5), OP1dB 12.28 dBm, PAE at back-off 15.4%, aux_ratio 0.870 and aux_phase
      85.7 deg. At slow_cold and fast_hot: tap_error_mv 11.6 and 17.7, the Aux taps at rest 11.6 and 3.5 mV, the Main
-     tap at +6 dBm -11.3 and -17.8 mV, settle_db 0.63 and 0.53 (0.61 and 0.45), gain_ripple_db 1.78 and 2.11 (1.73 and
+     tap at +6 dBm -11.3 and -17.8 mV (-18.3 at fast_hot), settle_db 0.63 and 0.53 (0.61 and 0.45), gain_ripple_db 1.78 and 2.11 (1.73 and
      1.70), vce_peak_v 1.445 and 1.848 (1.445 and 1.845), OP1dB 11.44 and 13.14 dBm, PAE at back-off 13.4 and 16.8%.
      At tt: turn_on 2.47 dB (2.43), wakeup 15.1 and 11.9 ns (15.2 and 11.5), quiescent 10.49 mW (10.56). turn_on at
      fast_hot 3.12 dB (2.83, limit 3), because the Aux taps no longer wait for rep to reach the feed's range and the
