@@ -224,7 +224,10 @@ def analyse(folder, deck_path):
     figures["vce_peak_v"] = max(waveform_extreme(sweep, nodes, 0.0, np.max), waveform_extreme(backoff, nodes, 0.0, np.max))
     end = wake + len(pin) * dwell
     figures["spur_dbc"] = spur(sweep, f0, end - dwell + 0.25e-9, end)
-    figures["tap_error_mv"] = 1e3 * max(abs(offset) for row in rows for offset in row["tap_offsets"])
+    offsets = [offset for row in rows for offset in row["tap_offsets"]]
+    if not all(math.isfinite(offset) for offset in offsets):
+        raise ValueError("a centre tap or its replica has no samples in a step's window")
+    figures["tap_error_mv"] = 1e3 * max(abs(offset) for offset in offsets)
     figures["cm_swing_mv"] = 1e3 * common_mode_swing(sweep, COMMON_MODE_PAIRS, end - periods / f0, end)
     return figures, [(level, dbm(row["p_out"]), level_gain, pae(row), row["z_main"], settling(row),
                       abs(row["i_aux1"]), abs(row["i_aux2"])) for level, row, level_gain in zip(pin, rows, gain)]

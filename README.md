@@ -107,8 +107,10 @@ collector pairs carry about 100 mV of common-mode swing (mostly 4 f0), and the A
 their replica nodes. Each open row is on the pending list with its cause and best figure, and `doc/failures.md`
 records the attempts.
 
-The back-off step now runs 6 ns, because it starts from no drive and holds the whole Aux turn-on from rest; at tt
-it settles to 0.036 dB. Under mismatch PAE at back-off spreads from 8.9 to 16.8%, which puts the lowest sample
+The back-off step now runs 6 ns, because it starts from no drive and holds the whole Aux turn-on from rest. Its
+last two windows differ by 0.036 dB at tt and 0.012 dB at fast_hot, but still by 0.107 dB at slow_cold, so PAE
+at back-off at slow_cold comes from a step that has not fully settled (read from the tran run folders of the
+clean-clone run of 1c8e9fd, whose figures equal those above; the settle row carries it). Under mismatch PAE at back-off spreads from 8.9 to 16.8%, which puts the lowest sample
 within 0.9 points of the limit. The back-off input sits about 1 dB above the Aux turn-on, where the Aux current
 rises fastest with the drive, and the threshold spreads by 0.43 dB (sigma) in drive under mismatch, so samples
 whose Aux come in early spend more DC current at back-off (`doc/failures.md`, Whole amplifier).

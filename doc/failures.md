@@ -428,11 +428,13 @@ The design of the last attempt is commit ce31a57 on the `settle` branch; it was 
   from a ringing Aux turn-on. The step starts from no drive, so it holds the whole Aux turn-on from rest (see the
   adaptive bias notes). Fix: the back-off run lasts 6 ns (`t_dwell_bo`). At tt its output then reads 6.155,
   6.088, 5.952 and 5.917 dBm at 5, 6, 7 and 8 ns, its last two windows differ by 0.036 dB, and PAE at back-off is
-  15.44% against 15.49% from the 3 ns step (tran at tt, extracted cores, commit 8b782fe).
+  15.44% against 15.49% from the 3 ns step (tran at tt, extracted cores, commit 8b782fe). In the sign-off run of
+  1c8e9fd the 6 ns step settles to 0.012 dB at fast_hot but only to 0.107 dB at slow_cold, which stays open
+  under the settle row.
 - **PAE at back-off spreads from 8.9 to 20.5% over the 8 mismatch samples at tt** (sign-off run of c1e63a8). The
   back-off input (-6.91 dBm at tt) sits 1 dB above the Aux turn-on (-7.86 dBm, turn_on bench), where the Aux
   current rises fastest with the drive, so any shift of the threshold moves the Aux current there. The
-  adaptive_block bench with 8 mismatch samples at tt (schematic) gives a turn-on swing of 0.727 to 0.829 VCC
+  adaptive_block bench with 8 mismatch samples at tt (schematic, run at commit f3947e9) gives a turn-on swing of 0.727 to 0.829 VCC
   (sigma 0.039), which is -2.76 to -1.63 dB in drive (sigma 0.43 dB), and a full scale of 77 to 103 uA into the
   Aux1 replica. Samples whose Aux come in early spend their DC current at a low efficiency at back-off. Not
   mended: larger detector and gain-stage devices would cut the offset at the cost of the capacitance on the sense
