@@ -6,7 +6,7 @@ FREQ ?= 28e9
 PIN ?= -20:2:6
 CONFIG := signoff/harka.toml
 
-.PHONY: all setup netlists typ sweep corners crossed layout test clean
+.PHONY: all setup netlists typ sweep corners hot crossed layout test clean
 
 all: typ
 
@@ -52,6 +52,15 @@ corners: netlists layout
 	-signoff sim $(CONFIG) tran --corner tt,slow_cold,fast_hot --samples 0 --out build/corners \
 	  $$($(PYTHON) -m harka.sweep --levels=-20:2:6)
 	$(PYTHON) -m harka.record build/corners/spec/tran doc/corner_sweeps.md
+
+# HOT CORNERS, outside CI and recorded whether or not a row is missed: OP1dB and PAE at back-off at 85 C with
+# typical and slow devices at both rail ends (benches/hot.toml)
+HOT_CORNERS := typical_hot,typical_hot_low,slow_hot_low,slow_hot_high
+
+hot: netlists layout
+	-signoff sim benches/hot.toml tran --corner $(HOT_CORNERS) --samples 0 --out build/hot
+	$(PYTHON) -m harka.record build/hot/spec/tran doc/hot_corners.md --title "Hot corners" --target "make hot" \
+	  --rows build/hot/spec/table.md
 
 # CROSSED CORNERS, outside CI
 crossed: netlists layout

@@ -41,6 +41,11 @@ Rsrc src rfin 50
 Xdut rfin rfout vcc vdd en 0 harka
 Rload rfout 0 50
 
+* 1e12 ohm from every node to ground, as in the sp bench: without it gmin stepping meets a singular matrix at an
+* rppd node of the extracted cores at some corners and mismatch samples, and the transient fallback fails too. The
+* run starts from its operating point, so no start-up current is compared with it.
+.option rshunt=1e12
+
 .control
 save v(src) v(rfin) v(rfout) v(en) i(vcc) i(vdd) i(ven)
 save v(xdut.main_c_p) v(xdut.main_c_n) i(v.xdut.xamp.v_main_c_p) i(v.xdut.xamp.v_main_c_n)

@@ -25,9 +25,12 @@ Ren en_drive en 100
 Bsrc src 0 V = (time > t_wake) * sqrt(0.4*pow(10, (time < t_wake + t_dwell ? pin_low : pin_start + pin_step*min(floor((time - t_wake)/t_dwell) - 1, steps - 1))/10)) * sin(2*3.14159265358979*f0*time)
 Rsrc src rfin 50
 
-Xdut rfin rfout vcc vdd en 0 main_c_p main_c_n ib_ref rep_a1 rep_a2 amplifier
+Xdut rfin rfout vcc vdd en 0 main_c_p main_c_n ib_ref ib_beta rep_a1 rep_a2 amplifier
 Rload rfout 0 50
-Xadapt main_c_p main_c_n vcc ib_ref en sense_a1 sense_a2 vdd 0 adaptive_bias
+Xadapt main_c_p main_c_n vcc ib_ref ib_beta en sense_a1 sense_a2 vdd 0 adaptive_bias
+
+* operating-point search as in the tran bench
+.option rshunt=1e12
 
 * AUX REPLICA COPIES, as in path_1x and path_2x, behind 0 V probes
 V_sense_a1 sense_a1 load_a1 0

@@ -242,3 +242,21 @@ Review of the revised plan
      - A divider of two cap_cmim with the junction under a tenth of the shunt.
      - Own row ``turn_on_tracking`` at every corner; crossed passive and transistor corners in
        ``doc/corners.md``.
+
+Hot corners
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 25 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - H1
+     - high
+     - At 85 C with typical or slow devices Main compresses before its swing reaches a VCC-only threshold.
+     - Threshold lowered by a PTAT-over-beta current.
+     - ``make hot`` (``benches/hot.toml``).

@@ -21,14 +21,14 @@
 .param cct_aux = 100f
 
 .subckt harka rfin rfout vcc vdd en gnd
-Xamp rfin rfout vcc vdd en gnd main_c_p main_c_n ib_ref rep_a1 rep_a2 amplifier
+Xamp rfin rfout vcc vdd en gnd main_c_p main_c_n ib_ref ib_beta rep_a1 rep_a2 amplifier
 
 * ADAPTIVE BIAS, sensing the Main collectors on the load side of the probes
-Xadapt main_c_p main_c_n vcc ib_ref en rep_a1 rep_a2 vdd gnd adaptive_bias
+Xadapt main_c_p main_c_n vcc ib_ref ib_beta en rep_a1 rep_a2 vdd gnd adaptive_bias
 .ends harka
 
 * Everything but the adaptive bias, so that a bench can hold the Aux paths off
-.subckt amplifier rfin rfout vcc vdd en gnd main_c_p main_c_n ib_ref rep_a1 rep_a2
+.subckt amplifier rfin rfout vcc vdd en gnd main_c_p main_c_n ib_ref ib_beta rep_a1 rep_a2
 
 * INPUT SPLITTER
 Xsplit rfin in_main in_aux1 in_aux2 gnd splitter
@@ -55,6 +55,6 @@ V_aux2_c_n a2_n a2_dev_n 0
 Xcomb main_c_p main_c_n a1_p a1_n a2_p a2_n rfout vcc gnd combiner cmain={cout_main} caux1={cout_aux1} caux2={cout_aux2}
 
 * BIAS, with a probe on the Main output replica feed (five times the PTAT core current)
-Xbias en ib_md ib_mo_src ib_ref ib_a1d ib_a2d vdd gnd bias_gen
+Xbias en ib_md ib_mo_src ib_ref ib_a1d ib_a2d ib_beta vdd gnd bias_gen
 V_ib_mo ib_mo_src rep_main 0
 .ends amplifier

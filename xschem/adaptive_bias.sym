@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -120 -130 120 -130 {}
-L 4 -120 130 120 130 {}
-L 4 -120 -130 -120 130 {}
-L 4 120 -130 120 130 {}
+L 4 -120 150 120 150 {}
+L 4 -120 -130 -120 150 {}
+L 4 120 -130 120 150 {}
 B 5 -142.5 -82.5 -137.5 -77.5 {name=sense_p dir=in}
 L 4 -140 -80 -120 -80 {}
 T {sense_p} -115 -86 0 0 0.2 0.2 {}
@@ -23,6 +23,9 @@ T {vcc} -115 -6 0 0 0.2 0.2 {}
 B 5 -142.5 37.5 -137.5 42.5 {name=ib_ref dir=in}
 L 4 -140 40 -120 40 {}
 T {ib_ref} -115 34 0 0 0.2 0.2 {}
+B 5 -142.5 117.5 -137.5 122.5 {name=ib_beta dir=in}
+L 4 -140 120 -120 120 {}
+T {ib_beta} -115 114 0 0 0.2 0.2 {}
 B 5 -142.5 77.5 -137.5 82.5 {name=en dir=in}
 L 4 -140 80 -120 80 {}
 T {en} -115 74 0 0 0.2 0.2 {}
@@ -39,4 +42,4 @@ B 5 137.5 37.5 142.5 42.5 {name=gnd dir=inout}
 L 4 120 40 140 40 {}
 T {gnd} 115 34 0 1 0.2 0.2 {}
 T {@symname} -115 -155 0 0 0.3 0.3 {}
-T {@name} -115 135 0 0 0.2 0.2 {}
+T {@name} -115 155 0 0 0.2 0.2 {}

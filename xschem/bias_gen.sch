@@ -421,6 +421,165 @@ C {lab_pin.sym} 5615 -130 0 1 {name=l53 lab=ib_ref}
 C {lab_pin.sym} 4560 50 1 0 {name=l54 lab=ib_md}
 C {lab_pin.sym} 4560 110 3 0 {name=l55 lab=gnd}
 C {lab_pin.sym} 4720 50 1 0 {name=l56 lab=ib_mo}
+T {BETA REFERENCE} 6060 -720 0 0 0.4 0.4 {}
+T {PTAT, 21 uA} 6150 -485 0 0 0.2 0.2 {}
+T {two followers at the same current:} 6260 -300 0 0 0.2 0.2 {}
+T {nea - nec = Ib x 250 kohm, Ib = PTAT / beta} 6260 -280 0 0 0.2 0.2 {}
+T {84 uA each, 1:4 from Mbd} 6260 165 0 0 0.2 0.2 {}
+T {68 uA tail, PTAT} 6930 -485 0 0 0.2 0.2 {}
+T {2 kohm each side} 6930 -270 0 0 0.2 0.2 {}
+T {ib_beta = Ic - Ia, 6 uA at tt and 27 C} 6930 290 0 0 0.2 0.2 {}
+N 5575 -560 6080 -560 {}
+N 6080 -560 6880 -560 {}
+N 6080 -560 6080 -400 {}
+N 6880 -560 6880 -400 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6100 -400 0 0 {name=Mbt l=0.35u w=0.5u ng=1 m=5 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.15p ad=0.15p ps=1.6u pd=1.6u}
+N 6120 -370 6120 -350 {}
+C {lab_pin.sym} 6120 -350 0 0 {name=l100 lab=nbt}
+N 6120 -430 6120 -450 {}
+C {lab_pin.sym} 6120 -450 0 0 {name=l101 lab=vdd}
+N 6120 -400 6140 -400 {}
+C {lab_pin.sym} 6140 -400 0 1 {name=l102 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6100 -180 0 0 {name=Mbd l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.6p ad=0.6p ps=4.6u pd=4.6u}
+N 6120 -210 6120 -230 {}
+C {lab_pin.sym} 6120 -230 0 0 {name=l103 lab=nbt}
+N 6080 -180 6060 -180 {}
+C {lab_pin.sym} 6060 -180 0 0 {name=l104 lab=nbt}
+N 6120 -150 6120 -130 {}
+C {lab_pin.sym} 6120 -130 0 0 {name=l105 lab=gnd}
+N 6120 -180 6140 -180 {}
+C {lab_pin.sym} 6140 -180 0 1 {name=l106 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 6300 -180 0 0 {name=Qba model=npn13G2 spiceprefix=X Nx=1}
+N 6320 -210 6320 -230 {}
+C {lab_pin.sym} 6320 -230 0 0 {name=l107 lab=vdd}
+N 6280 -180 6260 -180 {}
+C {lab_pin.sym} 6260 -180 0 0 {name=l108 lab=nab}
+N 6320 -150 6320 -130 {}
+C {lab_pin.sym} 6320 -130 0 0 {name=l109 lab=nea}
+N 6320 -180 6340 -180 {}
+C {lab_pin.sym} 6340 -180 0 1 {name=l110 lab=gnd}
+C {sg13g2_pr/rppd.sym} 6200 -330 0 0 {name=Rba w=0.5e-6 l=3.8e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+N 6200 -360 6200 -380 {}
+C {lab_pin.sym} 6200 -380 0 0 {name=l111 lab=vdd}
+N 6200 -300 6200 -280 {}
+C {lab_pin.sym} 6200 -280 0 0 {name=l112 lab=nab}
+T {2 kohm: keeps the base off the rail for the operating-point search} 6120 -380 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 6500 -180 0 0 {name=Qbc model=npn13G2 spiceprefix=X Nx=1}
+N 6520 -210 6520 -230 {}
+C {lab_pin.sym} 6520 -230 0 0 {name=l113 lab=vdd}
+N 6480 -180 6460 -180 {}
+C {lab_pin.sym} 6460 -180 0 0 {name=l114 lab=nbb}
+N 6520 -150 6520 -130 {}
+C {lab_pin.sym} 6520 -130 0 0 {name=l115 lab=nec}
+N 6520 -180 6540 -180 {}
+C {lab_pin.sym} 6540 -180 0 1 {name=l116 lab=gnd}
+C {sg13g2_pr/rppd.sym} 6700 -330 0 0 {name=Rbb w=0.5e-6 l=480e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+N 6700 -360 6700 -380 {}
+C {lab_pin.sym} 6700 -380 0 0 {name=l117 lab=vdd}
+N 6700 -300 6700 -280 {}
+C {lab_pin.sym} 6700 -280 0 0 {name=l118 lab=nbb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6300 100 0 0 {name=Msa l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=2.4p ad=2.4p ps=16.6u pd=16.6u}
+N 6320 70 6320 50 {}
+C {lab_pin.sym} 6320 50 0 0 {name=l119 lab=nea}
+N 6280 100 6260 100 {}
+C {lab_pin.sym} 6260 100 0 0 {name=l120 lab=nbt}
+N 6320 130 6320 150 {}
+C {lab_pin.sym} 6320 150 0 0 {name=l121 lab=nse}
+N 6320 100 6340 100 {}
+C {lab_pin.sym} 6340 100 0 1 {name=l122 lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6500 100 0 0 {name=Msc l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=2.4p ad=2.4p ps=16.6u pd=16.6u}
+N 6520 70 6520 50 {}
+C {lab_pin.sym} 6520 50 0 0 {name=l123 lab=nec}
+N 6480 100 6460 100 {}
+C {lab_pin.sym} 6460 100 0 0 {name=l124 lab=nbt}
+N 6520 130 6520 150 {}
+C {lab_pin.sym} 6520 150 0 0 {name=l125 lab=nse}
+N 6520 100 6540 100 {}
+C {lab_pin.sym} 6540 100 0 1 {name=l126 lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6500 300 0 0 {name=Sbe l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.2p ad=1.2p ps=8.6u pd=8.6u}
+N 6520 270 6520 250 {}
+C {lab_pin.sym} 6520 250 0 0 {name=l127 lab=nse}
+N 6480 300 6460 300 {}
+C {lab_pin.sym} 6460 300 0 0 {name=l128 lab=en}
+N 6520 330 6520 350 {}
+C {lab_pin.sym} 6520 350 0 0 {name=l129 lab=gnd}
+N 6520 300 6540 300 {}
+C {lab_pin.sym} 6540 300 0 1 {name=l130 lab=gnd}
+T {opens the followers with en low} 6560 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6900 -400 0 0 {name=Mtl l=0.35u w=0.5u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.15p ad=0.15p ps=1.6u pd=1.6u}
+N 6920 -370 6920 -350 {}
+C {lab_pin.sym} 6920 -350 0 0 {name=l131 lab=nts}
+N 6920 -430 6920 -450 {}
+C {lab_pin.sym} 6920 -450 0 0 {name=l132 lab=vdd}
+N 6920 -400 6940 -400 {}
+C {lab_pin.sym} 6940 -400 0 1 {name=l133 lab=vdd}
+C {sg13g2_pr/rppd.sym} 6900 -220 0 0 {name=Rsa w=0.5e-6 l=4e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+N 6900 -250 6900 -270 {}
+C {lab_pin.sym} 6900 -270 0 0 {name=l134 lab=nts}
+N 6900 -190 6900 -170 {}
+C {lab_pin.sym} 6900 -170 0 0 {name=l135 lab=nsa}
+C {sg13g2_pr/rppd.sym} 7100 -220 0 0 {name=Rsc w=0.5e-6 l=4e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+N 7100 -250 7100 -270 {}
+C {lab_pin.sym} 7100 -270 0 0 {name=l136 lab=nts}
+N 7100 -190 7100 -170 {}
+C {lab_pin.sym} 7100 -170 0 0 {name=l137 lab=nsc}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6900 0 0 0 {name=Mpa l=1u w=32u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=9.6p ad=9.6p ps=64.6u pd=64.6u}
+N 6920 30 6920 50 {}
+C {lab_pin.sym} 6920 50 0 0 {name=l138 lab=nda}
+N 6880 0 6860 0 {}
+C {lab_pin.sym} 6860 0 0 0 {name=l139 lab=nea}
+N 6920 -30 6920 -50 {}
+C {lab_pin.sym} 6920 -50 0 0 {name=l140 lab=nsa}
+N 6920 0 6940 0 {}
+C {lab_pin.sym} 6940 0 0 1 {name=l141 lab=nsa}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7100 0 0 0 {name=Mpc l=1u w=32u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=9.6p ad=9.6p ps=64.6u pd=64.6u}
+N 7120 30 7120 50 {}
+C {lab_pin.sym} 7120 50 0 0 {name=l142 lab=ib_beta}
+N 7080 0 7060 0 {}
+C {lab_pin.sym} 7060 0 0 0 {name=l143 lab=nec}
+N 7120 -30 7120 -50 {}
+C {lab_pin.sym} 7120 -50 0 0 {name=l144 lab=nsc}
+N 7120 0 7140 0 {}
+C {lab_pin.sym} 7140 0 0 1 {name=l145 lab=nsc}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6900 200 0 0 {name=Mna l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=2.4p ad=2.4p ps=16.6u pd=16.6u}
+N 6920 170 6920 150 {}
+C {lab_pin.sym} 6920 150 0 0 {name=l146 lab=nda}
+N 6880 200 6860 200 {}
+C {lab_pin.sym} 6860 200 0 0 {name=l147 lab=nda}
+N 6920 230 6920 250 {}
+C {lab_pin.sym} 6920 250 0 0 {name=l148 lab=gnd}
+N 6920 200 6940 200 {}
+C {lab_pin.sym} 6940 200 0 1 {name=l149 lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7100 200 0 0 {name=Mnc l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=2.4p ad=2.4p ps=16.6u pd=16.6u}
+N 7120 170 7120 150 {}
+C {lab_pin.sym} 7120 150 0 0 {name=l150 lab=ib_beta}
+N 7080 200 7060 200 {}
+C {lab_pin.sym} 7060 200 0 0 {name=l151 lab=nda}
+N 7120 230 7120 250 {}
+C {lab_pin.sym} 7120 250 0 0 {name=l152 lab=gnd}
+N 7120 200 7140 200 {}
+C {lab_pin.sym} 7140 200 0 1 {name=l153 lab=gnd}
+C {opin.sym} -620 -240 0 0 {name=p9 lab=ib_beta}
 C {lab_pin.sym} 4720 110 3 0 {name=l57 lab=gnd}
 C {lab_pin.sym} 4880 50 1 0 {name=l58 lab=ib_ref}
 C {lab_pin.sym} 4880 110 3 0 {name=l59 lab=gnd}

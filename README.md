@@ -29,8 +29,9 @@ Each path is a drawn core (`path_1x` for Main and Aux1, `path_2x` for Aux2: a co
 output pair of 20 or 40 unit emitters a side and their replicas) inside a SPICE stage that adds the capacitors and
 a base feed. The base feed (`base_feed`) sources the output-pair centre tap from a PMOS loop around the replica
 voltage. Main's driver runs class A at 3 mA, the Aux drivers at a fixed 1.2 and 2.4 mA, all from the
-temperature-flat reference. The adaptive bias moves only the Aux output-pair bias. `doc/blocks.md` describes the
-blocks.
+temperature-flat reference. The adaptive bias moves only the Aux output-pair bias. Its threshold is a share of VCC
+lowered by `ib_beta`, a current from the bias generator that rises with temperature and with a low npn13G2 beta,
+because Main compresses at a smaller swing at 85 C and with slow devices. `doc/blocks.md` describes the blocks.
 
 ## Ports
 
@@ -129,6 +130,7 @@ make test    # pytest on the measurement code, then signoff run on each configur
 | `make typ` | sp and tran at tt on the extracted cores, `run/harka.s2p` and the sweep table, then the Main load of a tran on the schematic cores |
 | `make sweep FREQ=28e9 PIN=-20:1:6` | the tran bench at any frequency and drive list, with Pout, gain, PAE and the Main load at each step |
 | `make corners` | the tran sweep from -20 dBm in 2 dB steps at tt, slow_cold and fast_hot, recorded in `doc/corner_sweeps.md` |
+| `make hot` | the tran bench with the OP1dB and back-off PAE rows at the 85 C corners of `benches/hot.toml` (outside CI), recorded in `doc/hot_corners.md` |
 | `make crossed` | the shortest bench of each block at the crossed corners of `benches/crossed.toml` (outside CI) |
 | `make layout` | draws path_1x and path_2x, extracts them through `signoff extract`, eliminates their floating conductors (`layout/reduce.py`), and writes `doc/layout_path_*.png` |
 | `make test` | pytest, then `signoff run` on `signoff/path_1x.toml`, `signoff/path_2x.toml` and `signoff/harka.toml` |
@@ -148,7 +150,7 @@ model` and `make datasheet` are not built yet.
 | `xschem/` | leaf cells with symbols: `path_1x`, `path_2x` (the drawn cores), `base_feed`, `adaptive_bias`, `bias_gen` |
 | `spice/` | the top level `harka`, the stages, splitter, interstage baluns, combiner, and the splitter search |
 | `layout/` | the Magic script that draws the cores, its finishing and picture script, and the reduction of the extracted netlists |
-| `benches/` | ngspice decks of the amplifier, block benches in `benches/blocks/`, the crossed-corner configuration |
+| `benches/` | ngspice decks of the amplifier, block benches in `benches/blocks/`, the hot and crossed-corner configurations |
 | `harka/` | measurement code: raw reader, fundamentals, sweep, envelope, turn-on, S-parameter and wake-up figures |
 | `signoff/` | sign-off configurations, the locked limits, and the pending list |
 | `tests/` | pytest, with inputs in `tests/cases/` and planted faults in `tests/faults/` |

@@ -47,10 +47,20 @@ long in the first and too short to show the output settled at tt.
 Phasors are read between the simulator's points, which loses 0.09 dB of amplitude at 2 ps a point and 28 GHz.
 Every node loses the same, so `harka.sweep` scales the RF powers of each window by what the source lost there.
 
+## Hot corners
+
+The locked corners pair slow devices with -20 C and fast devices with 85 C, so their process and temperature
+shifts of Main's compression partly cancel. `benches/hot.toml` holds the tran bench with the OP1dB and back-off
+PAE rows of the specification at the four 85 C corners that the ranges allow with typical and slow devices: tt at
+both rail ends (1.2 V and 0.85 V, 1.14 V and 0.81 V) and ss with res, cap and hbt wcs at both rail ends. Four
+tran runs would take CI past its CPU budget, so `make hot` runs them and writes `doc/hot_corners.md`, failures
+included.
+
 ## Crossed corners
 
 The ranges of the specification also allow corners that the three locked ones do not cover. We ran the shortest
-bench of each block once at four of them, outside CI, with `make crossed` (`benches/crossed.toml`). The figures
+bench of each block once at four of them, outside CI, with `make crossed` (`benches/crossed.toml`). These runs
+predate the threshold correction (`ib_beta`) and were not repeated after it. The figures
 below come from that run on the extracted cores with the circuit of commit 3edf3e4 (base feed without its
 feed-forward capacitor, threshold at 0.28 VCC), run at commit 2013843 (the circuit had not changed), one run a
 bench and corner. The earlier run on the schematic cores is kept in the second table for comparison.

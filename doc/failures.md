@@ -360,6 +360,51 @@ The design of the last attempt is commit ce31a57 on the `settle` branch; it was 
   tt to hold 10 mV, about 100 mV more, which extrapolates to a floor near 0.7% and a turn-on about 0.9 dB earlier at
   fast_hot. Dropped without a tran.
 
+Fifth cut (threshold over temperature and process), from the hot corners of `benches/hot.toml` (`make hot`):
+
+- **OP1dB and PAE at back-off missed at 85 C with typical and slow devices.** The tran bench on the extracted
+  cores, nothing changed but the corner, gave 6.50 dBm and 6.37% at tt with both rails nominal, 5.61 dBm and 5.73%
+  with both rails low, and 3.41 dBm and 3.59% (rails low) and 4.12 dBm and 3.70% (rails high) with the slow
+  devices, against 7 dBm and 8% (run at commit 38ccc8d). The Aux came in after Main's own 1 dB point. The
+  turn_on bench missed it, because its turn-on is a tenth of whatever current the top of its sweep reaches. Read
+  at Main's own 1 dB input, the Aux1 replica current was 30 uA at fast_hot, 20 at tt, 14 at slow_cold, 9 at tt and
+  85 C, 7 with the rails low and 4 with slow devices and high rails (turn_on bench).
+- **Cause.** The adaptive_block bench turns on at 0.756 to 0.782 of VCC at all seven corners, so the detector
+  holds its threshold. Main moves. At slow_hot_high its pair stays linear up to its 1 dB point while its driver
+  compresses by 1.9 dB from -12 to -4 dBm, and it has no class-AB expansion to spend, so Main is 1 dB down at 1.17 V
+  of differential swing against 1.33 V at tt (turn_on bench with Main's nodes saved). Run with one process
+  setting at a time moved to typical, the current at Main's 1 dB input rose from 4 to about 13 uA for the HBT
+  models, to about 8 uA for 27 C, and did not move for the MOS, resistor and capacitor corners. With bcs HBT models
+  at tt and 85 C it was 26 uA. A threshold that is a fixed share of VCC cannot follow that.
+- Attempts, decks run by hand on the run folders of the hot corners:
+  1. The Main driver at 1.3 and 1.6 times its current (its bias-generator mirror scaled): OP1dB and PAE at tt and
+     85 C 7.02 dBm and 6.87%, and 7.30 dBm and 7.04%; 3.94 dBm and 3.99% with slow devices and low rails. Dropped.
+  2. The Aux drivers from the PTAT core: 7.23 dBm and 7.00% at tt and 85 C, and 6.36 dBm and 5.96% with ib_ref
+     from the PTAT core as well. Dropped.
+  3. A lower threshold at the hot corners alone (Rth at 35 and 29 um, 0.25 and 0.22 VCC): 10.93 dBm and 12.7%, and
+     12.55 dBm and 14.9% at tt and 85 C; 3.70 dBm and 3.79%, and 7.86 dBm and 7.61% with slow devices and low
+     rails. The threshold is the lever, but a shift with temperature alone would move the fast_hot turn-on, 2.83 dB
+     of its 3 dB window, out of its row.
+  4. An ideal current into `vbr` scaled as a PTAT current over npn13G2 beta (3.5 uA at tt), Rth at 50.4 um: every
+     hot corner met and tt unchanged, but the slow_cold turn-on rose to 3.27 dB, because `vb` and `vbr` rose by
+     46 mV and squeezed the follower bias at VDD 1.14 V.
+  5. The same as an ideal current from `vb` to `vbr` (2.0 uA at tt, Rth at 49.9 um), which leaves both levels in
+     place: 10.7 dBm and 12.4% at tt and 85 C, 9.56 dBm and 11.1% with low rails, 11.2 dBm and 10.8% with slow
+     devices and high rails, turn-on 2.43, 2.82 and 2.72 dB at tt, slow_cold and fast_hot.
+  6. The beta reference on transistors with an NMOS-input transconductor: its output moved by 2.9 uA between VDD at
+     1.14 and 1.20 V. With emitter followers from VDD and a PMOS-input transconductor it held, and a floating
+     output through a PMOS mirror into `vbr` met the hot rows where it ran (11.14 dBm and 12.7% at tt and 85 C,
+     11.51 dBm and 11.2% with slow devices and high rails), but the operating point then failed at every corner
+     with VDD at 1.14 V, transient fallback included. A follower base tied to VDD put a 1.14 V junction into the
+     first iteration, and the current into `vbr` from VDD made gmin stepping meet a singular matrix at an rppd
+     node of the extracted cores.
+  7. Long mirror devices in the adaptive bias (1 by 6 um) put about 1 pF on `ib_beta`, which 1.5 uA charged in
+     about 300 ns, so the adaptive_block bench, which starts from EN, read its threshold without the correction.
+  Fix kept: the beta reference in the bias generator (Qbc with 250 kohm, Qba with 2 kohm, a PMOS transconductor
+  on a PTAT tail), and in the adaptive bias two dividers on VCC with a 1:4 mirror of `ib_beta` drawing from `vb`,
+  with short mirror devices. The tran and turn_on benches carry `.nodeset` hints for the threshold network. The
+  figures are in the README and `doc/hot_corners.md`.
+
 ## Whole amplifier
 
 - **First cut: OP1dB read 4.7 dBm at tt from unsettled steps.** The tran bench stepped the drive every 1.5 ns
