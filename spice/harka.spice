@@ -23,7 +23,8 @@
 .subckt harka rfin rfout vcc vdd en gnd
 Xamp rfin rfout vcc vdd en gnd main_c_p main_c_n ib_ref ib_beta rep_a1 rep_a2 amplifier
 
-* ADAPTIVE BIAS, sensing the Main collectors on the load side of the probes
+* ADAPTIVE BIAS, sensing the Main collectors on the load side of the probes; ib_beta is its threshold node vb,
+* from which the bias generator sinks the threshold correction
 Xadapt main_c_p main_c_n vcc ib_ref ib_beta en rep_a1 rep_a2 vdd gnd adaptive_bias
 .ends harka
 

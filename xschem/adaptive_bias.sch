@@ -166,10 +166,10 @@ N 1720 0 1720 -70 {}
 C {lab_pin.sym} 1520 0 0 0 {name=l47 lab=rep_a2}
 C {lab_pin.sym} 1680 -200 0 0 {name=l48 lab=rg}
 T {THRESHOLD} -640 -260 0 0 0.4 0.4 {}
-C {sg13g2_pr/rppd.sym} -500 0 0 0 {name=R1 w=0.5e-6 l=24.8e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -500 0 0 0 {name=R1 w=0.5e-6 l=25.4e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -500 -30 0 0 {name=l49 lab=vcc}
 C {sg13g2_pr/rppd.sym} -500 120 0 0 {name=R3 w=0.5e-6 l=90.2e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {vb: 0.79 vcc, less 10 kohm times the correction} -480 150 0 0 0.2 0.2 {}
+T {vb: 0.78 vcc, less 10 kohm times the correction} -480 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -500 240 0 0 {name=R2 w=0.5e-6 l=62.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} -520 360 0 0 {name=Sv l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -412,47 +412,12 @@ C {lab_pin.sym} 2900 -230 0 0 {name=l235 lab=vr}
 C {lab_pin.sym} 2900 -170 0 0 {name=l236 lab=gnd}
 T {THRESHOLD CORRECTION} 3200 -340 0 0 0.4 0.4 {}
 T {ib_beta from the bias generator rises with temperature and falls with npn13G2 beta;} 3200 -300 0 0 0.2 0.2 {}
-T {the same current is drawn from vb, 10 kohm, and lowers the threshold} 3200 -280 0 0 0.2 0.2 {}
-T {short gates, so ib_beta settles within a few ns of en} 3200 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 0 0 0 {name=Mbd l=3u w=1u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.3p ad=0.3p ps=2.6u pd=2.6u}
-N 3220 -30 3220 -50 {}
-C {lab_pin.sym} 3220 -50 0 0 {name=l300 lab=ib_beta}
-N 3180 0 3160 0 {}
-C {lab_pin.sym} 3160 0 0 0 {name=l301 lab=ib_beta}
-N 3220 30 3220 50 {}
-C {lab_pin.sym} 3220 50 0 0 {name=l302 lab=gnd}
-N 3220 0 3240 0 {}
-C {lab_pin.sym} 3240 0 0 1 {name=l303 lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3400 0 0 0 {name=Mbs l=3u w=1u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.3p ad=0.3p ps=2.6u pd=2.6u}
-N 3420 -30 3420 -50 {}
-C {lab_pin.sym} 3420 -50 0 0 {name=l304 lab=vb}
-N 3380 0 3360 0 {}
-C {lab_pin.sym} 3360 0 0 0 {name=l305 lab=ib_beta}
-N 3420 30 3420 50 {}
-C {lab_pin.sym} 3420 50 0 0 {name=l306 lab=nbe}
-N 3420 0 3440 0 {}
-C {lab_pin.sym} 3440 0 0 1 {name=l307 lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3400 200 0 0 {name=Sbb l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.6p ad=0.6p ps=4.6u pd=4.6u}
-N 3420 170 3420 150 {}
-C {lab_pin.sym} 3420 150 0 0 {name=l308 lab=nbe}
-N 3380 200 3360 200 {}
-C {lab_pin.sym} 3360 200 0 0 {name=l309 lab=en}
-N 3420 230 3420 250 {}
-C {lab_pin.sym} 3420 250 0 0 {name=l310 lab=gnd}
-N 3420 200 3440 200 {}
-C {lab_pin.sym} 3440 200 0 1 {name=l311 lab=gnd}
-T {en low: correction off} 3460 260 0 0 0.2 0.2 {}
-C {ipin.sym} -1000 60 0 0 {name=p10 lab=ib_beta}
+T {vb is a pin: the generator sinks ib_beta from it, 10 kohm, which lowers the threshold} 3200 -280 0 0 0.2 0.2 {}
+C {iopin.sym} 3200 0 0 0 {name=p10 lab=vb}
 C {lab_pin.sym} -500 170 0 0 {name=l320 lab=vsw}
 C {lab_pin.sym} -500 300 0 1 {name=l321 lab=vsw}
 C {sg13g2_pr/rppd.sym} -700 240 0 0 {name=R4 w=0.5e-6 l=83.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 N -700 210 -700 190 {}
-C {lab_pin.sym} -700 190 0 0 {name=l312 lab=vcc}
+C {lab_pin.sym} -700 190 0 0 {name=l300 lab=vcc}
 N -700 270 -700 290 {}
-C {lab_pin.sym} -700 290 0 0 {name=l313 lab=vbr}
+C {lab_pin.sym} -700 290 0 0 {name=l301 lab=vbr}

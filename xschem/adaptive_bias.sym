@@ -23,9 +23,9 @@ T {vcc} -115 -6 0 0 0.2 0.2 {}
 B 5 -142.5 37.5 -137.5 42.5 {name=ib_ref dir=in}
 L 4 -140 40 -120 40 {}
 T {ib_ref} -115 34 0 0 0.2 0.2 {}
-B 5 -142.5 117.5 -137.5 122.5 {name=ib_beta dir=in}
+B 5 -142.5 117.5 -137.5 122.5 {name=vb dir=inout}
 L 4 -140 120 -120 120 {}
-T {ib_beta} -115 114 0 0 0.2 0.2 {}
+T {vb} -115 114 0 0 0.2 0.2 {}
 B 5 -142.5 77.5 -137.5 82.5 {name=en dir=in}
 L 4 -140 80 -120 80 {}
 T {en} -115 74 0 0 0.2 0.2 {}

@@ -426,9 +426,9 @@ T {PTAT, 21 uA} 6150 -485 0 0 0.2 0.2 {}
 T {two followers at the same current:} 6260 -300 0 0 0.2 0.2 {}
 T {nea - nec = Ib x 250 kohm, Ib = PTAT / beta} 6260 -280 0 0 0.2 0.2 {}
 T {84 uA each, 1:4 from Mbd} 6260 165 0 0 0.2 0.2 {}
-T {68 uA tail, PTAT} 6930 -485 0 0 0.2 0.2 {}
-T {2 kohm each side} 6930 -270 0 0 0.2 0.2 {}
-T {ib_beta = Ic - Ia, 6 uA at tt and 27 C} 6930 290 0 0 0.2 0.2 {}
+T {25 uA tail, PTAT, six units on the PTAT gate; no degeneration} 6930 -485 0 0 0.2 0.2 {}
+T {small pair and mirror: the tail charges them within a few ns of en} 6930 -270 0 0 0.2 0.2 {}
+T {ib_beta sinks Ia - Ic from vb of the adaptive bias, 5.9 uA at tt and 27 C} 6930 290 0 0 0.2 0.2 {}
 N 5575 -560 6080 -560 {}
 N 6080 -560 6880 -560 {}
 N 6080 -560 6080 -400 {}
@@ -516,7 +516,7 @@ C {lab_pin.sym} 6520 350 0 0 {name=l129 lab=gnd}
 N 6520 300 6540 300 {}
 C {lab_pin.sym} 6540 300 0 1 {name=l130 lab=gnd}
 T {opens the followers with en low} 6560 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6900 -400 0 0 {name=Mtl l=0.35u w=0.5u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 6900 -400 0 0 {name=Mtl l=0.35u w=0.5u ng=1 m=6 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.15p ad=0.15p ps=1.6u pd=1.6u}
 N 6920 -370 6920 -350 {}
@@ -525,60 +525,50 @@ N 6920 -430 6920 -450 {}
 C {lab_pin.sym} 6920 -450 0 0 {name=l132 lab=vdd}
 N 6920 -400 6940 -400 {}
 C {lab_pin.sym} 6940 -400 0 1 {name=l133 lab=vdd}
-C {sg13g2_pr/rppd.sym} 6900 -220 0 0 {name=Rsa w=0.5e-6 l=4e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-N 6900 -250 6900 -270 {}
-C {lab_pin.sym} 6900 -270 0 0 {name=l134 lab=nts}
-N 6900 -190 6900 -170 {}
-C {lab_pin.sym} 6900 -170 0 0 {name=l135 lab=nsa}
-C {sg13g2_pr/rppd.sym} 7100 -220 0 0 {name=Rsc w=0.5e-6 l=4e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-N 7100 -250 7100 -270 {}
-C {lab_pin.sym} 7100 -270 0 0 {name=l136 lab=nts}
-N 7100 -190 7100 -170 {}
-C {lab_pin.sym} 7100 -170 0 0 {name=l137 lab=nsc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6900 0 0 0 {name=Mpa l=1u w=32u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 6900 0 0 0 {name=Mpa l=0.5u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=9.6p ad=9.6p ps=64.6u pd=64.6u}
+as=4.8p ad=4.8p ps=32.6u pd=32.6u}
 N 6920 30 6920 50 {}
-C {lab_pin.sym} 6920 50 0 0 {name=l138 lab=nda}
+C {lab_pin.sym} 6920 50 0 0 {name=l134 lab=nda}
 N 6880 0 6860 0 {}
-C {lab_pin.sym} 6860 0 0 0 {name=l139 lab=nea}
+C {lab_pin.sym} 6860 0 0 0 {name=l135 lab=nec}
 N 6920 -30 6920 -50 {}
-C {lab_pin.sym} 6920 -50 0 0 {name=l140 lab=nsa}
+C {lab_pin.sym} 6920 -50 0 0 {name=l136 lab=nts}
 N 6920 0 6940 0 {}
-C {lab_pin.sym} 6940 0 0 1 {name=l141 lab=nsa}
-C {sg13g2_pr/sg13_lv_pmos.sym} 7100 0 0 0 {name=Mpc l=1u w=32u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {lab_pin.sym} 6940 0 0 1 {name=l137 lab=nts}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7100 0 0 0 {name=Mpc l=0.5u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=9.6p ad=9.6p ps=64.6u pd=64.6u}
+as=4.8p ad=4.8p ps=32.6u pd=32.6u}
 N 7120 30 7120 50 {}
-C {lab_pin.sym} 7120 50 0 0 {name=l142 lab=ib_beta}
+C {lab_pin.sym} 7120 50 0 0 {name=l138 lab=ib_beta}
 N 7080 0 7060 0 {}
-C {lab_pin.sym} 7060 0 0 0 {name=l143 lab=nec}
+C {lab_pin.sym} 7060 0 0 0 {name=l139 lab=nea}
 N 7120 -30 7120 -50 {}
-C {lab_pin.sym} 7120 -50 0 0 {name=l144 lab=nsc}
+C {lab_pin.sym} 7120 -50 0 0 {name=l140 lab=nts}
 N 7120 0 7140 0 {}
-C {lab_pin.sym} 7140 0 0 1 {name=l145 lab=nsc}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6900 200 0 0 {name=Mna l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 7140 0 0 1 {name=l141 lab=nts}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6900 200 0 0 {name=Mna l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.4p ad=2.4p ps=16.6u pd=16.6u}
+as=1.2p ad=1.2p ps=8.6u pd=8.6u}
 N 6920 170 6920 150 {}
-C {lab_pin.sym} 6920 150 0 0 {name=l146 lab=nda}
+C {lab_pin.sym} 6920 150 0 0 {name=l142 lab=nda}
 N 6880 200 6860 200 {}
-C {lab_pin.sym} 6860 200 0 0 {name=l147 lab=nda}
+C {lab_pin.sym} 6860 200 0 0 {name=l143 lab=nda}
 N 6920 230 6920 250 {}
-C {lab_pin.sym} 6920 250 0 0 {name=l148 lab=gnd}
+C {lab_pin.sym} 6920 250 0 0 {name=l144 lab=gnd}
 N 6920 200 6940 200 {}
-C {lab_pin.sym} 6940 200 0 1 {name=l149 lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7100 200 0 0 {name=Mnc l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 6940 200 0 1 {name=l145 lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7100 200 0 0 {name=Mnc l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.4p ad=2.4p ps=16.6u pd=16.6u}
+as=1.2p ad=1.2p ps=8.6u pd=8.6u}
 N 7120 170 7120 150 {}
-C {lab_pin.sym} 7120 150 0 0 {name=l150 lab=ib_beta}
+C {lab_pin.sym} 7120 150 0 0 {name=l146 lab=ib_beta}
 N 7080 200 7060 200 {}
-C {lab_pin.sym} 7060 200 0 0 {name=l151 lab=nda}
+C {lab_pin.sym} 7060 200 0 0 {name=l147 lab=nda}
 N 7120 230 7120 250 {}
-C {lab_pin.sym} 7120 250 0 0 {name=l152 lab=gnd}
+C {lab_pin.sym} 7120 250 0 0 {name=l148 lab=gnd}
 N 7120 200 7140 200 {}
-C {lab_pin.sym} 7140 200 0 1 {name=l153 lab=gnd}
+C {lab_pin.sym} 7140 200 0 1 {name=l149 lab=gnd}
 C {opin.sym} -620 -240 0 0 {name=p9 lab=ib_beta}
 C {lab_pin.sym} 4720 110 3 0 {name=l57 lab=gnd}
 C {lab_pin.sym} 4880 50 1 0 {name=l58 lab=ib_ref}

@@ -20,8 +20,9 @@ Vcc vcc 0 {vcc}
 Vterm vterm 0 {vcc}
 Ven en 0 pwl(0 0 {t_en} 0 {t_en+0.1n} {vdd} {t_off} {vdd} {t_off+0.1n} 0)
 Iref 0 ib_ref pwl(0 0 {t_en} 0 {t_en+0.1n} 10u {t_off} 10u {t_off+0.1n} 0)
-* threshold correction at about its tt value from the bias generator; this bench holds it over the corners
-Ibeta 0 ib_beta pwl(0 0 {t_en} 0 {t_en+0.1n} 3.7u {t_off} 3.7u {t_off+0.1n} 0)
+* threshold correction at about its tt value, sunk from vb by the bias generator; this bench holds it over the
+* corners
+Ibeta vb 0 pwl(0 0 {t_en} 0 {t_en+0.1n} 5.9u {t_off} 5.9u {t_off+0.1n} 0)
 
 * SENSE DRIVE
 * Each side is driven through rsrc and terminated in rsrc to the collector rail, which stands for the Main
@@ -36,7 +37,7 @@ Rtn sn vterm {rsrc}
 Vsp sp sense_p 0
 Vsn sn sense_n 0
 
-Xdut sense_p sense_n vcc ib_ref ib_beta en rep_a1 rep_a2 vdd 0 adaptive_bias
+Xdut sense_p sense_n vcc ib_ref vb en rep_a1 rep_a2 vdd 0 adaptive_bias
 
 * AUX OUTPUT REPLICAS
 * Copies of the replica inputs of the Aux path cells (one unit for Aux1, two for Aux2), with a probe on the

@@ -30,9 +30,10 @@ XRa2d1 a2d1l 0 0 rppd w={wload} l={lpull} b=0 m=1
 Vref1 ref1 ref1l 0
 XRref1 ref1l 0 0 rppd w={wload} l={lref} b=0 m=1
 
-* threshold correction input of the adaptive bias, its diode
+* threshold node of the adaptive bias stand-in: its two dividers, 10 kohm from 0.79 vcc; ib_beta sinks from it
 Vbeta1 beta1 beta1l 0
-XMbeta1 beta1l beta1l 0 0 sg13_lv_nmos w=1u l=3u ng=1 m=2 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+Rbeta1 beta1l vth1 10k
+Vth1 vth1 0 {0.79*vcc}
 
 * CASE 2: VDD RAMP FROM ZERO, EN TIED TO VDD
 Vdd2 vdd2s 0 pwl(0 0 10u {vdd})
@@ -49,7 +50,8 @@ XQmo2 mo2l mo2l 0 0 npn13G2 Nx=1
 XRmo2 mo2l 0 0 rppd w={wload} l={lpull} b=0 m=1
 XCmo2 mo2l 0 cap_cmim w=18.3u l=18.3u m=1
 XRref2 ref2 0 0 rppd w={wload} l={lref} b=0 m=1
-XMbeta2 beta2 beta2 0 0 sg13_lv_nmos w=1u l=3u ng=1 m=2 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+Rbeta2 beta2 vth2 10k
+Vth2 vth2 0 {0.79*vcc}
 
 * FIGURES IN MICROAMPS AND MILLIVOLTS
 Bcore1 core1 0 v=i(Vmo1)*0.2e6
@@ -59,8 +61,8 @@ Bref1 iref1 0 v=i(Vref1)*1e6
 Bvref1 vref1 0 v=v(ref1l)*1e3
 Ba1d1 ia1d1 0 v=i(Va1d1)*1e6
 Ba2d1 ia2d1 0 v=i(Va2d1)*1e6
-Bbeta1 ibeta1 0 v=i(Vbeta1)*1e6
-Bdd1 idd1 0 v=-(i(Vdd1)+i(Vmd1)+i(Vmo1)+i(Vref1)+i(Va1d1)+i(Va2d1)+i(Vbeta1))*1e6
+Bbeta1 ibeta1 0 v=-i(Vbeta1)*1e6
+Bdd1 idd1 0 v=-(i(Vdd1)+i(Vmd1)+i(Vmo1)+i(Vref1)+i(Va1d1)+i(Va2d1))*1e6
 Boff1 ioff1 0 v=-(i(Vdd1)+i(Ven1))*1e6
 Bcore2 core2 0 v=i(Vmo2)*0.2e6
 
