@@ -37,7 +37,7 @@ figures are averages from 80 to 100 ns.
 | ib_a1d | 39.1 uA | 33.1 uA | 45.9 uA |
 | ib_a2d | 78.1 uA | 66.2 uA | 91.7 uA |
 | ib_ref voltage into 40 kohm | 400 mV | 380 mV | 420 mV |
-| VDD current, outputs excluded | 330 uA | 253 uA | 426 uA |
+| VDD current, outputs excluded | 306 uA | 233 uA | 400 uA |
 
 ### Beta reference
 
@@ -48,28 +48,31 @@ only at the corners where Main compresses on its swing.
 
 Two npn13G2 followers, Qba and Qbc, run from VDD at the same PTAT current (84 uA each, Msa and Msc from the PTAT
 mirror through Mbd). Qbc takes its base current through Rbb (250 kohm) and Qba through Rba (2 kohm), so their
-emitters differ by Rbb times the base current, which is the PTAT current over beta. A PMOS pair with 2 kohm of
-degeneration on a 68 uA PTAT tail turns that difference into a current, and its NMOS mirror load leaves the
-difference at `ib_beta` as a source into the adaptive bias. The current rises with temperature and with a low
-beta, so it rises at the hot and slow corners, where Main compresses earliest. Rba keeps Qba's base off the rail,
-because a base tied to VDD put a forward junction of 1.14 V into the first iteration of the operating-point search.
-Sbe opens both followers with EN low.
+emitters differ by Rbb times the base current, which is the PTAT current over beta. A PMOS pair (16 by 0.5 um,
+no degeneration) on a 25 uA PTAT tail turns that difference into a current, and its NMOS mirror load (4 by 2 um)
+leaves the difference at `ib_beta`, which sinks it straight from the adaptive bias's `vb`. The current rises with
+temperature and with a low beta, so it rises at the hot and slow corners, where Main compresses earliest. The pair
+and the mirror are small, so that the tail charges their gates within a few ns of EN and the mirror turns on with
+the pair; with a four times larger pair and mirror, Mpc sourced into `vb` for about 8 ns at slow_cold before the
+mirror caught up. Rba keeps Qba's base off the rail, because a base tied to VDD put a forward junction of 1.14 V
+into the first iteration of the operating-point search. Sbe opens both followers with EN low.
 
 The figures below come from `signoff sim signoff/harka.toml bias_block --corner C` on the schematic netlist, which
-loads `ib_beta` with the adaptive bias's input diode, and from operating points of the tran deck of the whole
-amplifier on the extracted cores (threshold vb - vbr, no drive).
+loads `ib_beta` with a stand-in of the adaptive bias's `vb` (10 kohm from 0.79 VCC), and from operating points of
+the tran deck of the whole amplifier on the extracted cores (threshold vb - vbr, no drive), run by hand on
+commit 4fca183.
 
 | Figure | tt | slow_cold | fast_hot | 85 C, tt | 85 C, tt, rails low | 85 C, slow, rails low | 85 C, slow, rails high |
 |---|---|---|---|---|---|---|---|
-| ib_beta into the diode | 3.73 uA | 3.47 uA | 3.62 uA | | | | |
-| Threshold vb - vbr | 242 mV | 229 mV | 262 mV | 218 mV | 208 mV | 154 mV | 166 mV |
-| Threshold over VCC | 0.285 | 0.282 | 0.294 | 0.256 | 0.256 | 0.190 | 0.187 |
+| ib_beta from the stand-in | 5.90 uA | 5.07 uA | 6.19 uA | | | | |
+| Threshold vb - vbr | 237 mV | 227 mV | 253 mV | 210 mV | 201 mV | 154 mV | 166 mV |
+| Threshold over VCC | 0.279 | 0.280 | 0.284 | 0.247 | 0.249 | 0.190 | 0.187 |
 
 ### Enable and start-up
 
 With EN low, Men opens the emitter return of the core and of the kick, and Mpg and Mpp hold both mirror gates at
-VDD, so no output conducts. Mw precharges the kick gate to VDD at the same time. The bench reads 0.15 uA from VDD
-and EN together at tt, and 0.20 uA at fast_hot, 80 ns after EN falls.
+VDD, so no output conducts. Mw precharges the kick gate to VDD at the same time. The bench reads 0.08 uA from VDD
+and EN together at tt, and 0.12 uA at fast_hot, 80 ns after EN falls.
 
 The core also has a zero-current state, and a supply ramp with EN low leaves it there. When EN rises, Men closes
 and Mk, its gate still precharged, pulls the PTAT mirror gate down through the core's return. Once the core runs,
@@ -77,9 +80,9 @@ Ma's current reaches the VBE/R branch, and Mr discharges the kick gate to end th
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| EN edge to core current within 10% | 2.8 ns | 3.3 ns | 2.3 ns |
-| EN edge to ib_ref within 10% | 10.9 ns | 16.8 ns | 10.6 ns |
-| Peak core current during the kick | 46.6 uA | 32.1 uA | 61.6 uA |
+| EN edge to core current within 10% | 2.6 ns | 2.2 ns | 2.0 ns |
+| EN edge to ib_ref within 10% | 10.9 ns | 16.8 ns | 10.5 ns |
+| Peak core current during the kick | 48.1 uA | 33.0 uA | 64.8 uA |
 
 The two planted faults in `tests/faults` break this sequence. pullup_gate_on_ground leaves Mpg on with EN high, and
 kick_disconnected takes the Mk drain off the mirror gate. With either one a hand run of the startup bench at tt
@@ -97,8 +100,8 @@ Currents are at tt, with slow_cold and fast_hot in parentheses.
 | ib_ref | output | 10.19 uA (8.88, 11.75) to the adaptive bias reference |
 | ib_a1d | output | 39.1 uA (33.1, 45.9) to the Aux1 driver |
 | ib_a2d | output | 78.1 uA (66.2, 91.7) to the Aux2 driver |
-| ib_beta | output | 3.73 uA (3.47, 3.62) to the adaptive bias threshold |
-| vdd | supply | 1.2 V (1.14 to 1.26 V), 330 uA of its own at tt, 236 uA of it in the beta reference |
+| ib_beta | output | 5.90 uA (5.07, 6.19) sunk from the adaptive bias's `vb` |
+| vdd | supply | 1.2 V (1.14 to 1.26 V), 306 uA of its own at tt; the beta reference is designed for 214 uA of it (21 uA into Mbd, 84 uA in each follower, 25 uA of tail) |
 | gnd | ground | |
 
 ## Path cores and stages
@@ -154,22 +157,24 @@ was later taken out for the wake-up at slow_cold.
 The adaptive bias senses both Main collectors through a divider of two cap_cmim (23 fF over 13 fF a side, 9 fF of
 load on each collector). Two PMOS followers with their bulk on their source pick up the troughs of both sides, and a
 matched replica pair sits on `vbr`. The sense followers take their bias from `vb` through 10 kohm. Two rppd
-dividers on VCC set the two nodes, `vbr` at 0.43 VCC and `vb` at 0.79 VCC, less 10 kohm times the correction
-current that a 2:3 NMOS mirror of `ib_beta` draws from `vb`. The threshold vb - vbr therefore follows the rail and
-falls where Main compresses early, from 0.29 VCC at the locked corners to 0.19 VCC with slow devices at 85 C (table under Beta reference). A degenerated NMOS gain stage (40 uA a side into 7.5 kohm) amplifies the
+dividers on VCC set the two nodes, `vbr` at 0.43 VCC and `vb` at 0.78 VCC, less 10 kohm times the correction
+current `ib_beta` that the bias generator sinks from `vb`, which is a pin of the block for it. The threshold
+vb - vbr therefore follows the rail and falls where Main compresses early, from 0.28 VCC at the locked corners to
+0.19 VCC with slow devices at 85 C (table under Beta reference). A degenerated NMOS gain stage (40 uA a side into 7.5 kohm) amplifies the
 difference, and a 120 uA tail is steered into a PMOS ramp diode that always carries a 10 uA floor. Separate unit
 PMOS outputs feed `rep_a1` (one unit) and `rep_a2` (two units), so Aux2 gets exactly twice Aux1's current, with
 full scale about 95 uA into `rep_a1`. Sinks take the floor back out of each output, and each output unit returns
 through 10 kohm to a rest node at the VBE of 30 replica units, so below the threshold the Aux replicas sit about
 0.15 V under conduction and follow it over temperature and process. The current then falls to 1% of full scale in
-0.58 ns after the swing drops (adaptive_block bench at tt, schematic, with `ib_beta` held at 3.7 uA).
+0.61 ns after the swing drops (adaptive_block bench at tt, schematic, with 5.9 uA sunk from `vb`; sign-off run of
+4fca183).
 
 | Pin | Direction | Level |
 |---|---|---|
 | sense_p, sense_n | input | Main collectors, 0.85 V DC, up to about 0.7 V peak |
 | vcc | input | collector rail, sets the threshold |
 | ib_ref | input | 10 uA reference from the bias generator |
-| ib_beta | input | threshold correction from the bias generator, into a diode |
+| vb | bidirectional | threshold node, 0.78 VCC less 10 kohm times the 5.9 uA that the bias generator sinks from it at tt |
 | en | input | VDD CMOS, high is on |
 | rep_a1, rep_a2 | output | Aux replica currents, floor to full scale, rep_a2 = 2 rep_a1 |
 | vdd, gnd | supply | 409 uA from VDD at tt with EN high (adaptive_block bench, schematic) |

@@ -400,10 +400,30 @@ Fifth cut (threshold over temperature and process), from the hot corners of `ben
      node of the extracted cores.
   7. Long mirror devices in the adaptive bias (1 by 6 um) put about 1 pF on `ib_beta`, which 1.5 uA charged in
      about 300 ns, so the adaptive_block bench, which starts from EN, read its threshold without the correction.
-  Fix kept: the beta reference in the bias generator (Qbc with 250 kohm, Qba with 2 kohm, a PMOS transconductor
-  on a PTAT tail), and in the adaptive bias two dividers on VCC with a 1:4 mirror of `ib_beta` drawing from `vb`,
-  with short mirror devices. The tran and turn_on benches carry `.nodeset` hints for the threshold network. The
-  figures are in the README and `doc/hot_corners.md`.
+  8. The beta reference with a degenerated transconductor (2 kohm a side on a 68 uA tail, an 8 by 1 um NMOS
+     mirror load) sourcing into a 2:3 NMOS mirror of 1 by 3 um devices in the adaptive bias: every hot corner met
+     (`make hot` at commit 19a4e18), but PAE at back-off under mismatch fell to 6.09% at tt in one of the 8
+     samples (clean-clone CI run of 19a4e18). That sample's correction current was 4.23 uA against 5.76 uA: the
+     output was the difference of two 34 uA halves, so each percent of mirror mismatch moved it by 0.34 uA, and
+     the small adaptive-bias mirror added its own draw.
+  9. No degeneration on a 25 uA tail, the output sinking straight from `vb` (no mirror in the adaptive bias), with
+     a 32 by 1 um pair and an 8 by 4 um mirror: PAE at back-off under mismatch 9.44 to 17.6%, but the 0.6 pF on
+     the tail and mirror gates took 10 to 14 ns to charge at slow_cold, Mpc sourced into `vb` before the mirror
+     turned on and lifted the threshold by up to 120 mV for about 8 ns, and the wake-up run at slow_cold still
+     drifted at 25 ns, so `wake_time` refused it; turn-on tracking at slow_cold 3.10 dB (sign-off run on the
+     working tree, not committed). A 4 by 2 um mirror alone left the turn-on at 3.16 dB and the wake-up refused.
+  While trying these, the operating point of the tran deck at 85 C with slow devices and low rails failed (gmin
+  stepping, source stepping and the transient fallback) for most small changes of the correction, the design of
+  attempt 8 with one tail unit fewer included. Five failing decks all converged with npn13G2 self-heating off on
+  every HBT; gminfactor, gmin, rshunt, vntol, noopiter and KLU did not make them converge reliably. The kit's
+  self-heating stays on. With the kept design the tran deck converges without the transient fallback at tt,
+  fast_hot and the four hot corners, and at slow_cold only through it, as the tran and envelope benches did there
+  before this change (pending list).
+  Fix kept: the beta reference in the bias generator (Qbc with 250 kohm, Qba with 2 kohm, a 16 by 0.5 um PMOS pair
+  without degeneration on a 25 uA PTAT tail, a 4 by 2 um NMOS mirror), whose output sinks from the adaptive bias's
+  `vb` through a pin of that block; `vb` comes from two dividers on VCC. The wake-up at slow_cold reads 15.24 ns
+  and the turn-on 2.85 dB there (`signoff sim` at slow_cold). The tran and turn_on benches carry
+  `.option rshunt=1e12` for the operating point. The figures are in the README and `doc/hot_corners.md`.
 
 ## Whole amplifier
 
