@@ -63,6 +63,10 @@ slow devices in `doc/hot_corners.md` (`make hot`, on commit 4fca183). The sweeps
 +6 dBm in 2 dB steps, are in `doc/corner_sweeps.md` (`make corners`, run at commit 3edf3e4, before the threshold
 correction, and not repeated after it).
 
+The clean-clone `.ci/run` of e97598a ended the same way, with the same figures, in 1379 s of wall time and
+162.9 CPU-minutes. The reference run, the tran bench at tt timed alone on the idle machine, took 658 s on that
+circuit, so CI took 2.1 reference runs of wall time and 14.9 of CPU time, against 3 and 15.
+
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
 | S21, least over 26 to 30 GHz | at least 6 dB | 11.0 | 7.6 | 12.3 | met |

@@ -53,8 +53,7 @@ no degeneration) on a 25 uA PTAT tail turns that difference into a current, and 
 leaves the difference at `ib_beta`, which sinks it straight from the adaptive bias's `vb`. The current rises with
 temperature and with a low beta, so it rises at the hot and slow corners, where Main compresses earliest. The pair
 and the mirror are small, so that the tail charges their gates within a few ns of EN and the mirror turns on with
-the pair; with a four times larger pair and mirror, Mpc sourced into `vb` for about 8 ns at slow_cold before the
-mirror caught up. Rba keeps Qba's base off the rail, because a base tied to VDD put a forward junction of 1.14 V
+the pair, before Mpc can source into `vb`. Rba keeps Qba's base off the rail, because a base tied to VDD put a forward junction of 1.14 V
 into the first iteration of the operating-point search. Sbe opens both followers with EN low.
 
 The figures below come from `signoff sim signoff/harka.toml bias_block --corner C` on the schematic netlist, which
