@@ -54,11 +54,12 @@ corners: netlists layout
 	$(PYTHON) -m harka.record build/corners/spec/tran doc/corner_sweeps.md
 
 # HOT CORNERS, outside CI and recorded whether or not a row is missed: OP1dB and PAE at back-off at 85 C with
-# typical and slow devices at both rail ends (benches/hot.toml)
+# typical and slow devices at both rail ends (benches/hot.toml). The back-off step runs 12 ns: in 6 ns the Aux
+# turn-on with slow devices and high rails still rang by 0.43 dB between the last two windows.
 HOT_CORNERS := typical_hot,typical_hot_low,slow_hot_low,slow_hot_high
 
 hot: netlists layout
-	-signoff sim benches/hot.toml tran --corner $(HOT_CORNERS) --samples 0 --out build/hot
+	-signoff sim benches/hot.toml tran --corner $(HOT_CORNERS) --samples 0 --out build/hot --at t_dwell_bo=12n
 	$(PYTHON) -m harka.record build/hot/spec/tran doc/hot_corners.md --title "Hot corners" --target "make hot" \
 	  --rows build/hot/spec/table.md
 

@@ -184,7 +184,7 @@ N -500 270 -500 300 {}
 N -500 300 -500 330 {}
 C {lab_pin.sym} -500 90 0 0 {name=l53 lab=vb}
 C {lab_pin.sym} -500 210 0 0 {name=l54 lab=vbr}
-T {25 uA from vcc in two dividers, vbr at 0.43 vcc; 0.6 ns with the detector bias network} -700 420 0 0 0.2 0.2 {}
+T {25 uA from vcc in two dividers, vbr at 0.43 vcc} -700 420 0 0 0.2 0.2 {}
 T {BIAS} -640 1340 0 0 0.4 0.4 {}
 T {every sink opens with en low through the switch above it} -640 1300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -500 1500 0 0 {name=M0 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X

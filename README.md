@@ -112,7 +112,8 @@ collectors, whose voltage is Zo times Main's current once the Aux pairs saturate
 attempts at it are recorded, and the combiner alone cannot bring it under 1.6 V. At the four 85 C corners with
 typical and slow devices, OP1dB and PAE at back-off are met: 10.95 dBm and 12.5% at tt with both rails nominal,
 9.13 dBm and 10.3% with both rails low, 9.87 dBm and 9.3% with slow devices and low rails, and 11.60 dBm and 11.2%
-with slow devices and high rails (`make hot` on commit 4fca183, `doc/hot_corners.md`). The wake-up rows run with
+with slow devices and high rails (`make hot` on commit 4fca183 with its 12 ns back-off step, `doc/hot_corners.md`;
+the sweep steps there settle as they do at the locked corners, `doc/corners.md`). The wake-up rows run with
 the carrier at -10 and -8 dBm. A wake-up of 26 ns at slow_cold with the carrier at -4 dBm, the back-off input
 there, has been reported on an earlier circuit and is not yet run by the benches; the pending list carries it.
 

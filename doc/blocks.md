@@ -58,8 +58,8 @@ into the first iteration of the operating-point search. Sbe opens both followers
 
 The figures below come from `signoff sim signoff/harka.toml bias_block --corner C` on the schematic netlist, which
 loads `ib_beta` with a stand-in of the adaptive bias's `vb` (10 kohm from 0.79 VCC), and from operating points of
-the tran deck of the whole amplifier on the extracted cores (threshold vb - vbr, no drive), run by hand on
-commit 4fca183.
+tran decks of the whole amplifier on the extracted cores (threshold vb - vbr, no drive) with the bias_gen and
+adaptive_bias netlists of commit 4fca183 put in, run by hand.
 
 | Figure | tt | slow_cold | fast_hot | 85 C, tt | 85 C, tt, rails low | 85 C, slow, rails low | 85 C, slow, rails high |
 |---|---|---|---|---|---|---|---|

@@ -54,7 +54,11 @@ shifts of Main's compression partly cancel. `benches/hot.toml` holds the tran be
 PAE rows of the specification at the four 85 C corners that the ranges allow with typical and slow devices: tt at
 both rail ends (1.2 V and 0.85 V, 1.14 V and 0.81 V) and ss with res, cap and hbt wcs at both rail ends. Four
 tran runs would take CI past its CPU budget, so `make hot` runs them and writes `doc/hot_corners.md`, failures
-included.
+included. There the back-off step runs 12 ns instead of 6 ns: in 6 ns, with slow devices and high rails, the Aux
+turn-on still rang and the last two windows differed by 0.43 dB, while in 12 ns every hot corner settles to
+0.003 dB or better and PAE at back-off moves by at most 0.06 points (`make hot` on commit 4fca183, both step
+lengths). The sweep steps around the OP1dB input still change by 0.04 to 0.19 dB between their last two windows,
+as the sweep steps do at the locked corners (settle row on the pending list).
 
 ## Crossed corners
 

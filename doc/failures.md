@@ -407,11 +407,12 @@ Fifth cut (threshold over temperature and process), from the hot corners of `ben
      output was the difference of two 34 uA halves, so each percent of mirror mismatch moved it by 0.34 uA, and
      the small adaptive-bias mirror added its own draw.
   9. No degeneration on a 25 uA tail, the output sinking straight from `vb` (no mirror in the adaptive bias), with
-     a 32 by 1 um pair and an 8 by 4 um mirror: PAE at back-off under mismatch 9.44 to 17.6%, but the 0.6 pF on
-     the tail and mirror gates took 10 to 14 ns to charge at slow_cold, Mpc sourced into `vb` before the mirror
-     turned on and lifted the threshold by up to 120 mV for about 8 ns, and the wake-up run at slow_cold still
-     drifted at 25 ns, so `wake_time` refused it; turn-on tracking at slow_cold 3.10 dB (sign-off run on the
-     working tree, not committed). A 4 by 2 um mirror alone left the turn-on at 3.16 dB and the wake-up refused.
+     a 32 by 1 um pair and an 8 by 4 um mirror: PAE at back-off under mismatch 9.44 to 17.6%, but with gates four
+     times as large on the tail and mirror nodes the mirror gate stayed under 80% of its final voltage until
+     13 ns after EN at slow_cold, Mpc sourced into `vb` before the mirror turned on and held `vb` up to 140 mV
+     above its final level for about 8 ns (wake-up deck at slow_cold with `vb`, the tail and the mirror gate
+     saved), and the wake-up run at slow_cold still drifted at 25 ns, so `wake_time` refused it; turn-on
+     tracking at slow_cold 3.10 dB (sign-off run on the working tree, not committed). A 4 by 2 um mirror alone left the turn-on at 3.16 dB and the wake-up refused.
   While trying these, the operating point of the tran deck at 85 C with slow devices and low rails failed (gmin
   stepping, source stepping and the transient fallback) for most small changes of the correction, the design of
   attempt 8 with one tail unit fewer included. Five failing decks all converged with npn13G2 self-heating off on

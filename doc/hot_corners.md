@@ -11,10 +11,10 @@ Verdicts as signoff sim printed them; it labels every row "on the schematic", wh
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Output 1 dB compression at 28 GHz into 50 ohm | at least 7 | 9.1252 | dBm | typical_hot_low | 9.1252 | 11.6 | met on the schematic |
-| PAE 6 dB below OP1dB at 28 GHz, every supply current counted | at least 8 | 9.3203 | % | slow_hot_low | 9.3203 | 12.516 | met on the schematic |
+| Output 1 dB compression at 28 GHz into 50 ohm | at least 7 | 9.1252 | dBm | typical_hot_low t_dwell_bo=12n | 9.1252 | 11.6 | met on the schematic |
+| PAE 6 dB below OP1dB at 28 GHz, every supply current counted | at least 8 | 9.2629 | % | slow_hot_low t_dwell_bo=12n | 9.2629 | 12.525 | met on the schematic |
 
-## slow_hot_high
+## slow_hot_high_t_dwell_bo_12n
 
 | Pin dBm | Pout dBm | Gain dB | PAE % | Re Zmain ohm | Im Zmain ohm | Settle dB | Ia1 mA | Ia2 mA |
 |---|---|---|---|---|---|---|---|---|
@@ -34,9 +34,9 @@ Verdicts as signoff sim printed them; it labels every row "on the schematic", wh
 |---|---|
 | gain_low_db | 9.441 |
 | op1db_dbm | 11.6 |
-| pae_bo_pct | 11.2 |
-| main_load_dev_pct | 5.072 |
-| main_reactance_bo_ohm | 19.78 |
+| pae_bo_pct | 11.18 |
+| main_load_dev_pct | 5.121 |
+| main_reactance_bo_ohm | 19.91 |
 | aux_ratio | 0.8254 |
 | aux_phase_deg | 83.4 |
 | gain_ripple_db | 1.169 |
@@ -44,7 +44,7 @@ Verdicts as signoff sim printed them; it labels every row "on the schematic", wh
 | trough_min_v | 0.1233 |
 | vce_peak_v | 1.57 |
 
-## slow_hot_low
+## slow_hot_low_t_dwell_bo_12n
 
 | Pin dBm | Pout dBm | Gain dB | PAE % | Re Zmain ohm | Im Zmain ohm | Settle dB | Ia1 mA | Ia2 mA |
 |---|---|---|---|---|---|---|---|---|
@@ -64,9 +64,9 @@ Verdicts as signoff sim printed them; it labels every row "on the schematic", wh
 |---|---|
 | gain_low_db | 8.326 |
 | op1db_dbm | 9.871 |
-| pae_bo_pct | 9.32 |
-| main_load_dev_pct | 0.9821 |
-| main_reactance_bo_ohm | 24.43 |
+| pae_bo_pct | 9.263 |
+| main_load_dev_pct | 1.09 |
+| main_reactance_bo_ohm | 24.73 |
 | aux_ratio | 0.7906 |
 | aux_phase_deg | 97.84 |
 | gain_ripple_db | 1.276 |
@@ -74,7 +74,37 @@ Verdicts as signoff sim printed them; it labels every row "on the schematic", wh
 | trough_min_v | 0.125 |
 | vce_peak_v | 1.423 |
 
-## typical_hot
+## typical_hot_low_t_dwell_bo_12n
+
+| Pin dBm | Pout dBm | Gain dB | PAE % | Re Zmain ohm | Im Zmain ohm | Settle dB | Ia1 mA | Ia2 mA |
+|---|---|---|---|---|---|---|---|---|
+| -20.0 | -9.15 | 10.85 | 0.9 | 104.5 | 11.8 | 0.004 | 0.06 | 0.06 |
+| -12.0 | -0.60 | 11.40 | 5.4 | 104.4 | 11.7 | 0.018 | 0.15 | 0.15 |
+| -10.0 | 1.49 | 11.49 | 7.8 | 104.4 | 11.7 | 0.010 | 0.20 | 0.19 |
+| -8.0 | 3.43 | 11.43 | 10.7 | 104.2 | 11.7 | 0.011 | 0.25 | 0.22 |
+| -6.0 | 5.02 | 11.02 | 13.0 | 104.1 | 10.9 | 0.158 | 0.17 | 0.33 |
+| -4.0 | 6.68 | 10.68 | 15.2 | 104.3 | 6.9 | 0.105 | 1.23 | 2.52 |
+| -2.0 | 8.12 | 10.12 | 17.1 | 104.3 | 2.5 | 0.192 | 2.73 | 5.27 |
+| 0.0 | 9.69 | 9.69 | 19.3 | 103.9 | -3.9 | 0.113 | 4.99 | 9.29 |
+| 2.0 | 11.28 | 9.28 | 21.8 | 103.5 | -11.5 | 0.084 | 7.77 | 14.54 |
+| 4.0 | 12.35 | 8.35 | 22.6 | 99.7 | -16.1 | 0.023 | 10.02 | 18.30 |
+| 6.0 | 12.91 | 6.91 | 21.3 | 94.3 | -14.8 | 0.003 | 11.36 | 20.23 |
+
+| Figure | Value |
+|---|---|
+| gain_low_db | 10.85 |
+| op1db_dbm | 9.125 |
+| pae_bo_pct | 10.32 |
+| main_load_dev_pct | 0.2096 |
+| main_reactance_bo_ohm | 11.73 |
+| aux_ratio | 0.8907 |
+| aux_phase_deg | 86.17 |
+| gain_ripple_db | 1.369 |
+| settle_db | 0.1916 |
+| trough_min_v | 0.08481 |
+| vce_peak_v | 1.447 |
+
+## typical_hot_t_dwell_bo_12n
 
 | Pin dBm | Pout dBm | Gain dB | PAE % | Re Zmain ohm | Im Zmain ohm | Settle dB | Ia1 mA | Ia2 mA |
 |---|---|---|---|---|---|---|---|---|
@@ -95,41 +125,11 @@ Verdicts as signoff sim printed them; it labels every row "on the schematic", wh
 | gain_low_db | 11.46 |
 | op1db_dbm | 10.95 |
 | pae_bo_pct | 12.52 |
-| main_load_dev_pct | 0.8258 |
-| main_reactance_bo_ohm | 11.54 |
+| main_load_dev_pct | 0.8177 |
+| main_reactance_bo_ohm | 11.55 |
 | aux_ratio | 0.8845 |
 | aux_phase_deg | 86.01 |
 | gain_ripple_db | 1.454 |
 | settle_db | 0.3694 |
 | trough_min_v | 0.07647 |
 | vce_peak_v | 1.537 |
-
-## typical_hot_low
-
-| Pin dBm | Pout dBm | Gain dB | PAE % | Re Zmain ohm | Im Zmain ohm | Settle dB | Ia1 mA | Ia2 mA |
-|---|---|---|---|---|---|---|---|---|
-| -20.0 | -9.15 | 10.85 | 0.9 | 104.5 | 11.8 | 0.004 | 0.06 | 0.06 |
-| -12.0 | -0.60 | 11.40 | 5.4 | 104.4 | 11.7 | 0.018 | 0.15 | 0.15 |
-| -10.0 | 1.49 | 11.49 | 7.8 | 104.4 | 11.7 | 0.010 | 0.20 | 0.19 |
-| -8.0 | 3.43 | 11.43 | 10.7 | 104.2 | 11.7 | 0.011 | 0.25 | 0.22 |
-| -6.0 | 5.02 | 11.02 | 13.0 | 104.1 | 10.9 | 0.158 | 0.17 | 0.33 |
-| -4.0 | 6.68 | 10.68 | 15.2 | 104.3 | 6.9 | 0.105 | 1.23 | 2.52 |
-| -2.0 | 8.12 | 10.12 | 17.1 | 104.3 | 2.5 | 0.192 | 2.73 | 5.27 |
-| 0.0 | 9.69 | 9.69 | 19.3 | 103.9 | -3.9 | 0.113 | 4.99 | 9.29 |
-| 2.0 | 11.28 | 9.28 | 21.8 | 103.5 | -11.5 | 0.084 | 7.77 | 14.54 |
-| 4.0 | 12.35 | 8.35 | 22.6 | 99.7 | -16.1 | 0.023 | 10.02 | 18.30 |
-| 6.0 | 12.91 | 6.91 | 21.3 | 94.3 | -14.8 | 0.003 | 11.36 | 20.23 |
-
-| Figure | Value |
-|---|---|
-| gain_low_db | 10.85 |
-| op1db_dbm | 9.125 |
-| pae_bo_pct | 10.3 |
-| main_load_dev_pct | 0.2142 |
-| main_reactance_bo_ohm | 11.75 |
-| aux_ratio | 0.8907 |
-| aux_phase_deg | 86.17 |
-| gain_ripple_db | 1.369 |
-| settle_db | 0.1916 |
-| trough_min_v | 0.08481 |
-| vce_peak_v | 1.447 |
