@@ -64,8 +64,11 @@ slow devices in `doc/hot_corners.md` (`make hot`, on commit 4fca183). The sweeps
 correction, and not repeated after it).
 
 The clean-clone `.ci/run` of e97598a ended the same way, with the same figures, in 1379 s of wall time and
-162.9 CPU-minutes. The reference run, the tran bench at tt timed alone on the idle machine, took 658 s on that
-circuit, so CI took 2.1 reference runs of wall time and 14.9 of CPU time, against 3 and 15.
+162.9 CPU-minutes, and that of 7e95484 (the same circuit and benches) in 1422 s and 170.6 CPU-minutes. The
+reference run, the tran bench at tt timed alone on the idle machine, took 658 s on that circuit, so CI took 2.1
+to 2.2 reference runs of wall time and 14.9 to 15.6 of CPU time, against 3 and 15: the CPU budget is exceeded in
+the second run and not yet mended. The eleven tran runs take about 6200 s of it, wakeup, turn_on and envelope
+about 3200 s.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
