@@ -68,12 +68,14 @@ crossed: netlists layout
 	signoff sim benches/crossed.toml path_block adaptive_block bias_block turn_on startup quiescent \
 	  --corner fast_cold_low,slow_hot_high,fast_devices_slow_passives,slow_devices_fast_passives --out build/crossed
 
-# TESTS AND SIGN-OFF
+# TESTS AND SIGN-OFF; the last step fails when the wake-up bench ran more than 0.3 dB from the back-off inputs of
+# the tran sweeps (benches/backoff_inputs.spice is then regenerated with `python3 -m harka.backoff write`)
 test: netlists layout
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/path_1x.toml
 	signoff run signoff/path_2x.toml
 	signoff run signoff/harka.toml
+	$(PYTHON) -m harka.backoff check build/signoff/harka
 
 clean:
 	rm -rf build run

@@ -260,3 +260,21 @@ Hot corners
      - At 85 C with typical or slow devices Main compresses before its swing reaches a VCC-only threshold.
      - Threshold lowered by a PTAT-over-beta current.
      - ``make hot`` (``benches/hot.toml``).
+
+Wake-up at the back-off input
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 25 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - W1
+     - high
+     - At slow_cold the wake-up took 26 ns with the carrier 1 dB above the back-off input.
+     - Driver base boost; faster VBE/R loop and beta reference.
+     - Own row ``wake_backoff``: each corner's back-off input and 1 dB above.

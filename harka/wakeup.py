@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -38,14 +39,19 @@ def wake_time(ends, amplitude, enable, settle_window, tolerance_db=0.5):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m harka.wakeup", description="wake-up time of the wakeup bench")
-    parser.add_argument("folder", help="run folder with wakeup.raw and wakeup_bo.raw")
+    parser.add_argument("folder", help="run folder with wakeup.raw, wakeup_bo.raw and wakeup_above.raw")
     parser.add_argument("--deck", help="the deck that was run (default: FOLDER/run.sp)")
     args = parser.parse_args(argv)
     try:
         params = deck.parameters(args.deck or Path(args.folder) / "run.sp")
+        # the deck's log names the back-off input; 99 dBm stands for a corner that the table lacks
+        log = (Path(args.folder) / "run.log").read_text(errors="replace")
+        levels = re.findall(r"(?m)^wake_pin_bo_dbm\s*=\s*(\S+)", log)
+        if not levels or float(levels[-1]) > 30:
+            raise ValueError("the run names no back-off input of a locked corner (benches/backoff_inputs.spice)")
         enable = params["t_enable"] + 0.05e-9
         results = {}
-        for name, file in (("wake_ns", "wakeup.raw"), ("wake_bo_ns", "wakeup_bo.raw")):
+        for name, file in (("wake_ns", "wakeup.raw"), ("wake_bo_at_ns", "wakeup_bo.raw"), ("wake_bo_above_ns", "wakeup_above.raw")):
             plot = raw.last(Path(args.folder) / file, "transient")
             ends, amplitude = envelope(plot, params["f0"])
             results[name] = wake_time(ends, amplitude, enable, 4e-9)
@@ -54,8 +60,12 @@ def main(argv=None):
         return 1
     print(f"wake_ns = {results['wake_ns'][0] * 1e9:.4g}")
     print(f"vout_settled_mv = {results['wake_ns'][1] * 1e3:.4g}")
-    print(f"wake_bo_ns = {results['wake_bo_ns'][0] * 1e9:.4g}")
-    print(f"vout_bo_settled_mv = {results['wake_bo_ns'][1] * 1e3:.4g}")
+    print(f"wake_bo_at_ns = {results['wake_bo_at_ns'][0] * 1e9:.4g}")
+    print(f"vout_bo_settled_mv = {results['wake_bo_at_ns'][1] * 1e3:.4g}")
+    print(f"wake_bo_above_ns = {results['wake_bo_above_ns'][0] * 1e9:.4g}")
+    print(f"vout_bo_above_settled_mv = {results['wake_bo_above_ns'][1] * 1e3:.4g}")
+    # the row: the worse of the back-off input and bo_above dB over it
+    print(f"wake_bo_ns = {max(results['wake_bo_at_ns'][0], results['wake_bo_above_ns'][0]) * 1e9:.4g}")
     return 0
 
 

@@ -21,11 +21,11 @@ T {precharges the kick node while EN is low} 2260 -385 0 0 0.2 0.2 {}
 T {ends the kick once the VBE/R branch carries current} 2280 -25 0 0 0.2 0.2 {}
 T {3 units: leaves Q3 1.7 uA at slow_cold} 2560 -485 0 0 0.2 0.2 {}
 T {95 kohm: VBE/R share of ib_ref} 2600 -120 0 0 0.2 0.2 {}
-T {dominant pole of the VBE/R loop} 2600 -100 0 0 0.2 0.2 {}
+T {dominant pole of the VBE/R loop, 3 um: 57 to 90 deg margin} 2600 -100 0 0 0.2 0.2 {}
 T {holds VBE across R2} 3180 -245 0 0 0.2 0.2 {}
 T {20 kohm: cuts loop gain so Cx stays small and X slews fast} 2790 -45 0 0 0.2 0.2 {}
-T {takes what Q3 leaves of Ma} 3200 130 0 0 0.2 0.2 {}
-T {2 units, carries VBE/R2} 3590 -485 0 0 0.2 0.2 {}
+T {takes what Q3 leaves of Ma; Mn is four of its units} 3200 130 0 0 0.2 0.2 {}
+T {8 units at 4 Md: gate slews 4x on enable; Mx, 2 units, carries VBE/R2} 3590 -485 0 0 0.2 0.2 {}
 T {holds the VBE/R mirror gate at vdd when off} 3780 -485 0 0 0.2 0.2 {}
 T {25 units: exactly 5 times M1} 4200 -485 0 0 0.2 0.2 {}
 T {Main driver 100 uA, ten times ib_ref: PTAT share, same units as Mrp} 4440 -485 0 0 0.2 0.2 {}
@@ -337,17 +337,17 @@ C {sg13g2_pr/rppd.sym} 3160 -40 0 0 {name=Re w=0.5e-6 l=38e-6 model=rppd body=gn
 C {sg13g2_pr/sg13_lv_nmos.sym} 3420 160 0 1 {name=Md l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.3p ad=0.3p ps=2.6u pd=2.6u}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3540 160 0 0 {name=Mn l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 3540 160 0 0 {name=Mn l=1u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.3p ad=0.3p ps=2.6u pd=2.6u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3540 -400 0 0 {name=Mp l=0.35u w=0.5u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 3540 -400 0 0 {name=Mp l=0.35u w=0.5u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.15p ad=0.15p ps=1.6u pd=1.6u}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3080 -400 0 1 {name=Mx l=0.35u w=0.5u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.15p ad=0.15p ps=1.6u pd=1.6u}
 C {sg13g2_pr/rppd.sym} 2640 -180 0 0 {name=R2 w=0.5e-6 l=190e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 2810 -180 0 0 {name=Cx model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2810 -180 0 0 {name=Cx model=cap_cmim w=3e-6 l=3e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3740 -400 0 0 {name=Mpp l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.15p ad=0.15p ps=1.6u pd=1.6u}
@@ -424,8 +424,8 @@ C {lab_pin.sym} 4720 50 1 0 {name=l56 lab=ib_mo}
 T {BETA REFERENCE} 6060 -720 0 0 0.4 0.4 {}
 T {PTAT, 21 uA} 6150 -485 0 0 0.2 0.2 {}
 T {two followers at the same current:} 6260 -300 0 0 0.2 0.2 {}
-T {nea - nec = Ib x 250 kohm, Ib = PTAT / beta} 6260 -280 0 0 0.2 0.2 {}
-T {84 uA each, 1:4 from Mbd} 6260 165 0 0 0.2 0.2 {}
+T {nea - nec = Ib x 125 kohm, Ib = PTAT / beta; a longer rppd settles slower (its own capacitance)} 6260 -280 0 0 0.2 0.2 {}
+T {168 uA each, 1:8 from Mbd} 6260 165 0 0 0.2 0.2 {}
 T {25 uA tail, PTAT, six units on the PTAT gate; no degeneration} 6930 -485 0 0 0.2 0.2 {}
 T {small pair and mirror: the tail charges them within a few ns of en} 6930 -270 0 0 0.2 0.2 {}
 T {ib_beta sinks Ia - Ic from vb of the adaptive bias, 5.9 uA at tt and 27 C} 6930 290 0 0 0.2 0.2 {}
@@ -477,12 +477,12 @@ N 6520 -150 6520 -130 {}
 C {lab_pin.sym} 6520 -130 0 0 {name=l115 lab=nec}
 N 6520 -180 6540 -180 {}
 C {lab_pin.sym} 6540 -180 0 1 {name=l116 lab=gnd}
-C {sg13g2_pr/rppd.sym} 6700 -330 0 0 {name=Rbb w=0.5e-6 l=480e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 6700 -330 0 0 {name=Rbb w=0.5e-6 l=240e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 N 6700 -360 6700 -380 {}
 C {lab_pin.sym} 6700 -380 0 0 {name=l117 lab=vdd}
 N 6700 -300 6700 -280 {}
 C {lab_pin.sym} 6700 -280 0 0 {name=l118 lab=nbb}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6300 100 0 0 {name=Msa l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 6300 100 0 0 {name=Msa l=1u w=8u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.4p ad=2.4p ps=16.6u pd=16.6u}
 N 6320 70 6320 50 {}
@@ -493,7 +493,7 @@ N 6320 130 6320 150 {}
 C {lab_pin.sym} 6320 150 0 0 {name=l121 lab=nse}
 N 6320 100 6340 100 {}
 C {lab_pin.sym} 6340 100 0 1 {name=l122 lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6500 100 0 0 {name=Msc l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 6500 100 0 0 {name=Msc l=1u w=8u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.4p ad=2.4p ps=16.6u pd=16.6u}
 N 6520 70 6520 50 {}
@@ -504,9 +504,9 @@ N 6520 130 6520 150 {}
 C {lab_pin.sym} 6520 150 0 0 {name=l125 lab=nse}
 N 6520 100 6540 100 {}
 C {lab_pin.sym} 6540 100 0 1 {name=l126 lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6500 300 0 0 {name=Sbe l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 6500 300 0 0 {name=Sbe l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.2p ad=1.2p ps=8.6u pd=8.6u}
+as=2.4p ad=2.4p ps=16.6u pd=16.6u}
 N 6520 270 6520 250 {}
 C {lab_pin.sym} 6520 250 0 0 {name=l127 lab=nse}
 N 6480 300 6460 300 {}
@@ -573,3 +573,120 @@ C {opin.sym} -620 -240 0 0 {name=p9 lab=ib_beta}
 C {lab_pin.sym} 4720 110 3 0 {name=l57 lab=gnd}
 C {lab_pin.sym} 4880 50 1 0 {name=l58 lab=ib_ref}
 C {lab_pin.sym} 4880 110 3 0 {name=l59 lab=gnd}
+T {DRIVER BASE BOOST} 7700 -720 0 0 0.4 0.4 {}
+T {each driver base node charges its 0.56 pF input capacitor (two in Aux2) from its bias current alone,} 7700 -680 0 0 0.2 0.2 {}
+T {about 20 ns at slow_cold; while bg is low after en rises, the boost pulls each node up from vdd,} 7700 -660 0 0 0.2 0.2 {}
+T {and the driver's replica diode clamps it a little above its operating point} 7700 -640 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 7740 -480 0 0 {name=Rbd w=0.5e-6 l=190e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+N 7740 -510 7740 -530 {}
+C {lab_pin.sym} 7740 -530 0 0 {name=l600 lab=en}
+N 7740 -450 7740 -430 {}
+C {lab_pin.sym} 7740 -430 0 0 {name=l601 lab=ed}
+T {95 kohm and about 40 fF: delay of the end of the boost} 7780 -500 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 7860 -380 0 0 {name=Cbd model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+N 7860 -410 7860 -430 {}
+C {lab_pin.sym} 7860 -430 0 0 {name=l602 lab=ed}
+N 7860 -350 7860 -330 {}
+C {lab_pin.sym} 7860 -330 0 0 {name=l603 lab=gnd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 8100 -400 0 0 {name=Mei l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.15p ad=0.15p ps=1.6u pd=1.6u}
+N 8120 -370 8120 -350 {}
+C {lab_pin.sym} 8120 -350 0 0 {name=l604 lab=edb}
+N 8080 -400 8060 -400 {}
+C {lab_pin.sym} 8060 -400 0 0 {name=l605 lab=ed}
+N 8120 -430 8120 -450 {}
+C {lab_pin.sym} 8120 -450 0 0 {name=l606 lab=vdd}
+N 8120 -400 8140 -400 {}
+C {lab_pin.sym} 8140 -400 0 1 {name=l607 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 8100 -200 0 0 {name=Men2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.15p ad=0.15p ps=1.6u pd=1.6u}
+N 8120 -230 8120 -250 {}
+C {lab_pin.sym} 8120 -250 0 0 {name=l608 lab=edb}
+N 8080 -200 8060 -200 {}
+C {lab_pin.sym} 8060 -200 0 0 {name=l609 lab=ed}
+N 8120 -170 8120 -150 {}
+C {lab_pin.sym} 8120 -150 0 0 {name=l610 lab=gnd}
+N 8120 -200 8140 -200 {}
+C {lab_pin.sym} 8140 -200 0 1 {name=l611 lab=gnd}
+T {edb: ed inverted} 8140 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 8400 -400 0 0 {name=Mgp1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.15p ad=0.15p ps=1.6u pd=1.6u}
+N 8420 -370 8420 -350 {}
+C {lab_pin.sym} 8420 -350 0 0 {name=l612 lab=bg}
+N 8380 -400 8360 -400 {}
+C {lab_pin.sym} 8360 -400 0 0 {name=l613 lab=en}
+N 8420 -430 8420 -450 {}
+C {lab_pin.sym} 8420 -450 0 0 {name=l614 lab=vdd}
+N 8420 -400 8440 -400 {}
+C {lab_pin.sym} 8440 -400 0 1 {name=l615 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 8600 -400 0 0 {name=Mgp2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.15p ad=0.15p ps=1.6u pd=1.6u}
+N 8620 -370 8620 -350 {}
+C {lab_pin.sym} 8620 -350 0 0 {name=l616 lab=bg}
+N 8580 -400 8560 -400 {}
+C {lab_pin.sym} 8560 -400 0 0 {name=l617 lab=edb}
+N 8620 -430 8620 -450 {}
+C {lab_pin.sym} 8620 -450 0 0 {name=l618 lab=vdd}
+N 8620 -400 8640 -400 {}
+C {lab_pin.sym} 8640 -400 0 1 {name=l619 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 8500 -200 0 0 {name=Mgn1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.3p ad=0.3p ps=2.6u pd=2.6u}
+N 8520 -230 8520 -250 {}
+C {lab_pin.sym} 8520 -250 0 0 {name=l620 lab=bg}
+N 8480 -200 8460 -200 {}
+C {lab_pin.sym} 8460 -200 0 0 {name=l621 lab=en}
+N 8520 -170 8520 -150 {}
+C {lab_pin.sym} 8520 -150 0 0 {name=l622 lab=bgn}
+N 8520 -200 8540 -200 {}
+C {lab_pin.sym} 8540 -200 0 1 {name=l623 lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 8500 0 0 0 {name=Mgn2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.3p ad=0.3p ps=2.6u pd=2.6u}
+N 8520 -30 8520 -50 {}
+C {lab_pin.sym} 8520 -50 0 0 {name=l624 lab=bgn}
+N 8480 0 8460 0 {}
+C {lab_pin.sym} 8460 0 0 0 {name=l625 lab=edb}
+N 8520 30 8520 50 {}
+C {lab_pin.sym} 8520 50 0 0 {name=l626 lab=gnd}
+N 8520 0 8540 0 {}
+C {lab_pin.sym} 8540 0 0 1 {name=l627 lab=gnd}
+T {bg = not (en and edb): low from en rising until ed crosses the inverter threshold; high with en low} 8400 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 8900 -400 0 0 {name=Mbm l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.45p ad=0.45p ps=3.6u pd=3.6u}
+N 8920 -370 8920 -350 {}
+C {lab_pin.sym} 8920 -350 0 0 {name=l628 lab=ib_md}
+N 8880 -400 8860 -400 {}
+C {lab_pin.sym} 8860 -400 0 0 {name=l629 lab=bg}
+N 8920 -430 8920 -450 {}
+C {lab_pin.sym} 8920 -450 0 0 {name=l630 lab=vdd}
+N 8920 -400 8940 -400 {}
+C {lab_pin.sym} 8940 -400 0 1 {name=l631 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 9100 -400 0 0 {name=Mb1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.45p ad=0.45p ps=3.6u pd=3.6u}
+N 9120 -370 9120 -350 {}
+C {lab_pin.sym} 9120 -350 0 0 {name=l632 lab=ib_a1d}
+N 9080 -400 9060 -400 {}
+C {lab_pin.sym} 9060 -400 0 0 {name=l633 lab=bg}
+N 9120 -430 9120 -450 {}
+C {lab_pin.sym} 9120 -450 0 0 {name=l634 lab=vdd}
+N 9120 -400 9140 -400 {}
+C {lab_pin.sym} 9140 -400 0 1 {name=l635 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 9300 -400 0 0 {name=Mb2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.9p ad=0.9p ps=6.6u pd=6.6u}
+N 9320 -370 9320 -350 {}
+C {lab_pin.sym} 9320 -350 0 0 {name=l636 lab=ib_a2d}
+N 9280 -400 9260 -400 {}
+C {lab_pin.sym} 9260 -400 0 0 {name=l637 lab=bg}
+N 9320 -430 9320 -450 {}
+C {lab_pin.sym} 9320 -450 0 0 {name=l638 lab=vdd}
+N 9320 -400 9340 -400 {}
+C {lab_pin.sym} 9340 -400 0 1 {name=l639 lab=vdd}
+T {a few hundred uA into each driver base node; Aux2 has twice the input capacitor} 8900 -300 0 0 0.2 0.2 {}

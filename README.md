@@ -116,9 +116,9 @@ attempts at it are recorded, and the combiner alone cannot bring it under 1.6 V.
 typical and slow devices, OP1dB and PAE at back-off are met: 10.95 dBm and 12.5% at tt with both rails nominal,
 9.13 dBm and 10.3% with both rails low, 9.87 dBm and 9.3% with slow devices and low rails, and 11.60 dBm and 11.2%
 with slow devices and high rails (`make hot` on commit 4fca183 with its 12 ns back-off step, `doc/hot_corners.md`;
-the sweep steps there settle as they do at the locked corners, `doc/corners.md`). The wake-up rows run with
-the carrier at -10 and -8 dBm. A wake-up of 26 ns at slow_cold with the carrier at -4 dBm, the back-off input
-there, has been reported on an earlier circuit and is not yet run by the benches; the pending list carries it.
+the sweep steps there settle as they do at the locked corners, `doc/corners.md`). The wake-up row of the
+specification runs with the carrier at -10 dBm, and the own row at each corner's back-off input from its tran
+sweep (-6.91, -4.88 and -9.56 dBm at tt, slow_cold and fast_hot) and 1 dB above it, the worse of the two.
 
 The turn-on tracks Main's own 1 dB point at the three corners, and the Aux phase and ratio are met at tt. The Aux
 turn-on steps still ring (settling 0.41 to 0.74 dB), Main expands by 1.2 dB before it compresses, the Aux bases
@@ -138,7 +138,7 @@ On a fresh machine with the PDK under `$PDK_ROOT`, these two commands do all the
 
 ```
 make typ     # draws and extracts the cores, sp and tran at tt through signoff sim, run/harka.s2p, the sweep table
-make test    # pytest on the measurement code, then signoff run on each configuration in signoff/
+make test    # pytest on the measurement code, signoff run on each configuration in signoff/, the back-off check
 ```
 
 | Target | What it does |
@@ -149,7 +149,7 @@ make test    # pytest on the measurement code, then signoff run on each configur
 | `make hot` | the tran bench with the OP1dB and back-off PAE rows at the 85 C corners of `benches/hot.toml` (outside CI), recorded in `doc/hot_corners.md` |
 | `make crossed` | the shortest bench of each block at the crossed corners of `benches/crossed.toml` (outside CI) |
 | `make layout` | draws path_1x and path_2x, extracts them through `signoff extract`, eliminates their floating conductors (`layout/reduce.py`), and writes `doc/layout_path_*.png` |
-| `make test` | pytest, then `signoff run` on `signoff/path_1x.toml`, `signoff/path_2x.toml` and `signoff/harka.toml` |
+| `make test` | pytest, then `signoff run` on `signoff/path_1x.toml`, `signoff/path_2x.toml` and `signoff/harka.toml`, then `python3 -m harka.backoff check`, which fails when the wake-up bench ran more than 0.3 dB away from the back-off inputs of the sign-off's tran sweeps |
 
 `python -m harka.fund build/typ/spec/tran/tt/tran.raw --f0 28e9 --node main_c --shunt-ff 62.5` prints the
 fundamental voltage, current and impedance at the Main collectors by hand (the shunt is half of `cout_main`).
@@ -167,7 +167,7 @@ model` and `make datasheet` are not built yet.
 | `spice/` | the top level `harka`, the stages, splitter, interstage baluns, combiner, and the splitter search |
 | `layout/` | the Magic script that draws the cores, its finishing and picture script, and the reduction of the extracted netlists |
 | `benches/` | ngspice decks of the amplifier, block benches in `benches/blocks/`, the hot and crossed-corner configurations |
-| `harka/` | measurement code: raw reader, fundamentals, sweep, envelope, turn-on, S-parameter and wake-up figures |
+| `harka/` | measurement code: raw reader, fundamentals, sweep, envelope, turn-on, S-parameter and wake-up figures, and the back-off input table of the wake-up bench (`harka.backoff`, which writes `benches/backoff_inputs.spice` from tran runs) |
 | `signoff/` | sign-off configurations, the locked limits, and the pending list |
 | `tests/` | pytest, with inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `doc/` | block notes, corner records, design review table, failure notes and layout pictures |

@@ -12,9 +12,12 @@ core current. The M2 gate is the PTAT mirror gate, and every output has a PMOS o
 at tt.
 
 In the VBE/R branch Ma, three units on the PTAT mirror gate, feeds Q3 and Md. The loop through Md, Mn, Mp and Mx
-sets the Mx current so that Q3 holds its VBE, plus the drop across Re, across R2 (95 kohm). Cx is the dominant pole
-of that loop. The Mp gate is the VBE/R mirror gate, and each flat output pairs a PTAT transistor with a VBE/R
-transistor on it.
+sets the Mx current so that Q3 holds its VBE, plus the drop across Re, across R2 (95 kohm). Mn is four units of Md
+and Mp eight units of the size of Mx, so the mirror ratios give the same currents as one to one, while Mn pulls
+the VBE/R mirror gate down from VDD four times faster after EN rises. Cx (3 by 3 um) is the dominant pole of the
+loop. The Mp gate is the VBE/R mirror gate, and each flat output pairs a PTAT transistor with a VBE/R transistor on
+it. Hand AC runs of the loop broken at the Mx gate, on the bias_block bench's loads, give 69, 90 and 57 degrees of
+phase margin at 117, 78 and 140 MHz (tt, slow_cold, fast_hot, schematic); the bench itself prints no loop gain yet.
 
 - ib_ref is Mrp plus Mrc, the reference for the adaptive bias threshold.
 - ib_md, ib_a1d and ib_a2d repeat the ib_ref pair 10, 4 and 8 times (3 mA, 1.2 mA and 2.4 mA of driver current
@@ -22,6 +25,15 @@ transistor on it.
 - ib_mo is Mmo alone, 25 units and so exactly 5 times M1.
 
 Cw1 to Cw8 are wire-capacitance estimates. They stay in the schematic until the block is drawn.
+
+### Driver base boost
+
+Each driver's base node charges its 0.56 pF input coupling capacitor (two of them in Aux2) up to a VBE. From the
+driver bias current alone that took about 20 ns for Aux1 at slow_cold. For the first few ns after EN rises, Mbm,
+Mb1 and Mb2 (1.5, 1.5 and 3 um PMOS) pull ib_md, ib_a1d and ib_a2d up from VDD, and each driver's replica diode
+clamps its node a little above its operating point. Their gate bg is a NAND of EN and edb, the inverse of EN
+delayed by Rbd (95 kohm) and Cbd (5 by 5 um), so it is low from EN rising until the delayed EN crosses the inverter
+threshold, about 4.6 ns at slow_cold, and high while EN is low.
 
 The figures below come from `signoff sim signoff/harka.toml bias_block --corner C` on the schematic netlist, at tt,
 slow_cold and fast_hot. That bench loads ib_md, ib_mo, ib_a1d and ib_a2d each with a diode-connected npn13G2 and a
@@ -37,7 +49,7 @@ figures are averages from 80 to 100 ns.
 | ib_a1d | 39.1 uA | 33.1 uA | 45.9 uA |
 | ib_a2d | 78.1 uA | 66.2 uA | 91.7 uA |
 | ib_ref voltage into 40 kohm | 400 mV | 380 mV | 420 mV |
-| VDD current, outputs excluded | 306 uA | 233 uA | 400 uA |
+| VDD current, outputs excluded | 497 uA | 383 uA | 642 uA |
 
 ### Beta reference
 
@@ -46,9 +58,11 @@ process. Main's own compression comes earlier at 85 C and with slow npn13G2 devi
 earlier with it, while the collector swing that the detector senses at Main's 1 dB point scales with VCC alone
 only at the corners where Main compresses on its swing.
 
-Two npn13G2 followers, Qba and Qbc, run from VDD at the same PTAT current (84 uA each, Msa and Msc from the PTAT
-mirror through Mbd). Qbc takes its base current through Rbb (250 kohm) and Qba through Rba (2 kohm), so their
-emitters differ by Rbb times the base current, which is the PTAT current over beta. A PMOS pair (16 by 0.5 um,
+Two npn13G2 followers, Qba and Qbc, run from VDD at the same PTAT current (168 uA each, Msa and Msc, two units each,
+from the PTAT mirror through Mbd). Qbc takes its base current through Rbb (125 kohm) and Qba through Rba (2 kohm),
+so their emitters differ by about Rbb times the base current, which is the PTAT current over beta. Rbb is an rppd,
+and its own capacitance sets how fast Qbc's base settles after EN, so the follower current is chosen high enough
+to keep Rbb short. A PMOS pair (16 by 0.5 um,
 no degeneration) on a 25 uA PTAT tail turns that difference into a current, and its NMOS mirror load (4 by 2 um)
 leaves the difference at `ib_beta`, which sinks it straight from the adaptive bias's `vb`. The current rises with
 temperature and with a low beta, so it rises at the hot and slow corners, where Main compresses earliest. The pair
@@ -59,19 +73,20 @@ into the first iteration of the operating-point search. Sbe opens both followers
 The figures below come from `signoff sim signoff/harka.toml bias_block --corner C` on the schematic netlist, which
 loads `ib_beta` with a stand-in of the adaptive bias's `vb` (10 kohm from 0.79 VCC), and from operating points of
 tran decks of the whole amplifier on the extracted cores (threshold vb - vbr, no drive) with the bias_gen and
-adaptive_bias netlists of commit 4fca183 put in, run by hand.
+adaptive_bias netlists of this circuit put in, run by hand (at slow_cold from ngspice's transient fallback).
 
 | Figure | tt | slow_cold | fast_hot | 85 C, tt | 85 C, tt, rails low | 85 C, slow, rails low | 85 C, slow, rails high |
 |---|---|---|---|---|---|---|---|
-| ib_beta from the stand-in | 5.90 uA | 5.07 uA | 6.19 uA | | | | |
-| Threshold vb - vbr | 237 mV | 227 mV | 253 mV | 210 mV | 201 mV | 154 mV | 166 mV |
-| Threshold over VCC | 0.279 | 0.280 | 0.284 | 0.247 | 0.249 | 0.190 | 0.187 |
+| ib_beta from the stand-in | 5.94 uA | 5.06 uA | 6.31 uA | | | | |
+| Threshold vb - vbr | 237 mV | 227 mV | 252 mV | 209 mV | 201 mV | 154 mV | 165 mV |
+| Threshold over VCC | 0.278 | 0.281 | 0.283 | 0.246 | 0.248 | 0.190 | 0.185 |
 
 ### Enable and start-up
 
 With EN low, Men opens the emitter return of the core and of the kick, and Mpg and Mpp hold both mirror gates at
-VDD, so no output conducts. Mw precharges the kick gate to VDD at the same time. The bench reads 0.08 uA from VDD
-and EN together at tt, and 0.12 uA at fast_hot, 80 ns after EN falls.
+VDD, so no output conducts, and bg holds the driver base boost off. Mw precharges the kick gate to VDD at the same
+time. The bench reads 0.15 uA from VDD and EN together at tt, 0.14 uA at slow_cold and 0.26 uA at fast_hot, 80 ns
+after EN falls.
 
 The core also has a zero-current state, and a supply ramp with EN low leaves it there. When EN rises, Men closes
 and Mk, its gate still precharged, pulls the PTAT mirror gate down through the core's return. Once the core runs,
@@ -79,9 +94,9 @@ Ma's current reaches the VBE/R branch, and Mr discharges the kick gate to end th
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| EN edge to core current within 10% | 2.6 ns | 2.2 ns | 2.0 ns |
-| EN edge to ib_ref within 10% | 10.9 ns | 16.8 ns | 10.5 ns |
-| Peak core current during the kick | 48.1 uA | 33.0 uA | 64.8 uA |
+| EN edge to core current within 10% | 2.9 ns | 4.0 ns | 2.5 ns |
+| EN edge to ib_ref within 10% | 6.3 ns | 9.8 ns | 7.0 ns |
+| Peak core current during the kick | 63.0 uA | 36.7 uA | 78.7 uA |
 
 The two planted faults in `tests/faults` break this sequence. pullup_gate_on_ground leaves Mpg on with EN high, and
 kick_disconnected takes the Mk drain off the mirror gate. With either one a hand run of the startup bench at tt
@@ -99,8 +114,8 @@ Currents are at tt, with slow_cold and fast_hot in parentheses.
 | ib_ref | output | 10.19 uA (8.88, 11.75) to the adaptive bias reference |
 | ib_a1d | output | 39.1 uA (33.1, 45.9) to the Aux1 driver |
 | ib_a2d | output | 78.1 uA (66.2, 91.7) to the Aux2 driver |
-| ib_beta | output | 5.90 uA (5.07, 6.19) sunk from the adaptive bias's `vb` |
-| vdd | supply | 1.2 V (1.14 to 1.26 V), 306 uA of its own at tt; the beta reference is designed for 214 uA of it (21 uA into Mbd, 84 uA in each follower, 25 uA of tail) |
+| ib_beta | output | 5.94 uA (5.06, 6.31) sunk from the adaptive bias's `vb` |
+| vdd | supply | 1.2 V (1.14 to 1.26 V), 497 uA of its own at tt; the beta reference is designed for 382 uA of it (21 uA into Mbd, 168 uA in each follower, 25 uA of tail) |
 | gnd | ground | |
 
 ## Path cores and stages

@@ -608,6 +608,40 @@ Fifth cut (threshold over temperature and process), from the hot corners of `ben
   the schematic with it). Fix: no rshunt in the sign-off options, and the sp deck alone carries it, where the
   operating point is not a start-up and 1e12 ohm is nothing against the small-signal impedances. Starting from
   gmin stepping (`noopiter`) instead passed with the earlier base feed but failed with the reworked one.
+- **Wake-up of 26 ns at slow_cold with the carrier just above the back-off input.** The wake-up rows ran at -10
+  and -8 dBm, and -8 dBm lies 3 dB under the slow_cold back-off input and below the Aux turn-on. Hand runs of the
+  wakeup deck on the whole top level at slow_cold (extracted cores, commit 074ecdd, runs of 36 to 40 ns) gave
+  18.1 ns at the back-off input of the tran sweep (-4.89 dBm), 25.8 ns at -4 dBm and 26.6 ns at -3 dBm. With
+  `selft=0` on every npn13G2 the -4.89 dBm case read 18.3 ns, so self-heating plays no part. The waveforms of the
+  -4 dBm run show three slow nodes, one after another:
+  1. The driver base nodes. Each charges its 0.56 pF input capacitor (two in Aux2) from its bias current alone,
+     33 uA for Aux1 at slow_cold: ib_a1d rose at about 32 mV/ns and reached 0.84 V at 28 ns, while the Main
+     driver's node (82 uA) settled at about 16 ns.
+  2. The VBE/R branch, which carries most of ib_ref and half of each driver current. Its mirror gate slewed down
+     from VDD on Ma's 9 uA for about 5 ns, and Cx then charged towards Ma's current times R2, only 1.25 times
+     the final VBE/R current at slow_cold: ib_ref within 3% at 18 ns (bias_block bench, schematic).
+  3. The beta reference. Qbc takes its base current through 250 kohm of rppd, whose own capacitance sets a time
+     constant of about 8 ns at slow_cold (ib_beta within 3% at 26 ns in the block bench, and at 8 ns with that
+     resistor made ideal), so `vb` rose about 7 mV from 14 to 32 ns and the output fell 0.8 dB meanwhile.
+  Attempts (hand runs of the wakeup deck at slow_cold, -4 dBm, the bias_gen netlist edited):
+  1. A boost of the driver base nodes alone: 19.5 ns. The Aux then came on only once ib_ref arrived, 10 to
+     16 ns after EN, with an overshoot.
+  2. With it, the VBE/R loop sped up by a four-unit Mn (4 um wide, one device) and no Cx: 19.1 ns, now set by
+     the beta reference's drift, and the wide Mn mirrored 1.2 to 5.3% more current than Md.
+  3. With both, the beta followers at twice the current on half of Rbb and Rba, Mn as four units of Md and Cx
+     at 3 um: 13.2 ns at -4 and at -3 dBm, 9.4 ns at tt and 7.1 ns at fast_hot at their back-off inputs. Rba
+     went back to 2 kohm, because at 1 kohm the bias_block bench's operating point failed at slow_cold.
+  Dropped on the way (bias_block bench at the three corners): one unit of Mp against two of Mx (ib_ref peaked 1.6
+  to 2.0 times its final value and settled in over 20 ns); R2 halved with the branch currents doubled, and Ma at
+  5 or 6 units, whose operating points failed at slow_cold (a NaN in the self-heating limiter); Ma at 4 units with
+  Re cut to 16 um, which rang longer; a kick NMOS on the VBE/R gate from the start-up kick, which held the kick
+  on (67 ns at slow_cold); capacitive kicks of that gate and of Cx from EN, worth about 1 ns.
+  Fix: the driver base boost in the bias generator (PMOS from VDD into ib_md, ib_a1d and
+  ib_a2d while a NAND of EN and an RC-delayed EN is low, clamped by each driver's replica), Mn as four units of Md
+  and Mp as eight units so that the VBE/R gate slews four times faster with the same currents, Cx at 3 um, and
+  the beta followers at 168 uA each on 125 kohm. The wakeup bench now runs the corner's own back-off input from
+  the tran sweep (`benches/backoff_inputs.spice`) and 1 dB above it, and `make test` fails when that table is
+  more than 0.3 dB away from the sweeps of the sign-off run.
 
 ## Planted faults
 
