@@ -47,9 +47,11 @@ temperature and with a low npn13G2 beta, because Main compresses at a smaller sw
 
 ## Results
 
-Every figure below comes from `signoff run signoff/harka.toml` on commit 4fca183, run in the working tree and
-not on a clean clone, read from its run folders. That run ended SIGNOFF OPEN, with every failing row on the
-pending list; its spec check took 1345 s of wall time. Figures in parentheses belong to rows judged at tt only. The drawn cores of path_1x
+Every figure below comes from `signoff run signoff/harka.toml` in the clean-clone `.ci/run` of commit 462ca5c,
+read from its run folders. That run ended SIGNOFF FAIL: the planted fault kick_disconnected no longer applied to
+the edited bias generator schematic (its patch is redone since), and the PAE at back-off of two of the eight
+mismatch samples is under 8%, which the pending list now carries; every other failing row was on the
+pending list. Its spec check took 1594 s of wall time. Figures in parentheses belong to rows judged at tt only. The drawn cores of path_1x
 and path_2x are simulated as extracted (capacitance only, from `make layout`, with their floating conductors
 eliminated by `layout/reduce.py`), the other leaf cells from their schematics, and the passives of `spice/` as
 written. The sign-off table labels its rows "on the schematic", but the `cells.spice` of every amplifier run holds
@@ -63,27 +65,26 @@ slow devices in `doc/hot_corners.md` (`make hot`, on commit 4fca183). The sweeps
 +6 dBm in 2 dB steps, are in `doc/corner_sweeps.md` (`make corners`, run at commit 3edf3e4, before the threshold
 correction, and not repeated after it).
 
-The clean-clone `.ci/run` of e97598a ended the same way, with the same figures, in 1379 s of wall time and
-162.9 CPU-minutes, and that of 7e95484 (the same circuit and benches) in 1422 s and 170.6 CPU-minutes. The
-reference run, the tran bench at tt timed alone on the idle machine, took 658 s on that circuit, so CI took 2.1
-to 2.2 reference runs of wall time and 14.9 to 15.6 of CPU time, against 3 and 15: the CPU budget is exceeded in
-the second run and not yet mended. The eleven tran runs take about 6200 s of it, wakeup, turn_on and envelope
-about 3200 s.
+That `.ci/run` took 1642 s of wall time and 197.7 CPU-minutes. The reference run, the tran bench at tt timed
+alone on the idle machine, took 658 s on the circuit before this one, so CI took 2.5 reference runs of wall time
+and 18.0 of CPU time, against 3 and 15: the CPU budget is exceeded and not yet mended. The eleven tran runs take
+about 6300 s of it, the three wakeup runs about 3100 s (three transients each, 85 ns in all), turn_on and
+envelope about 1700 s.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
 | S21, least over 26 to 30 GHz | at least 6 dB | 11.0 | 7.6 | 12.3 | met |
-| OP1dB at 28 GHz | at least 7 dBm | 12.2 | 11.4 | 11.5 | met |
-| PAE 6 dB below OP1dB | at least 8% | 15.2 | 13.2 | 13.9 | met |
-| PAE 6 dB below OP1dB, 8 mismatch samples at tt | at least 8% | 12.6 to 17.5 | | | met |
-| Main load, change of the real part up to OP1dB | at most 20% | 1.5 | | | met |
-| Wake-up from EN, carrier at -10 dBm | at most 20 ns | 15.2 | 15.2 | 11.7 | met |
-| Shutdown current | at most 5 uA | | | 0.90 | met |
-| Quiescent power | at most 14 mW | 10.83 | | | met |
-| Quiescent power, 30 mismatch samples at tt | at most 14 mW | 9.09 to 12.86 | | | met |
-| Collector-emitter peak over the sweep | at most 1.6 V | 1.603 | 1.447 | 1.820 | open |
+| OP1dB at 28 GHz | at least 7 dBm | 12.3 | 11.4 | 11.7 | met |
+| PAE 6 dB below OP1dB | at least 8% | 15.1 | 13.0 | 14.3 | met |
+| PAE 6 dB below OP1dB, 8 mismatch samples at tt | at least 8% | 6.3 to 16.4 | | | missed in 2 samples |
+| Main load, change of the real part up to OP1dB | at most 20% | 1.7 | | | met |
+| Wake-up from EN, carrier at -10 dBm | at most 20 ns | 9.2 | 12.8 | 7.1 | met |
+| Shutdown current | at most 5 uA | | | 1.00 | met |
+| Quiescent power | at most 14 mW | 11.06 | | | met |
+| Quiescent power, 30 mismatch samples at tt | at most 14 mW | 9.27 to 13.14 | | | met |
+| Collector-emitter peak over the sweep | at most 1.6 V | 1.605 | 1.447 | 1.826 | open |
 | Gain at -20 dBm (function) | at least 6 dB | 12.5 | 9.8 | 14.4 | met |
-| Rollett K, least from 1 to 60 GHz | at least 1 | 27.7 | 33.5 | 21.5 | met |
+| Rollett K, least from 1 to 60 GHz | at least 1 | 27.8 | 33.5 | 21.5 | met |
 | Delta, largest from 1 to 60 GHz | at most 1 | 0.73 | 0.73 | 0.73 | met |
 | PTAT core current after a supply ramp | at least 5 uA | 20.9 | 15.1 | 28.8 | met |
 | Model against transistors | at most 2 points | | | | open, model not built |
@@ -93,44 +94,51 @@ about 3200 s.
 | Main reactance at back-off (own) | within 15 ohm | 10.6 | | | met |
 | Aux2 over twice Aux1, worst step from turn-on (own, tt) | 0.85 to 1.15 | 0.87 | | | met |
 | Aux2 phase against Aux1, worst step (own, tt) | 80 to 100 deg | 85.7 | | | met |
-| Settling of every drive step (own) | at most 0.05 dB | 0.41 | 0.74 | 0.42 | open |
-| Gain ripple from -20 dBm to OP1dB (own) | at most 1 dB | 1.85 | 1.79 | 1.96 | open |
-| Wake-up with the carrier at -8 dBm (own) | at most 20 ns | 11.8 | 15.3 | 11.3 | met |
-| Turn-on below Main's own 1 dB input (own) | 1 to 3 dB | 2.42 | 2.85 | 2.64 | met |
-| Aux base lag behind a 200 MHz envelope (own) | at most 0.3 ns | 0.93 | 1.19 | 0.76 | open |
-| Gain, rising against falling envelope (own) | at most 0.5 dB | 4.30 | 6.55 | 3.62 | open |
-| Common-mode swing of the Main and Aux2 pairs at the top step (own) | at most 50 mV | 103.4 | 94.9 | 106.0 | open |
+| Settling of every drive step (own) | at most 0.05 dB | 0.42 | 0.75 | 0.44 | open |
+| Gain ripple from -20 dBm to OP1dB (own) | at most 1 dB | 1.83 | 1.79 | 1.90 | open |
+| Wake-up, carrier at the back-off input and 1 dB above it, worse of the two (own) | at most 20 ns | 11.9 | 13.7 | 7.2 | met |
+| Turn-on below Main's own 1 dB input (own) | 1 to 3 dB | 2.43 | 2.88 | 2.68 | met |
+| Aux base lag behind a 200 MHz envelope (own) | at most 0.3 ns | 0.93 | 1.20 | 0.75 | open |
+| Gain, rising against falling envelope (own) | at most 0.5 dB | 4.34 | 6.55 | 3.69 | open |
+| Common-mode swing of the Main and Aux2 pairs at the top step (own) | at most 50 mV | 103.4 | 94.9 | 105.8 | open |
 | Centre tap against its replica over the sweep (own) | at most 10 mV | 38.9 | 45.3 | 35.4 | open |
 | Aux1 replica rise, 10 to 90% (own, adaptive_bias schematic) | at most 0.3 ns | 0.58 | 0.52 | 0.57 | open |
 | Aux1 and Aux2 replica current below the threshold (own, adaptive_bias schematic) | at most 1% | 0.006, 0.006 | -0.054, -0.045 | 0.043, 0.042 | met |
-| Largest gain dip below OP1dB (own stretch) | at most 0.5 dB | 1.85 | 1.79 | 1.96 | missed |
-| Largest non-harmonic output line (own) | at most -40 dBc | -65.9 | -63.1 | -62.8 | met |
+| Largest gain dip below OP1dB (own stretch) | at most 0.5 dB | 1.83 | 1.79 | 1.90 | missed |
+| Largest non-harmonic output line (own) | at most -40 dBc | -67.5 | -62.9 | -64.3 | met |
 
 The floors are the replica currents less the sinks that take the ramp's standing current back out, so at
 slow_cold they read slightly below zero.
 
-At the three locked corners every binding row that the benches run is met on the extracted cores except the
-collector peak (1.603 V at tt, 1.820 V at fast_hot), where no swing limit is designed: the peak sits on the Aux1
+At the three locked corners every binding row that the benches run is met on the extracted cores except PAE at
+back-off in two of the eight mismatch samples (below) and the
+collector peak (1.605 V at tt, 1.826 V at fast_hot), where no swing limit is designed: the peak sits on the Aux1
 collectors, whose voltage is Zo times Main's current once the Aux pairs saturate at the top of the sweep. Five
 attempts at it are recorded, and the combiner alone cannot bring it under 1.6 V. At the four 85 C corners with
 typical and slow devices, OP1dB and PAE at back-off are met: 10.95 dBm and 12.5% at tt with both rails nominal,
 9.13 dBm and 10.3% with both rails low, 9.87 dBm and 9.3% with slow devices and low rails, and 11.60 dBm and 11.2%
-with slow devices and high rails (`make hot` on commit 4fca183 with its 12 ns back-off step, `doc/hot_corners.md`;
+with slow devices and high rails (`make hot` on commit 4fca183 with its 12 ns back-off step, `doc/hot_corners.md`,
+not repeated on this circuit, whose threshold at those corners is within 1.4 mV of that one by hand operating
+points, `doc/blocks.md`;
 the sweep steps there settle as they do at the locked corners, `doc/corners.md`). The wake-up row of the
 specification runs with the carrier at -10 dBm, and the own row at each corner's back-off input from its tran
 sweep (-6.91, -4.88 and -9.56 dBm at tt, slow_cold and fast_hot) and 1 dB above it, the worse of the two.
 
 The turn-on tracks Main's own 1 dB point at the three corners, and the Aux phase and ratio are met at tt. The Aux
-turn-on steps still ring (settling 0.41 to 0.74 dB), Main expands by 1.2 dB before it compresses, the Aux bases
+turn-on steps still ring (settling 0.42 to 0.75 dB), Main expands by 1.2 dB before it compresses, the Aux bases
 follow a 200 MHz envelope about 1 ns late, the collector pairs carry about 100 mV of common-mode swing (mostly
 4 f0), and the Aux taps rest about 40 mV above their replica nodes. At slow_cold the operating points of the tran,
 envelope and sp benches come from ngspice's transient fallback. Each open row is on the pending list with its
 cause and best figure, and `doc/failures.md` records the attempts.
 
 The back-off step runs 6 ns, because it starts from no drive and holds the whole Aux turn-on from rest. Its last
-two windows differ by 0.027 dB at tt and 0.000 dB at fast_hot, but still by 0.092 dB at slow_cold, so PAE at
+two windows differ by 0.031 dB at tt and 0.002 dB at fast_hot, but still by 0.100 dB at slow_cold, so PAE at
 back-off at slow_cold comes from a step that has not fully settled (read from the tran run folders of the same
-run; the settle row carries it). Under mismatch PAE at back-off spreads from 12.6 to 17.5% over the 8 samples.
+run; the settle row carries it). Under mismatch PAE at back-off spreads from 6.3 to 16.4% over the 8 samples.
+In samples 4 and 6 the Aux come in 4 and 2 dB of input later than at the nominal tt, after Main has compressed
+on its own, so OP1dB falls to 7.1 and 6.2 dBm and PAE at back-off to 7.7 and 6.3%. With the circuit before this
+one the same eight seeds gave 12.6 to 17.5%: the bias generator's new devices shift the random draws of the
+adaptive bias, which is instantiated after it, so its devices got other mismatch values (see the pending list).
 
 ## Set-up and use
 

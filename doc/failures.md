@@ -642,6 +642,17 @@ Fifth cut (threshold over temperature and process), from the hot corners of `ben
   the beta followers at 168 uA each on 125 kohm. The wakeup bench now runs the corner's own back-off input from
   the tran sweep (`benches/backoff_inputs.spice`) and 1 dB above it, and `make test` fails when that table is
   more than 0.3 dB away from the sweeps of the sign-off run.
+- **Still open: PAE at back-off under 8% in two of the eight mismatch samples** (7.67 and 6.25% in samples 4 and
+  6 at tt, clean-clone CI run of 462ca5c, after the wake-up repair; the sign-off run of 4fca183 gave 12.6 to
+  17.5% with the same seeds). In both samples the Aux come in 4 and 2 dB of input later than at the nominal tt,
+  after Main has compressed alone, so OP1dB falls to 7.1 and 6.2 dBm (`python -m harka.sweep --table` on their
+  run folders). Hand runs of the sample 4 and 6 decks of 4fca183, with the repair's eleven new bias generator
+  devices added to it unconnected (same models and sizes, every terminal on gnd), gave 7.79 and 6.33%: the new
+  devices shift the random draws of the adaptive bias, which is instantiated after the bias generator, and the
+  failing samples come from the adaptive bias's own mismatch, not from the repair. Its turn-on sits about 2 dB of
+  input below Main's saturation, where the sensed swing grows slowly, so a few percent of detector offset moves
+  the turn-on by several dB. Not attempted yet: the detector devices are kept small so that their gates stay under
+  a tenth of the sense divider's shunt (design review P5).
 
 ## Planted faults
 
@@ -654,3 +665,7 @@ Fifth cut (threshold over temperature and process), from the hot corners of `ben
   with the mirror gates at VDD, and raises EN with a 0.1 ns edge afterwards. The kick left unconnected
   (`kick_disconnected`) is now caught: a hand run of the startup bench at tt read 8.5e-5 uA with it, against
   20.9 uA without.
+- **kick_disconnected stopped applying after the bias generator grew.** Its second hunk added the kick drain's
+  own label after three label lines that had to be the last of the schematic, and the driver base boost was
+  drawn after them (clean-clone CI run of 462ca5c: patch exited with 1). Fix: one hunk that puts the label in
+  place of the wire it removes; the patched netlist has the kick drain on `kick_drain`, as before.
