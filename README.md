@@ -47,11 +47,10 @@ temperature and with a low npn13G2 beta, because Main compresses at a smaller sw
 
 ## Results
 
-Every figure below comes from `signoff run signoff/harka.toml` in the clean-clone `.ci/run` of commit 462ca5c,
-read from its run folders. That run ended SIGNOFF FAIL: the planted fault kick_disconnected no longer applied to
-the edited bias generator schematic (its patch is redone since), and the PAE at back-off of two of the eight
-mismatch samples is under 8%, which the pending list now carries; every other failing row was on the
-pending list. Its spec check took 1594 s of wall time. Figures in parentheses belong to rows judged at tt only. The drawn cores of path_1x
+Every figure below comes from `signoff run signoff/harka.toml` in the clean-clone `.ci/run` of commit 286ce96,
+read from its run folders. That run ended SIGNOFF OPEN, with every failing row on the pending list, both planted
+faults caught and the back-off check passed; the clean-clone run of 462ca5c, the same circuit and benches, gave
+the same figures. Its spec check took 1612 s of wall time. Figures in parentheses belong to rows judged at tt only. The drawn cores of path_1x
 and path_2x are simulated as extracted (capacitance only, from `make layout`, with their floating conductors
 eliminated by `layout/reduce.py`), the other leaf cells from their schematics, and the passives of `spice/` as
 written. The sign-off table labels its rows "on the schematic", but the `cells.spice` of every amplifier run holds
@@ -65,18 +64,18 @@ slow devices in `doc/hot_corners.md` (`make hot`, on commit 4fca183). The sweeps
 +6 dBm in 2 dB steps, are in `doc/corner_sweeps.md` (`make corners`, run at commit 3edf3e4, before the threshold
 correction, and not repeated after it).
 
-That `.ci/run` took 1642 s of wall time and 197.7 CPU-minutes. The reference run, the tran bench at tt timed
-alone on the idle machine, took 658 s on the circuit before this one, so CI took 2.5 reference runs of wall time
-and 18.0 of CPU time, against 3 and 15: the CPU budget is exceeded and not yet mended. The eleven tran runs take
-about 6300 s of it, the three wakeup runs about 3100 s (three transients each, 85 ns in all), turn_on and
-envelope about 1700 s.
+That `.ci/run` took 1653 s of wall time and 201.1 CPU-minutes (1642 s and 197.7 for 462ca5c). The reference
+run, the tran bench at tt timed alone on the idle machine, took 556 s on this circuit (`signoff sim` into
+`build/ref19`), so CI took 2.97 reference runs of wall time and 21.7 of CPU time, against 3 and 15: the CPU budget
+is exceeded and not yet mended (the pending list carries it). The eleven tran runs take about 6400 s of it, the
+three wakeup runs about 3000 s (three transients each, 85 ns in all), turn_on and envelope about 1700 s.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
 | S21, least over 26 to 30 GHz | at least 6 dB | 11.0 | 7.6 | 12.3 | met |
 | OP1dB at 28 GHz | at least 7 dBm | 12.3 | 11.4 | 11.7 | met |
 | PAE 6 dB below OP1dB | at least 8% | 15.1 | 13.0 | 14.3 | met |
-| PAE 6 dB below OP1dB, 8 mismatch samples at tt | at least 8% | 6.3 to 16.4 | | | missed in 2 samples |
+| PAE 6 dB below OP1dB, 8 mismatch samples at tt | at least 8% | 6.3 to 16.4 | | | open, 2 samples under 8% |
 | Main load, change of the real part up to OP1dB | at most 20% | 1.7 | | | met |
 | Wake-up from EN, carrier at -10 dBm | at most 20 ns | 9.2 | 12.8 | 7.1 | met |
 | Shutdown current | at most 5 uA | | | 1.00 | met |
@@ -122,7 +121,8 @@ not repeated on this circuit, whose threshold at those corners is within 1.4 mV 
 points, `doc/blocks.md`;
 the sweep steps there settle as they do at the locked corners, `doc/corners.md`). The wake-up row of the
 specification runs with the carrier at -10 dBm, and the own row at each corner's back-off input from its tran
-sweep (-6.91, -4.88 and -9.56 dBm at tt, slow_cold and fast_hot) and 1 dB above it, the worse of the two.
+sweep (-6.91, -4.88 and -9.56 dBm at tt, slow_cold and fast_hot) and 1 dB above it, the worse of the two: 9.4
+and 11.9 ns at tt, 13.2 and 13.7 ns at slow_cold, 7.1 and 7.2 ns at fast_hot.
 
 The turn-on tracks Main's own 1 dB point at the three corners, and the Aux phase and ratio are met at tt. The Aux
 turn-on steps still ring (settling 0.42 to 0.75 dB), Main expands by 1.2 dB before it compresses, the Aux bases

@@ -38,7 +38,7 @@ They agree within 0.001 dB and 0.005 points, so 2 ps stays.
 
 Each drive step of the tran bench lasts 3 ns, after 2 ns with no drive, and its figures come from its last 1 ns;
 settle_db compares that window with the one before it. The clean-clone CI run with 3.5 ns steps took 196
-CPU-minutes, over the 180 that CI may take, so the steps were cut to 3 ns, the wake-up runs to 25 ns and the
+CPU-minutes, over the 180 that CI may take, so the steps were cut to 3 ns, the wake-up run at -10 dBm to 25 ns and the
 turn_on steps to 2.5 ns. In the tt sweep of `make corners` (3.5 ns steps) every step settled to 0.03 dB or better
 except the Aux turn-on step (1.19 dB) and the one after it (0.20 dB), which no step length that CI can afford would
 settle (see the pending list). Sign-off runs with 4 ns and 3.5 ns steps missed the same rows, apart from the wake-up rows, whose runs were 24 ns
