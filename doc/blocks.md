@@ -29,13 +29,15 @@ Cw1 to Cw8 are wire-capacitance estimates. They stay in the schematic until the 
 ### Driver base boost
 
 Each driver's base node charges its 0.56 pF input coupling capacitor (two of them in Aux2) up to a VBE. From the
-driver bias current alone that took about 20 ns for Aux1 at slow_cold. For the first few ns after EN rises, Mbm,
+driver bias current alone that took about 20 ns for Aux1 at slow_cold (hand run of the wakeup deck at -4 dBm on the
+circuit before the boost, doc/failures.md). For the first few ns after EN rises, Mbm,
 Mb1 and Mb2 (1.5, 1.5 and 3 um PMOS) pull ib_md, ib_a1d and ib_a2d up from VDD, and each driver's replica diode
 clamps its node a little above its operating point. Their gate bg is a NAND of EN and edb, the inverse of EN
 delayed by Rbd (95 kohm) and Cbd (5 by 5 um), so it is low from EN rising until the delayed EN crosses the inverter
-threshold, about 4.6 ns at slow_cold, and high while EN is low.
+threshold, about 4.6 ns at slow_cold (hand run of the bias_block deck with bg saved), and high while EN is low.
 
-The figures below come from `signoff sim signoff/harka.toml bias_block --corner C` on the schematic netlist, at tt,
+The figures below come from `signoff sim signoff/harka.toml bias_block --corner C` on the schematic netlist (the same
+figures as the bias_block runs of the clean-clone CI of 286ce96), at tt,
 slow_cold and fast_hot. That bench loads ib_md, ib_mo, ib_a1d and ib_a2d each with a diode-connected npn13G2 and a
 100 kohm pull-down, and ib_ref with 40 kohm of rppd. Every current had settled by 40 ns after the EN edge, and the
 figures are averages from 80 to 100 ns.
