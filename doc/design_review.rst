@@ -278,3 +278,22 @@ Wake-up at the back-off input
      - At slow_cold the wake-up took 26 ns with the carrier 1 dB above the back-off input.
      - Driver base boost; faster VBE/R loop and beta reference.
      - Own row ``wake_backoff``: each corner's back-off input and 1 dB above.
+
+PAE at back-off under mismatch
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 25 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - M1
+     - high
+     - Two of eight mismatch samples gave 7.7 and 6.3%: detector offset and lone-unit beta followers moved the Aux
+       threshold about 7% (sigma).
+     - Detector six and sixteen times larger; four-unit beta followers.
+     - ``pae_backoff_mismatch`` row.

@@ -14,15 +14,15 @@ C {opin.sym} -1000 -60 0 0 {name=p7 lab=rep_a2}
 C {iopin.sym} -1000 -20 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -1000 20 0 0 {name=p9 lab=gnd}
 T {SENSE AND DETECTOR} -140 -260 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=Csp model=cap_cmim w=3.85e-6 l=3.85e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=Cspa model=cap_cmim w=4.45e-6 l=4.45e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=sense_p}
-C {sg13g2_pr/cap_cmim.sym} 0 120 0 0 {name=Chp model=cap_cmim w=2.89e-6 l=2.89e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 120 0 0 {name=Chpa model=cap_cmim w=3.3e-6 l=3.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 150 0 0 {name=l2 lab=gnd}
-C {sg13g2_pr/rppd.sym} -120 120 0 0 {name=Rbp w=0.5e-6 l=19e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -120 120 0 0 {name=Rbp w=0.5e-6 l=8e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -120 150 0 0 {name=l3 lab=vb}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 60 0 0 {name=Mdp l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 60 0 0 {name=Mdp l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.15p ad=0.15p ps=1.6u pd=1.6u}
+as=0.9p ad=0.9p ps=6.6u pd=6.6u}
 C {lab_pin.sym} 180 90 0 0 {name=l4 lab=gnd}
 N 0 30 0 90 {}
 N -120 90 0 90 {}
@@ -30,15 +30,15 @@ N 0 60 140 60 {}
 N 180 60 180 30 {}
 N 180 30 260 30 {}
 C {lab_pin.sym} 0 90 0 0 {name=l5 lab=dp}
-C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=Csn model=cap_cmim w=3.85e-6 l=3.85e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=Csna model=cap_cmim w=4.45e-6 l=4.45e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 370 0 0 {name=l6 lab=sense_n}
-C {sg13g2_pr/cap_cmim.sym} 0 520 0 0 {name=Chn model=cap_cmim w=2.89e-6 l=2.89e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 520 0 0 {name=Chna model=cap_cmim w=3.3e-6 l=3.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 550 0 0 {name=l7 lab=gnd}
-C {sg13g2_pr/rppd.sym} -120 520 0 0 {name=Rbn w=0.5e-6 l=19e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -120 520 0 0 {name=Rbn w=0.5e-6 l=8e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -120 550 0 0 {name=l8 lab=vb}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 460 0 0 {name=Mdn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 460 0 0 {name=Mdn l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.15p ad=0.15p ps=1.6u pd=1.6u}
+as=0.9p ad=0.9p ps=6.6u pd=6.6u}
 C {lab_pin.sym} 180 490 0 0 {name=l9 lab=gnd}
 N 0 430 0 490 {}
 N -120 490 0 490 {}
@@ -46,30 +46,43 @@ N 0 460 140 460 {}
 N 180 460 180 430 {}
 N 180 430 260 430 {}
 C {lab_pin.sym} 0 490 0 0 {name=l10 lab=dn}
-T {23 fF over 13 fF: the divider passes 0.62 of the collector swing and loads it with 9 fF} -100 -100 0 0 0.2 0.2 {}
-T {10k, bias from the threshold divider} -280 200 0 0 0.2 0.2 {}
-T {0.8 fF of gate, under a tenth of Ch; bulk on its source} 200 110 0 0 0.2 0.2 {}
+T {62 fF over 34 fF: the divider passes 0.62 of the collector swing and loads it with 23 fF} -100 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -260 0 0 0 {name=Cspb model=cap_cmim w=4.45e-6 l=4.45e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -260 -30 0 0 {name=l322 lab=sense_p}
+C {lab_pin.sym} -260 30 0 0 {name=l323 lab=dp}
+C {sg13g2_pr/cap_cmim.sym} -360 0 0 0 {name=Chpb model=cap_cmim w=3.3e-6 l=3.3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -360 -30 0 0 {name=l324 lab=dp}
+C {lab_pin.sym} -360 30 0 0 {name=l325 lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} -260 400 0 0 {name=Csnb model=cap_cmim w=4.45e-6 l=4.45e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -260 370 0 0 {name=l326 lab=sense_n}
+C {lab_pin.sym} -260 430 0 0 {name=l327 lab=dn}
+C {sg13g2_pr/cap_cmim.sym} -360 400 0 0 {name=Chnb model=cap_cmim w=3.3e-6 l=3.3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -360 370 0 0 {name=l328 lab=dn}
+C {lab_pin.sym} -360 430 0 0 {name=l329 lab=gnd}
+T {each arm is two separate unit capacitors, which halves the mismatch of the ratio} -400 -140 0 0 0.2 0.2 {}
+T {4.2k, bias from the threshold divider, 0.4 ns with the divider} -280 200 0 0 0.2 0.2 {}
+T {3 by 0.13 um: 3.5 mV of offset (sigma) at 3.9 fF of gate, about a ninth of Ch; bulk on its source} 200 110 0 0 0.2 0.2 {}
 N 260 30 260 430 {}
 C {lab_pin.sym} 260 430 0 0 {name=l11 lab=e}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 200 0 0 {name=Pt1 l=0.5u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 200 0 0 {name=Pt1 l=0.5u w=9.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.48p ad=0.48p ps=3.8u pd=3.8u}
+as=2.88p ad=2.88p ps=19.8u pd=19.8u}
 C {lab_pin.sym} 420 170 0 0 {name=l12 lab=vdd}
 C {lab_pin.sym} 380 200 0 1 {name=l13 lab=pt}
 C {lab_pin.sym} 420 200 0 0 {name=l14 lab=vdd}
-T {8 uA: e recovers 0.1 V in 0.15 ns; more would blunt the detector} 440 230 0 0 0.2 0.2 {}
+T {48 uA: e, with the gain-stage gate on it, recovers 0.1 V in about 0.15 ns} 440 230 0 0 0.2 0.2 {}
 N 260 230 420 230 {}
 T {REPLICA} -140 760 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 900 0 0 {name=Mrp l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 900 0 0 {name=Mrp l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.15p ad=0.15p ps=1.6u pd=1.6u}
+as=0.9p ad=0.9p ps=6.6u pd=6.6u}
 C {lab_pin.sym} 180 930 0 0 {name=l15 lab=gnd}
 C {lab_pin.sym} 140 900 0 1 {name=l16 lab=vbr}
 N 180 900 180 870 {}
 N 180 870 260 870 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 1100 0 0 {name=Mrn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 1100 0 0 {name=Mrn l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.15p ad=0.15p ps=1.6u pd=1.6u}
+as=0.9p ad=0.9p ps=6.6u pd=6.6u}
 C {lab_pin.sym} 180 1130 0 0 {name=l17 lab=gnd}
 C {lab_pin.sym} 140 1100 0 1 {name=l18 lab=vbr}
 N 180 1100 180 1070 {}
@@ -77,26 +90,26 @@ N 180 1070 260 1070 {}
 T {copies of the detector devices, gates on vbr} 200 1150 0 0 0.2 0.2 {}
 N 260 870 260 1070 {}
 C {lab_pin.sym} 260 1070 0 0 {name=l19 lab=er}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1000 0 0 {name=Pt2 l=0.5u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1000 0 0 {name=Pt2 l=0.5u w=9.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.48p ad=0.48p ps=3.8u pd=3.8u}
+as=2.88p ad=2.88p ps=19.8u pd=19.8u}
 C {lab_pin.sym} 420 970 0 0 {name=l20 lab=vdd}
 C {lab_pin.sym} 380 1000 0 1 {name=l21 lab=pt}
 C {lab_pin.sym} 420 1000 0 0 {name=l22 lab=vdd}
 T {matches Pt1} 440 1030 0 0 0.2 0.2 {}
 N 260 1030 420 1030 {}
 T {GAIN STAGE} 560 -260 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 100 0 0 {name=G1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 100 0 0 {name=G1 l=0.35u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.9p ad=0.9p ps=6.6u pd=6.6u}
+as=4.8p ad=4.8p ps=32.6u pd=32.6u}
 C {lab_pin.sym} 640 130 0 0 {name=l23 lab=g1s}
 C {lab_pin.sym} 640 100 0 0 {name=l24 lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 940 0 0 {name=G2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 940 0 0 {name=G2 l=0.35u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.9p ad=0.9p ps=6.6u pd=6.6u}
+as=4.8p ad=4.8p ps=32.6u pd=32.6u}
 C {lab_pin.sym} 640 970 0 0 {name=l25 lab=g2s}
 C {lab_pin.sym} 640 940 0 0 {name=l26 lab=gnd}
-T {40 uA a side} 660 970 0 0 0.2 0.2 {}
+T {16 by 0.35 um: 1.6 mV of offset (sigma); 40 uA a side} 660 970 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 640 -100 0 0 {name=Rl1 w=0.5e-6 l=14.25e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 640 -130 0 0 {name=l27 lab=vdd}
 C {sg13g2_pr/rppd.sym} 640 760 0 0 {name=Rl2 w=0.5e-6 l=14.25e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
@@ -108,10 +121,13 @@ C {lab_pin.sym} 640 -70 0 0 {name=l29 lab=x1}
 C {lab_pin.sym} 640 790 0 0 {name=l30 lab=x2}
 N 260 100 600 100 {}
 N 260 940 600 940 {}
-C {sg13g2_pr/rppd.sym} 760 560 0 0 {name=Rs w=1e-6 l=1.9e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 760 560 0 0 {name=Rs1 w=1e-6 l=0.95e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 760 530 0 0 {name=l31 lab=g1s}
-C {lab_pin.sym} 760 590 0 0 {name=l32 lab=g2s}
-T {0.5k: keeps the pair linear over the ramp} 780 590 0 0 0.2 0.2 {}
+C {lab_pin.sym} 760 590 0 0 {name=l32 lab=gt}
+C {sg13g2_pr/rppd.sym} 760 700 0 0 {name=Rs2 w=1e-6 l=0.95e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 760 670 0 0 {name=l330 lab=gt}
+C {lab_pin.sym} 760 730 0 0 {name=l331 lab=g2s}
+T {0.5k in two halves around the common tail gt, so the two tail sinks need not match} 780 590 0 0 0.2 0.2 {}
 T {STEERING} 860 -260 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 40 0 0 {name=Na l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -166,11 +182,11 @@ N 1720 0 1720 -70 {}
 C {lab_pin.sym} 1520 0 0 0 {name=l47 lab=rep_a2}
 C {lab_pin.sym} 1680 -200 0 0 {name=l48 lab=rg}
 T {THRESHOLD} -640 -260 0 0 0.4 0.4 {}
-C {sg13g2_pr/rppd.sym} -500 0 0 0 {name=R1 w=0.5e-6 l=25.4e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -500 0 0 0 {name=R1 w=1e-6 l=50.8e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -500 -30 0 0 {name=l49 lab=vcc}
-C {sg13g2_pr/rppd.sym} -500 120 0 0 {name=R3 w=0.5e-6 l=90.2e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -500 120 0 0 {name=R3 w=1e-6 l=180.4e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 T {vb: 0.78 vcc, less 10 kohm times the correction} -480 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -500 240 0 0 {name=R2 w=0.5e-6 l=62.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -500 240 0 0 {name=R2 w=1e-6 l=128e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} -520 360 0 0 {name=Sv l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.2p ad=1.2p ps=8.6u pd=8.6u}
@@ -184,7 +200,7 @@ N -500 270 -500 300 {}
 N -500 300 -500 330 {}
 C {lab_pin.sym} -500 90 0 0 {name=l53 lab=vb}
 C {lab_pin.sym} -500 210 0 0 {name=l54 lab=vbr}
-T {25 uA from vcc in two dividers, vbr at 0.43 vcc} -700 420 0 0 0.2 0.2 {}
+T {25 uA from vcc in two dividers, vbr at 0.44 vcc} -700 420 0 0 0.2 0.2 {}
 T {BIAS} -640 1340 0 0 0.4 0.4 {}
 T {every sink opens with en low through the switch above it} -640 1300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -500 1500 0 0 {name=M0 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
@@ -195,13 +211,13 @@ C {lab_pin.sym} -480 1530 0 0 {name=l56 lab=gnd}
 C {lab_pin.sym} -520 1500 0 1 {name=l57 lab=ib_ref}
 C {lab_pin.sym} -480 1500 0 0 {name=l58 lab=gnd}
 T {10 uA reference diode} -460 1530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -250 1500 0 0 {name=Mp l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} -250 1500 0 0 {name=Mp l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.3p ad=0.3p ps=2.6u pd=2.6u}
+as=0.6p ad=0.6p ps=4.6u pd=4.6u}
 C {lab_pin.sym} -230 1530 0 0 {name=l59 lab=gnd}
 C {lab_pin.sym} -270 1500 0 1 {name=l60 lab=ib_ref}
 C {lab_pin.sym} -230 1500 0 0 {name=l61 lab=gnd}
-T {10 uA to the pmos bias} -210 1530 0 0 0.2 0.2 {}
+T {20 uA to the pmos bias} -210 1530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -250 1380 0 0 {name=Sp l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.3p ad=0.3p ps=2.6u pd=2.6u}
@@ -219,7 +235,7 @@ T {40 uA} 40 1530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1380 0 0 {name=Sg1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.6p ad=0.6p ps=4.6u pd=4.6u}
-C {lab_pin.sym} 20 1350 0 0 {name=l68 lab=g1s}
+C {lab_pin.sym} 20 1350 0 0 {name=l68 lab=gt}
 C {lab_pin.sym} -20 1380 0 1 {name=l69 lab=en}
 C {lab_pin.sym} 20 1380 0 0 {name=l70 lab=gnd}
 N 20 1410 20 1470 {}
@@ -233,7 +249,7 @@ T {40 uA} 290 1530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 250 1380 0 0 {name=Sg2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.6p ad=0.6p ps=4.6u pd=4.6u}
-C {lab_pin.sym} 270 1350 0 0 {name=l74 lab=g2s}
+C {lab_pin.sym} 270 1350 0 0 {name=l74 lab=gt}
 C {lab_pin.sym} 230 1380 0 1 {name=l75 lab=en}
 C {lab_pin.sym} 270 1380 0 0 {name=l76 lab=gnd}
 N 270 1410 270 1470 {}
@@ -265,9 +281,9 @@ C {lab_pin.sym} 770 1350 0 0 {name=l86 lab=rg}
 C {lab_pin.sym} 730 1380 0 1 {name=l87 lab=en}
 C {lab_pin.sym} 770 1380 0 0 {name=l88 lab=gnd}
 N 770 1410 770 1470 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1500 0 0 {name=Ptd l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1500 0 0 {name=Ptd l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.6p ad=0.6p ps=4.6u pd=4.6u}
+as=1.2p ad=1.2p ps=8.6u pd=8.6u}
 C {lab_pin.sym} 1020 1470 0 0 {name=l89 lab=vdd}
 C {lab_pin.sym} 1020 1530 0 0 {name=l90 lab=pt}
 C {lab_pin.sym} 980 1500 0 1 {name=l91 lab=pt}
@@ -416,7 +432,7 @@ T {vb is a pin: the generator sinks ib_beta from it, 10 kohm, which lowers the t
 C {iopin.sym} 3200 0 0 0 {name=p10 lab=vb}
 C {lab_pin.sym} -500 170 0 0 {name=l320 lab=vsw}
 C {lab_pin.sym} -500 300 0 1 {name=l321 lab=vsw}
-C {sg13g2_pr/rppd.sym} -700 240 0 0 {name=R4 w=0.5e-6 l=83.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -700 240 0 0 {name=R4 w=1e-6 l=167e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 N -700 210 -700 190 {}
 C {lab_pin.sym} -700 190 0 0 {name=l300 lab=vcc}
 N -700 270 -700 290 {}

@@ -423,7 +423,38 @@ C {lab_pin.sym} 4560 110 3 0 {name=l55 lab=gnd}
 C {lab_pin.sym} 4720 50 1 0 {name=l56 lab=ib_mo}
 T {BETA REFERENCE} 6060 -720 0 0 0.4 0.4 {}
 T {PTAT, 21 uA} 6150 -485 0 0 0.2 0.2 {}
-T {two followers at the same current:} 6260 -300 0 0 0.2 0.2 {}
+T {two followers at the same current, four units each:} 6260 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 6260 -620 0 0 {name=Qba2 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 6280 -650 0 0 {name=l640 lab=vdd}
+C {lab_pin.sym} 6240 -620 0 0 {name=l641 lab=nab}
+C {lab_pin.sym} 6280 -590 0 0 {name=l642 lab=nea}
+C {lab_pin.sym} 6280 -620 0 1 {name=l643 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 6380 -620 0 0 {name=Qba3 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 6400 -650 0 0 {name=l644 lab=vdd}
+C {lab_pin.sym} 6360 -620 0 0 {name=l645 lab=nab}
+C {lab_pin.sym} 6400 -590 0 0 {name=l646 lab=nea}
+C {lab_pin.sym} 6400 -620 0 1 {name=l647 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 6500 -620 0 0 {name=Qba4 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 6520 -650 0 0 {name=l648 lab=vdd}
+C {lab_pin.sym} 6480 -620 0 0 {name=l649 lab=nab}
+C {lab_pin.sym} 6520 -590 0 0 {name=l650 lab=nea}
+C {lab_pin.sym} 6520 -620 0 1 {name=l651 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 6700 -620 0 0 {name=Qbc2 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 6720 -650 0 0 {name=l652 lab=vdd}
+C {lab_pin.sym} 6680 -620 0 0 {name=l653 lab=nbb}
+C {lab_pin.sym} 6720 -590 0 0 {name=l654 lab=nec}
+C {lab_pin.sym} 6720 -620 0 1 {name=l655 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 6820 -620 0 0 {name=Qbc3 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 6840 -650 0 0 {name=l656 lab=vdd}
+C {lab_pin.sym} 6800 -620 0 0 {name=l657 lab=nbb}
+C {lab_pin.sym} 6840 -590 0 0 {name=l658 lab=nec}
+C {lab_pin.sym} 6840 -620 0 1 {name=l659 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 6940 -620 0 0 {name=Qbc4 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 6960 -650 0 0 {name=l660 lab=vdd}
+C {lab_pin.sym} 6920 -620 0 0 {name=l661 lab=nbb}
+C {lab_pin.sym} 6960 -590 0 0 {name=l662 lab=nec}
+C {lab_pin.sym} 6960 -620 0 1 {name=l663 lab=gnd}
+T {each follower is four separate units (Qba to Qba4, Qbc to Qbc4): a lone unit gave 20% of ib_beta in mismatch (sigma), four give 9%} 6060 -690 0 0 0.2 0.2 {}
 T {nea - nec = Ib x 125 kohm, Ib = PTAT / beta; a longer rppd settles slower (its own capacitance)} 6260 -280 0 0 0.2 0.2 {}
 T {168 uA each, 1:8 from Mbd} 6260 165 0 0 0.2 0.2 {}
 T {25 uA tail, PTAT, six units on the PTAT gate; no degeneration} 6930 -485 0 0 0.2 0.2 {}

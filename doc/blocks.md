@@ -36,8 +36,8 @@ clamps its node a little above its operating point. Their gate bg is a NAND of E
 delayed by Rbd (95 kohm) and Cbd (5 by 5 um), so it is low from EN rising until the delayed EN crosses the inverter
 threshold, about 4.6 ns at slow_cold (hand run of the bias_block deck with bg saved), and high while EN is low.
 
-The figures below come from `signoff sim signoff/harka.toml bias_block --corner C` on the schematic netlist (the same
-figures as the bias_block runs of the clean-clone CI of 286ce96), at tt,
+The figures below come from `signoff sim signoff/harka.toml bias_block --corner C` on the schematic netlist with the
+four-unit beta followers, at tt,
 slow_cold and fast_hot. That bench loads ib_md, ib_mo, ib_a1d and ib_a2d each with a diode-connected npn13G2 and a
 100 kohm pull-down, and ib_ref with 40 kohm of rppd. Every current had settled by 40 ns after the EN edge, and the
 figures are averages from 80 to 100 ns.
@@ -51,7 +51,7 @@ figures are averages from 80 to 100 ns.
 | ib_a1d | 39.1 uA | 33.1 uA | 45.9 uA |
 | ib_a2d | 78.1 uA | 66.2 uA | 91.7 uA |
 | ib_ref voltage into 40 kohm | 400 mV | 380 mV | 420 mV |
-| VDD current, outputs excluded | 497 uA | 383 uA | 642 uA |
+| VDD current, outputs excluded | 501 uA | 386 uA | 645 uA |
 
 ### Beta reference
 
@@ -60,8 +60,11 @@ process. Main's own compression comes earlier at 85 C and with slow npn13G2 devi
 earlier with it, while the collector swing that the detector senses at Main's 1 dB point scales with VCC alone
 only at the corners where Main compresses on its swing.
 
-Two npn13G2 followers, Qba and Qbc, run from VDD at the same PTAT current (168 uA each, Msa and Msc, two units each,
-from the PTAT mirror through Mbd). Qbc takes its base current through Rbb (125 kohm) and Qba through Rba (2 kohm),
+Two npn13G2 followers, Qba and Qbc, each of four separate units (Qba to Qba4, Qbc to Qbc4), run from VDD at the
+same PTAT current (168 uA each, Msa and Msc, two units each, from the PTAT mirror through Mbd). The kit draws the
+mismatch of an npn13G2 once a device whatever its size, and a lone unit a side gave `ib_beta` a spread of 20%
+(sigma, 16 mismatch samples of the bias_block bench at tt), which moved the Aux threshold as much as the detector's
+own offset; four units a side give 9%. Qbc takes its base current through Rbb (125 kohm) and Qba through Rba (2 kohm),
 so their emitters differ by about Rbb times the base current, which is the PTAT current over beta. Rbb is an rppd,
 and its own capacitance sets how fast Qbc's base settles after EN, so the follower current is chosen high enough
 to keep Rbb short. A PMOS pair (16 by 0.5 um,
@@ -74,14 +77,15 @@ into the first iteration of the operating-point search. Sbe opens both followers
 
 The figures below come from `signoff sim signoff/harka.toml bias_block --corner C` on the schematic netlist, which
 loads `ib_beta` with a stand-in of the adaptive bias's `vb` (10 kohm from 0.79 VCC), and from operating points of
-tran decks of the whole amplifier on the extracted cores (threshold vb - vbr, no drive) with the bias_gen and
-adaptive_bias netlists of this circuit put in, run by hand (at slow_cold from ngspice's transient fallback).
+the tran decks of the whole amplifier on the extracted cores (threshold vb - vbr, no drive), run by hand on the
+run folders of `signoff sim ... tran` at the locked corners and of `make hot` at the 85 C ones (with gmin at
+3e-10 S there, as `make hot` runs them, `benches/hot.toml`).
 
 | Figure | tt | slow_cold | fast_hot | 85 C, tt | 85 C, tt, rails low | 85 C, slow, rails low | 85 C, slow, rails high |
 |---|---|---|---|---|---|---|---|
-| ib_beta from the stand-in | 5.94 uA | 5.06 uA | 6.31 uA | | | | |
-| Threshold vb - vbr | 237 mV | 227 mV | 252 mV | 209 mV | 201 mV | 154 mV | 165 mV |
-| Threshold over VCC | 0.278 | 0.281 | 0.283 | 0.246 | 0.248 | 0.190 | 0.185 |
+| ib_beta from the stand-in | 5.94 uA | 5.15 uA | 6.14 uA | | | | |
+| Threshold vb - vbr | 232 mV | 222 mV | 249 mV | 205 mV | 196 mV | 148 mV | 160 mV |
+| Threshold over VCC | 0.273 | 0.274 | 0.280 | 0.241 | 0.242 | 0.182 | 0.180 |
 
 ### Enable and start-up
 
@@ -117,7 +121,7 @@ Currents are at tt, with slow_cold and fast_hot in parentheses.
 | ib_a1d | output | 39.1 uA (33.1, 45.9) to the Aux1 driver |
 | ib_a2d | output | 78.1 uA (66.2, 91.7) to the Aux2 driver |
 | ib_beta | output | 5.94 uA (5.06, 6.31) sunk from the adaptive bias's `vb` |
-| vdd | supply | 1.2 V (1.14 to 1.26 V), 497 uA of its own at tt; the beta reference is designed for 382 uA of it (21 uA into Mbd, 168 uA in each follower, 25 uA of tail) |
+| vdd | supply | 1.2 V (1.14 to 1.26 V), 501 uA of its own at tt; the beta reference is designed for 382 uA of it (21 uA into Mbd, 168 uA in each follower, 25 uA of tail) |
 | gnd | ground | |
 
 ## Path cores and stages
@@ -170,20 +174,42 @@ was later taken out for the wake-up at slow_cold.
 
 ## Adaptive bias
 
-The adaptive bias senses both Main collectors through a divider of two cap_cmim (23 fF over 13 fF a side, 9 fF of
-load on each collector). Two PMOS followers with their bulk on their source pick up the troughs of both sides, and a
-matched replica pair sits on `vbr`. The sense followers take their bias from `vb` through 10 kohm. Two rppd
-dividers on VCC set the two nodes, `vbr` at 0.43 VCC and `vb` at 0.78 VCC, less 10 kohm times the correction
+The adaptive bias senses both Main collectors through a divider of cap_cmim (62 fF over 34 fF a side, each arm two
+separate unit capacitors, about 23 fF of load on each collector, which the combiner absorbs through `csense` in
+`spice/harka.spice`). Two PMOS followers (3 by 0.13 um) with their bulk on their source pick up the troughs of both
+sides, and a matched replica pair sits on `vbr`. The sense followers take their bias from `vb` through 4.2 kohm. Two
+rppd dividers on VCC set the two nodes, `vbr` at 0.44 VCC and `vb` at 0.78 VCC, less 10 kohm times the correction
 current `ib_beta` that the bias generator sinks from `vb`, which is a pin of the block for it. The threshold
-vb - vbr therefore follows the rail and falls where Main compresses early, from 0.28 VCC at the locked corners to
-0.19 VCC with slow devices at 85 C (table under Beta reference). A degenerated NMOS gain stage (40 uA a side into 7.5 kohm) amplifies the
-difference, and a 120 uA tail is steered into a PMOS ramp diode that always carries a 10 uA floor. Separate unit
-PMOS outputs feed `rep_a1` (one unit) and `rep_a2` (two units), so Aux2 gets exactly twice Aux1's current, with
-full scale about 95 uA into `rep_a1`. Sinks take the floor back out of each output, and each output unit returns
-through 10 kohm to a rest node at the VBE of 30 replica units, so below the threshold the Aux replicas sit about
-0.15 V under conduction and follow it over temperature and process. The current then falls to 1% of full scale in
-0.61 ns after the swing drops (adaptive_block bench at tt, schematic, with 5.9 uA sunk from `vb`; sign-off run of
-4fca183).
+vb - vbr therefore follows the rail and falls where Main compresses early (table under Beta reference). A
+degenerated NMOS gain stage (16 by 0.35 um, 40 uA a side into 7.5 kohm, the degeneration split in two halves around
+a common tail) amplifies the difference, and a 120 uA tail is steered into a PMOS ramp diode that always carries a
+10 uA floor. Separate unit PMOS outputs feed `rep_a1` (one unit) and `rep_a2` (two units), so Aux2 gets exactly
+twice Aux1's current, with full scale about 100 uA into `rep_a1`. Sinks take the floor back out of each output, and
+each output unit returns through 10 kohm to a rest node at the VBE of 30 replica units, so below the threshold the
+Aux replicas sit about 0.15 V under conduction and follow it over temperature and process.
+
+The sizes of the detector are set by mismatch. The Aux turn-on sits about 2 dB of input below Main's own 1 dB
+point, where Main's swing grows by only 0.3 to 0.8 dB per dB of drive, so each percent of threshold error moves the
+turn-on by several tenths of a dB. The followers are six times and the gain pair sixteen times the area of the
+first cut (whose 0.5 by 0.13 um followers and 3 by 0.13 um pair gave 8.6 and 6.2 mV of offset, sigma), with the
+follower current (48 uA from Pt1 and Pt2) scaled so that the gain pair's gate on `e` still recovers within the
+envelope, and the sense divider scaled so that the follower gate stays near a tenth of its shunt. At equal gate
+capacitance an npn13G2 follower would match about as well (2.5 mV at 4.6 fF against 3.5 mV at 3.9 fF, hand AC
+runs at tt), but its emitter would sit about 0.75 V below `vb`, under the gain stage's input range at VDD 1.14 V,
+so the detector stays PMOS. The threshold dividers are 1 um wide.
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Turn-on swing over VCC | 0.765 | 0.740 | 0.773 |
+| Turn-on swing over VCC, 16 mismatch samples (sigma) | 0.736 to 0.810 (0.018) | | |
+| Full scale into `rep_a1` | 100 uA | 84 uA | 110 uA |
+| Aux1 replica rise, 10 to 90% | 0.58 ns | 0.52 ns | 0.57 ns |
+| Aux1 replica current below the threshold | 0.007% | 0.024% | 0.041% |
+
+The figures come from `signoff sim signoff/harka.toml adaptive_block --corner C` on the schematic (16 samples at
+tt with `--samples 16`), with an ideal 10 uA `ib_ref` and 5.9 uA sunk from `vb`; the first cut gave 0.770, 0.745
+and 0.772 of VCC and 0.039 (sigma) over 8 samples in the same bench. The mismatch of `ib_ref` and `ib_beta` comes
+from the bias generator and is not in this bench.
 
 | Pin | Direction | Level |
 |---|---|---|
@@ -193,4 +219,4 @@ through 10 kohm to a rest node at the VBE of 30 replica units, so below the thre
 | vb | bidirectional | threshold node, 0.78 VCC less 10 kohm times the 5.9 uA that the bias generator sinks from it at tt |
 | en | input | VDD CMOS, high is on |
 | rep_a1, rep_a2 | output | Aux replica currents, floor to full scale, rep_a2 = 2 rep_a1 |
-| vdd, gnd | supply | 409 uA from VDD at tt with EN high (adaptive_block bench, schematic) |
+| vdd, gnd | supply | 493 uA from VDD at tt with EN high (adaptive_block bench, schematic) |

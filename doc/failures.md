@@ -642,17 +642,56 @@ Fifth cut (threshold over temperature and process), from the hot corners of `ben
   the beta followers at 168 uA each on 125 kohm. The wakeup bench now runs the corner's own back-off input from
   the tran sweep (`benches/backoff_inputs.spice`) and 1 dB above it, and `make test` fails when that table is
   more than 0.3 dB away from the sweeps of the sign-off run.
-- **Still open: PAE at back-off under 8% in two of the eight mismatch samples** (7.67 and 6.25% in samples 4 and
-  6 at tt, clean-clone CI run of 462ca5c, after the wake-up repair; the sign-off run of 4fca183 gave 12.6 to
-  17.5% with the same seeds). In both samples the Aux come in 4 and 2 dB of input later than at the nominal tt,
-  after Main has compressed alone, so OP1dB falls to 7.1 and 6.2 dBm (`python -m harka.sweep --table` on their
-  run folders). Hand runs of the sample 4 and 6 decks of 4fca183, with the repair's eleven new bias generator
-  devices added to it unconnected (same models and sizes, every terminal on gnd), gave 7.79 and 6.33%: the new
-  devices shift the random draws of the adaptive bias, which is instantiated after the bias generator, and the
-  failing samples come from the adaptive bias's own mismatch, not from the repair. Its turn-on sits about 2 dB of
-  input below Main's saturation, where the sensed swing grows slowly, so a few percent of detector offset moves
-  the turn-on by several dB. Not attempted yet: the detector devices are kept small so that their gates stay under
-  a tenth of the sense divider's shunt (design review P5).
+- **PAE at back-off under 8% in two of the eight mismatch samples** (7.67 and 6.25% in samples 4 and 6 at tt,
+  OP1dB 7.1 and 6.2 dBm, clean-clone CI runs of 462ca5c and 286ce96; the sign-off run of 4fca183 gave 12.6 to
+  17.5% with the same seeds). The circuit before the wake-up repair with that repair's eleven bias generator devices
+  added unconnected gave 7.79 and 6.33% in hand runs of the sample decks: new devices only shift the random draws of
+  the blocks instantiated after them, so the sensitivity is the circuit's own.
+  Cause, from the turn_on bench under the same 8 samples at tt (Aux held off, commit 39e9b52, `signoff sim ...
+  turn_on --samples 8`): Main alone saturates at 6.96 to 7.20 dBm of output in every sample and is 1 dB down at
+  5.8 to 6.4 dBm of output, while its gain at -20 dBm spreads from 10.0 to 14.2 dB (its centre tap sits up to
+  5 mV off its replica node); but at the same Main output of about 6.5 dBm the Aux1 replica current ranged from
+  12.8 to 82 uA, and in sample 4 it reached no tenth of its top inside the sweep. The threshold moves, not Main's
+  compression. In the adaptive_block bench (12 samples at tt, the kit's mismatch switched off by `mm_ok=0` on
+  device groups) the turn-on swing spread 0.039 VCC (sigma); 0.027 with the gain pair's mismatch off, 0.039 with
+  the followers' off and 0.011 with both off, so the 3 by 0.13 um gain pair gave about 0.037 and the 0.5 by
+  0.13 um followers about 0.026. In the whole amplifier the bias generator adds the spread of `ib_beta`: 4.5 to
+  8.9 uA over 16 samples of the bias_block bench (sigma 20%), which moves `vb` by 12 mV (sigma) against a
+  threshold of 237 mV. The kit draws an npn13G2's mismatch once a device whatever its size, and each beta follower
+  was a lone unit.
+  Attempts (`signoff sim` on the working tree, tran bench with 8 samples at tt on the extracted cores):
+  1. The detector scaled: followers 3 by 0.13 um at 48 uA, gain pair 16 by 0.35 um with its degeneration split
+     around a common tail, the sense divider at 62 over 34 fF in pairs of unit capacitors, the threshold
+     dividers 1 um wide. Turn-on spread 0.014 VCC in the block bench (16 samples). In the turn_on bench the Aux1
+     current at 6.5 dBm of Main output then ran from 25 to 66 uA and followed each sample's `vb`, which sat -15 to
+     +14 mV from its nominal (operating points of the sample decks): `ib_beta` now set the spread. Not run in tran
+     on its own. The plan names an npn13G2 detector here; at equal gate capacitance it matches about as well as
+     these followers (2.5 mV at 4.6 fF against 3.5 mV at 3.9 fF, hand AC runs at tt), and its emitter would sit
+     about 0.75 V under `vb`, below the NMOS gain stage's input range at VDD 1.14 V, so it was not built.
+  2. With each beta follower as four units (`ib_beta` spread 9%, bias_block bench, 16 samples): 12.0 to 16.3% and
+     9.9 to 13.6 dBm in seven samples, but 6.59% and 6.42 dBm in sample 7, whose gain dipped 1.1 dB below its
+     -20 dBm gain at -4 dBm before the Aux came in at -2 dBm; its replica node `er` sat 20 mV low (one replica follower with
+     its threshold 2.7 sigma low, the other 2 sigma short, and the follower current 14% low through the `ib_ref`
+     mirror; operating point of the sample deck). The
+     divider's 14.7 fF more a side had also moved the Main reactance at back-off from 10.6 to -4.4 ohm and the
+     Main load change to 9.5% at tt, and the turn-on tracking to 1.97, 1.58 and 1.47 dB at tt, slow_cold and
+     fast_hot (from 2.43, 2.88 and 2.68).
+  3. With the combiner taking up that load (`csense` in `spice/harka.spice`, out of TL1's capacitor and into the
+     Main choke, as `cabs`) and the threshold 2% lower (`vbr` from 0.43 to 0.44 VCC): 13.7 to 17.3% and OP1dB
+     11.1 to 13.7 dBm over the 8 samples; at the nominal tt 12.9 dBm and 15.6%, turn-on tracking 2.32, 1.84 and
+     2.35 dB (turn_on bench at tt, slow_cold and fast_hot).
+  Fix kept: attempt 3. It costs 84 uA more from VDD in the adaptive bias. At tt the collector peak rose from 1.605
+  to 1.661 V, the worst step's settling from 0.42 to 0.66 dB and the Main load change from 1.7 to 6.2%, while
+  the gain ripple fell from 1.83 to 1.41 dB (tran at tt, working tree).
+- **Operating point at 85 C with slow devices and low rails.** With the circuit of the mismatch repair, `make hot`
+  failed its operating point there with the default gmin of 1e-12 S (gmin stepping, source stepping and the
+  transient fallback; a NaN in the npn13G2 self-heating limiter), while the three other 85 C corners converged.
+  Hand runs of that deck's operating point with `gminsteps=100`, `srcsteps=100`, `itl1=1000`, `noopiter`,
+  `vntol=1e-5` or `abstol=1e-11` failed too; `gmin=1e-10` found it, but `make hot` with that gmin then failed at
+  typical devices with low rails and at slow devices with high rails. Of gmin at 1e-12, 1e-11, 3e-11, 1e-10, 3e-10
+  and 1e-9 S, only 3e-10 found the operating point at all four corners without the transient fallback (operating
+  points of the four tran decks, run by hand). Fix: `benches/hot.toml` runs with gmin at 3e-10 S; the locked
+  corners keep the default. The operating point of the whole amplifier at 85 C stays this fragile.
 
 ## Planted faults
 
