@@ -288,7 +288,7 @@ C {lab_pin.sym} 1020 1470 0 0 {name=l89 lab=vdd}
 C {lab_pin.sym} 1020 1530 0 0 {name=l90 lab=pt}
 C {lab_pin.sym} 980 1500 0 1 {name=l91 lab=pt}
 C {lab_pin.sym} 1020 1500 0 0 {name=l92 lab=vdd}
-T {pmos bias diode, short so pt settles within 1 ns of en} 1040 1530 0 0 0.2 0.2 {}
+T {pmos bias diode at 20 uA; pt comes within 15 mV of its level about 9 ns after en (adaptive_block deck, tt)} 1040 1530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1250 1500 0 0 {name=Spt l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.3p ad=0.3p ps=2.6u pd=2.6u}

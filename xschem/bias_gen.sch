@@ -454,7 +454,7 @@ C {lab_pin.sym} 6960 -650 0 0 {name=l660 lab=vdd}
 C {lab_pin.sym} 6920 -620 0 0 {name=l661 lab=nbb}
 C {lab_pin.sym} 6960 -590 0 0 {name=l662 lab=nec}
 C {lab_pin.sym} 6960 -620 0 1 {name=l663 lab=gnd}
-T {each follower is four separate units (Qba to Qba4, Qbc to Qbc4): a lone unit gave 20% of ib_beta in mismatch (sigma), four give 9%} 6060 -690 0 0 0.2 0.2 {}
+T {each follower is four separate units (Qba to Qba4, Qbc to Qbc4): ib_beta spreads 9% in mismatch (sigma), 20% with one unit} 6060 -690 0 0 0.2 0.2 {}
 T {nea - nec = Ib x 125 kohm, Ib = PTAT / beta; a longer rppd settles slower (its own capacitance)} 6260 -280 0 0 0.2 0.2 {}
 T {168 uA each, 1:8 from Mbd} 6260 165 0 0 0.2 0.2 {}
 T {25 uA tail, PTAT, six units on the PTAT gate; no degeneration} 6930 -485 0 0 0.2 0.2 {}

@@ -47,10 +47,9 @@ temperature and with a low npn13G2 beta, because Main compresses at a smaller sw
 
 ## Results
 
-Every figure below comes from `signoff run signoff/harka.toml` in the clean-clone `.ci/run` of commit 286ce96,
+Every figure below comes from `signoff run signoff/harka.toml` in the clean-clone `.ci/run` of commit a1df663,
 read from its run folders. That run ended SIGNOFF OPEN, with every failing row on the pending list, both planted
-faults caught and the back-off check passed; the clean-clone run of 462ca5c, the same circuit and benches, gave
-the same figures. Its spec check took 1612 s of wall time. Figures in parentheses belong to rows judged at tt only. The drawn cores of path_1x
+faults caught and the back-off check passed. Its spec check took 1295 s of wall time. Figures in parentheses belong to rows judged at tt only. The drawn cores of path_1x
 and path_2x are simulated as extracted (capacitance only, from `make layout`, with their floating conductors
 eliminated by `layout/reduce.py`), the other leaf cells from their schematics, and the passives of `spice/` as
 written. The sign-off table labels its rows "on the schematic", but the `cells.spice` of every amplifier run holds
@@ -60,85 +59,85 @@ adaptive_bias schematic alone. The drawn cores also pass their own sign-off (`si
 CI run of 19a4e18, and the cores have not changed since). Mismatch
 rows use the kit's mismatch models with the fixed seeds that the sign-off tool draws. The model is not built, so
 no figure comes from it. The crossed corners are in `doc/corners.md`, the four 85 C corners with typical and
-slow devices in `doc/hot_corners.md` (`make hot`, on commit 4fca183). The sweeps at each corner, -20 dBm to
+slow devices in `doc/hot_corners.md` (`make hot`, on the tree of commit a1df663). The sweeps at each corner, -20 dBm to
 +6 dBm in 2 dB steps, are in `doc/corner_sweeps.md` (`make corners`, run at commit 3edf3e4, before the threshold
 correction, and not repeated after it).
 
-That `.ci/run` took 1653 s of wall time and 201.1 CPU-minutes (1642 s and 197.7 for 462ca5c). The reference
-run, the tran bench at tt timed alone on the idle machine, took 556 s on this circuit (`signoff sim` into
-`build/ref19`), so CI took 2.97 reference runs of wall time and 21.7 of CPU time, against 3 and 15: the CPU budget
-is exceeded and not yet mended (the pending list carries it). The eleven tran runs take about 6400 s of it, the
-three wakeup runs about 3000 s (three transients each, 85 ns in all), turn_on and envelope about 1700 s.
+That `.ci/run` took 1330 s of wall time and 168.2 CPU-minutes. The reference run, the tran bench at tt timed
+alone on the idle machine, took 406 s on this circuit (`signoff sim` into `build/ref23`). The circuit before it
+took 375 s in the same way right after, against 556 s when it was timed for its own landing, so the machine ran
+about 1.5 times faster than then. CI took 3.28 reference runs of wall time and 24.9 of CPU time, against 3 and 15:
+both budgets are exceeded and not yet mended (the pending list carries them). The eleven tran runs take about
+5650 s of it, the three wakeup runs about 2420 s (three transients each, 85 ns in all), turn_on and envelope
+about 1410 s.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| S21, least over 26 to 30 GHz | at least 6 dB | 11.0 | 7.6 | 12.3 | met |
-| OP1dB at 28 GHz | at least 7 dBm | 12.3 | 11.4 | 11.7 | met |
-| PAE 6 dB below OP1dB | at least 8% | 15.1 | 13.0 | 14.3 | met |
-| PAE 6 dB below OP1dB, 8 mismatch samples at tt | at least 8% | 6.3 to 16.4 | | | open, 2 samples under 8% |
-| Main load, change of the real part up to OP1dB | at most 20% | 1.7 | | | met |
-| Wake-up from EN, carrier at -10 dBm | at most 20 ns | 9.2 | 12.8 | 7.1 | met |
-| Shutdown current | at most 5 uA | | | 1.00 | met |
-| Quiescent power | at most 14 mW | 11.06 | | | met |
-| Quiescent power, 30 mismatch samples at tt | at most 14 mW | 9.27 to 13.14 | | | met |
-| Collector-emitter peak over the sweep | at most 1.6 V | 1.605 | 1.447 | 1.826 | open |
-| Gain at -20 dBm (function) | at least 6 dB | 12.5 | 9.8 | 14.4 | met |
-| Rollett K, least from 1 to 60 GHz | at least 1 | 27.8 | 33.5 | 21.5 | met |
+| S21, least over 26 to 30 GHz | at least 6 dB | 11.0 | 7.6 | 12.2 | met |
+| OP1dB at 28 GHz | at least 7 dBm | 12.9 | 11.9 | 13.5 | met |
+| PAE 6 dB below OP1dB | at least 8% | 15.6 | 13.5 | 16.8 | met |
+| PAE 6 dB below OP1dB, 8 mismatch samples at tt | at least 8% | 13.7 to 17.3 | | | met |
+| Main load, change of the real part up to OP1dB | at most 20% | 6.2 | | | met |
+| Wake-up from EN, carrier at -10 dBm | at most 20 ns | 9.0 | 13.1 | 6.7 | met |
+| Shutdown current | at most 5 uA | | | 0.99 | met |
+| Quiescent power | at most 14 mW | 11.17 | | | met |
+| Quiescent power, 30 mismatch samples at tt | at most 14 mW | 9.32 to 13.20 | | | met |
+| Collector-emitter peak over the sweep | at most 1.6 V | 1.661 | 1.446 | 1.896 | open |
+| Gain at -20 dBm (function) | at least 6 dB | 12.4 | 9.8 | 14.4 | met |
+| Rollett K, least from 1 to 60 GHz | at least 1 | 28.1 | 33.9 | 21.7 | met |
 | Delta, largest from 1 to 60 GHz | at most 1 | 0.73 | 0.73 | 0.73 | met |
 | PTAT core current after a supply ramp | at least 5 uA | 20.9 | 15.1 | 28.8 | met |
 | Model against transistors | at most 2 points | | | | open, model not built |
-| Lower -3 dB edge of S21 (stretch) | at most 25 GHz | 24.3 | | | met |
+| Lower -3 dB edge of S21 (stretch) | at most 25 GHz | 24.2 | | | met |
 | Upper -3 dB edge of S21 (stretch) | at least 32 GHz | 31.6 | | | missed |
 | Combiner alone, Main load against R_opt (own) | at most 10% | 1.1 | | | met |
-| Main reactance at back-off (own) | within 15 ohm | 10.6 | | | met |
-| Aux2 over twice Aux1, worst step from turn-on (own, tt) | 0.85 to 1.15 | 0.87 | | | met |
+| Main reactance at back-off (own) | within 15 ohm | 9.1 | | | met |
+| Aux2 over twice Aux1, worst step from turn-on (own, tt) | 0.85 to 1.15 | 0.86 | | | met |
 | Aux2 phase against Aux1, worst step (own, tt) | 80 to 100 deg | 85.7 | | | met |
-| Settling of every drive step (own) | at most 0.05 dB | 0.42 | 0.75 | 0.44 | open |
-| Gain ripple from -20 dBm to OP1dB (own) | at most 1 dB | 1.83 | 1.79 | 1.90 | open |
-| Wake-up, carrier at the back-off input and 1 dB above it, worse of the two (own) | at most 20 ns | 11.9 | 13.7 | 7.2 | met |
-| Turn-on below Main's own 1 dB input (own) | 1 to 3 dB | 2.43 | 2.88 | 2.68 | met |
-| Aux base lag behind a 200 MHz envelope (own) | at most 0.3 ns | 0.93 | 1.20 | 0.75 | open |
-| Gain, rising against falling envelope (own) | at most 0.5 dB | 4.34 | 6.55 | 3.69 | open |
-| Common-mode swing of the Main and Aux2 pairs at the top step (own) | at most 50 mV | 103.4 | 94.9 | 105.8 | open |
-| Centre tap against its replica over the sweep (own) | at most 10 mV | 38.9 | 45.3 | 35.4 | open |
+| Settling of every drive step (own) | at most 0.05 dB | 0.66 | 0.79 | 0.71 | open |
+| Gain ripple from -20 dBm to OP1dB (own) | at most 1 dB | 1.41 | 1.75 | 1.93 | open |
+| Wake-up, carrier at the back-off input and 1 dB above it, worse of the two (own) | at most 20 ns | 14.0 | 16.6 | 11.4 | met |
+| Turn-on below Main's own 1 dB input (own) | 1 to 3 dB | 2.32 | 1.84 | 2.35 | met |
+| Aux base lag behind a 200 MHz envelope (own) | at most 0.3 ns | 0.99 | 1.27 | 0.84 | open |
+| Gain, rising against falling envelope (own) | at most 0.5 dB | 5.45 | 6.72 | 5.14 | open |
+| Common-mode swing of the Main and Aux2 pairs at the top step (own) | at most 50 mV | 96.5 | 87.9 | 100.0 | open |
+| Centre tap against its replica over the sweep (own) | at most 10 mV | 37.5 | 41.7 | 34.8 | open |
 | Aux1 replica rise, 10 to 90% (own, adaptive_bias schematic) | at most 0.3 ns | 0.58 | 0.52 | 0.57 | open |
-| Aux1 and Aux2 replica current below the threshold (own, adaptive_bias schematic) | at most 1% | 0.006, 0.006 | -0.054, -0.045 | 0.043, 0.042 | met |
-| Largest gain dip below OP1dB (own stretch) | at most 0.5 dB | 1.83 | 1.79 | 1.90 | missed |
-| Largest non-harmonic output line (own) | at most -40 dBc | -67.5 | -62.9 | -64.3 | met |
+| Aux1 and Aux2 replica current below the threshold (own, adaptive_bias schematic) | at most 1% | 0.007, 0.007 | 0.024, 0.022 | 0.041, 0.040 | met |
+| Largest gain dip below OP1dB (own stretch) | at most 0.5 dB | 1.41 | 1.75 | 1.93 | missed |
+| Largest non-harmonic output line (own) | at most -40 dBc | -63.5 | -62.7 | -65.9 | met |
 
-The floors are the replica currents less the sinks that take the ramp's standing current back out, so at
-slow_cold they read slightly below zero.
+The floors are the replica currents less the sinks that take the ramp's standing current back out, so they
+can read slightly below zero.
 
-At the three locked corners every binding row that the benches run is met on the extracted cores except PAE at
-back-off in two of the eight mismatch samples (below) and the
-collector peak (1.605 V at tt, 1.826 V at fast_hot), where no swing limit is designed: the peak sits on the Aux1
+At the three locked corners every binding row that the benches run is met on the extracted cores except the
+collector peak (1.661 V at tt, 1.896 V at fast_hot), where no swing limit is designed: the peak sits on the Aux1
 collectors, whose voltage is Zo times Main's current once the Aux pairs saturate at the top of the sweep. Five
 attempts at it are recorded, and the combiner alone cannot bring it under 1.6 V. At the four 85 C corners with
-typical and slow devices, OP1dB and PAE at back-off are met: 10.95 dBm and 12.5% at tt with both rails nominal,
-9.13 dBm and 10.3% with both rails low, 9.87 dBm and 9.3% with slow devices and low rails, and 11.60 dBm and 11.2%
-with slow devices and high rails (`make hot` on commit 4fca183 with its 12 ns back-off step, `doc/hot_corners.md`,
-not repeated on this circuit, whose threshold at those corners is within 1.4 mV of that one by hand operating
-points, `doc/blocks.md`;
-the sweep steps there settle as they do at the locked corners, `doc/corners.md`). The wake-up row of the
-specification runs with the carrier at -10 dBm, and the own row at each corner's back-off input from its tran
-sweep (-6.91, -4.88 and -9.56 dBm at tt, slow_cold and fast_hot) and 1 dB above it, the worse of the two: 9.4
-and 11.9 ns at tt, 13.2 and 13.7 ns at slow_cold, 7.1 and 7.2 ns at fast_hot.
+typical and slow devices, OP1dB and PAE at back-off are met: 12.42 dBm and 13.7% at tt with both rails nominal,
+11.53 dBm and 13.2% with both rails low, 10.68 dBm and 9.9% with slow devices and low rails, and 11.96 dBm and
+11.3% with slow devices and high rails (`make hot` on the tree of commit a1df663 with its 12 ns back-off step,
+`doc/hot_corners.md`; it runs with gmin at 3e-10 S, because with the default the operating point failed with
+slow devices and low rails, `doc/failures.md`). The wake-up row of the specification runs with the carrier at
+-10 dBm, and the own row at each corner's back-off input from its tran sweep (-6.63, -4.88 and -7.26 dBm at tt,
+slow_cold and fast_hot) and 1 dB above it, the worse of the two: 13.2 and 14.0 ns at tt, 16.6 and 16.4 ns at
+slow_cold, 11.2 and 11.4 ns at fast_hot.
 
 The turn-on tracks Main's own 1 dB point at the three corners, and the Aux phase and ratio are met at tt. The Aux
-turn-on steps still ring (settling 0.42 to 0.75 dB), Main expands by 1.2 dB before it compresses, the Aux bases
-follow a 200 MHz envelope about 1 ns late, the collector pairs carry about 100 mV of common-mode swing (mostly
-4 f0), and the Aux taps rest about 40 mV above their replica nodes. At slow_cold the operating points of the tran,
-envelope and sp benches come from ngspice's transient fallback. Each open row is on the pending list with its
-cause and best figure, and `doc/failures.md` records the attempts.
+turn-on steps still ring (settling 0.66 to 0.79 dB), Main expands before it compresses (gain ripple 1.41 to
+1.93 dB), the Aux bases follow a 200 MHz envelope about 1 ns late, the collector pairs carry about 90 to 100 mV
+of common-mode swing (mostly 4 f0), and the Aux taps rest about 40 mV above their replica nodes. At slow_cold the
+operating points of the sp bench (both analyses) and of the envelope bench come from ngspice's transient
+fallback; those of tran and turn_on no longer do. Each open row is on the pending list with its cause and best
+figure, and `doc/failures.md` records the attempts.
 
 The back-off step runs 6 ns, because it starts from no drive and holds the whole Aux turn-on from rest. Its last
-two windows differ by 0.031 dB at tt and 0.002 dB at fast_hot, but still by 0.100 dB at slow_cold, so PAE at
-back-off at slow_cold comes from a step that has not fully settled (read from the tran run folders of the same
-run; the settle row carries it). Under mismatch PAE at back-off spreads from 6.3 to 16.4% over the 8 samples.
-In samples 4 and 6 the Aux come in 4 and 2 dB of input later than at the nominal tt, after Main has compressed
-on its own, so OP1dB falls to 7.1 and 6.2 dBm and PAE at back-off to 7.7 and 6.3%. With the circuit before this
-one the same eight seeds gave 12.6 to 17.5%: the bias generator's new devices shift the random draws of the
-adaptive bias, which is instantiated after it, so its devices got other mismatch values (see the pending list).
+two windows differ by 0.004 dB at tt, 0.001 dB at slow_cold and 0.006 dB at fast_hot (read from the tran run
+folders of the same run). Under mismatch PAE at back-off spreads from 13.7 to 17.3% over the 8 samples, and
+OP1dB from 11.1 to 13.7 dBm. Before this circuit two of the same eight samples read 7.7 and 6.3%: the detector's
+offset and the beta reference's single-unit followers moved the Aux threshold by about 7% (sigma), so the Aux
+came in after Main had compressed. The detector and the beta followers are now sized for it (`doc/blocks.md`,
+adaptive bias and beta reference), and `doc/failures.md` records the three attempts.
 
 ## Set-up and use
 

@@ -62,9 +62,8 @@ only at the corners where Main compresses on its swing.
 
 Two npn13G2 followers, Qba and Qbc, each of four separate units (Qba to Qba4, Qbc to Qbc4), run from VDD at the
 same PTAT current (168 uA each, Msa and Msc, two units each, from the PTAT mirror through Mbd). The kit draws the
-mismatch of an npn13G2 once a device whatever its size, and a lone unit a side gave `ib_beta` a spread of 20%
-(sigma, 16 mismatch samples of the bias_block bench at tt), which moved the Aux threshold as much as the detector's
-own offset; four units a side give 9%. Qbc takes its base current through Rbb (125 kohm) and Qba through Rba (2 kohm),
+mismatch of an npn13G2 once a device whatever its size: with one unit a side `ib_beta` would spread by 20%
+(sigma, 16 mismatch samples of the bias_block bench at tt), 12 mV of Aux threshold; with four it spreads by 9%. Qbc takes its base current through Rbb (125 kohm) and Qba through Rba (2 kohm),
 so their emitters differ by about Rbb times the base current, which is the PTAT current over beta. Rbb is an rppd,
 and its own capacitance sets how fast Qbc's base settles after EN, so the follower current is chosen high enough
 to keep Rbb short. A PMOS pair (16 by 0.5 um,
@@ -190,10 +189,10 @@ Aux replicas sit about 0.15 V under conduction and follow it over temperature an
 
 The sizes of the detector are set by mismatch. The Aux turn-on sits about 2 dB of input below Main's own 1 dB
 point, where Main's swing grows by only 0.3 to 0.8 dB per dB of drive, so each percent of threshold error moves the
-turn-on by several tenths of a dB. The followers are six times and the gain pair sixteen times the area of the
-first cut (whose 0.5 by 0.13 um followers and 3 by 0.13 um pair gave 8.6 and 6.2 mV of offset, sigma), with the
-follower current (48 uA from Pt1 and Pt2) scaled so that the gain pair's gate on `e` still recovers within the
-envelope, and the sense divider scaled so that the follower gate stays near a tenth of its shunt. At equal gate
+turn-on by several tenths of a dB. The followers give 3.5 mV of offset and the gain pair 1.6 mV (sigma, by the
+kit's mismatch coefficients), the follower current (48 uA from Pt1 and Pt2) lets `e` recover within the envelope
+with the gain pair's 57 fF of gate on it, and the sense divider is sized so that the follower gate stays near a
+tenth of its shunt. At equal gate
 capacitance an npn13G2 follower would match about as well (2.5 mV at 4.6 fF against 3.5 mV at 3.9 fF, hand AC
 runs at tt), but its emitter would sit about 0.75 V below `vb`, under the gain stage's input range at VDD 1.14 V,
 so the detector stays PMOS. The threshold dividers are 1 um wide.
@@ -207,9 +206,8 @@ so the detector stays PMOS. The threshold dividers are 1 um wide.
 | Aux1 replica current below the threshold | 0.007% | 0.024% | 0.041% |
 
 The figures come from `signoff sim signoff/harka.toml adaptive_block --corner C` on the schematic (16 samples at
-tt with `--samples 16`), with an ideal 10 uA `ib_ref` and 5.9 uA sunk from `vb`; the first cut gave 0.770, 0.745
-and 0.772 of VCC and 0.039 (sigma) over 8 samples in the same bench. The mismatch of `ib_ref` and `ib_beta` comes
-from the bias generator and is not in this bench.
+tt with `--samples 16`), with an ideal 10 uA `ib_ref` and 5.9 uA sunk from `vb`. The mismatch of `ib_ref` and
+`ib_beta` comes from the bias generator and is not in this bench.
 
 | Pin | Direction | Level |
 |---|---|---|
