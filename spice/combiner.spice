@@ -4,6 +4,7 @@
 * that they sit on: cmain and caux1 per side for the 20-unit pairs, caux2 for the 40-unit pair.
 .subckt combiner main_p main_n a1_p a1_n a2_p a2_n rfout vcc gnd
 + cmain=99f caux1=87f caux2=175f k1=0.8 k2=0.8 xmag=0.4 khalf=0.8 lchm=0.6n lcha1=3.0n lcha2=0.5n cabs=15f
++ csense=0
 .param w0 = {2*3.14159265*28e9}
 .param ropt = 100
 .param ltl1 = {ropt/w0/2}               $ per side
@@ -34,8 +35,9 @@
 * mode only their leakage, which the tap capacitor resonates at 2 f0, so the even harmonics of each pair return
 * right at its collectors and not through TL1's arms. Across the pair it is lchm (lcha1, lcha2) a side. At Main it
 * also cancels the susceptance that the baluns leave at back-off, and there and at A1 it takes up the device and
-* wiring capacitance that the extracted cores bring beyond the line capacitor (cabs at Main).
-.param lmain = {1/(1/lchm + w0*w0*cabs)}
+* wiring capacitance that the extracted cores bring beyond the line capacitor (cabs at Main), and at Main also
+* csense, a load on the collectors outside the path cells (the adaptive bias's sense divider).
+.param lmain = {1/(1/lchm + w0*w0*(cabs + csense))}
 XCHM main_p main_n gnd cm_return lside={lmain}
 XCH1 a1_p a1_n gnd cm_return lside={lcha1}
 XCHA a2_p a2_n gnd cm_return lside={lcha2}

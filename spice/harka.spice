@@ -12,9 +12,9 @@
 .param cout_aux1 = 117.4f
 .param cout_aux2 = 226.7f
 
-* Load of the adaptive bias's sense divider on each Main collector beyond the 9 fF that the combiner was tuned
-* with (23 fF in all, from the divider's values); the combiner takes it out of TL1's capacitor and absorbs it in
-* the Main choke, as it does cabs
+* Load of the adaptive bias's sense divider on each Main collector beyond the load that the combiner was tuned
+* with; the Main choke absorbs it. 14.7 fF comes from the divider's values; an AC run of the adaptive bias alone at
+* idle (tt, 28 GHz) gives 24.4 fF against 9.9 fF for the divider the combiner was tuned with, 14.5 fF more.
 .param csense = 14.7f
 
 * Estimated wire loads of the stages, for schematic runs only (--schematic --at wires=1); the extracted cores
@@ -58,8 +58,8 @@ V_aux2_c_p a2_p a2_dev_p 0
 V_aux2_c_n a2_n a2_dev_n 0
 
 * OUTPUT COMBINER
-Xcomb main_c_p main_c_n a1_p a1_n a2_p a2_n rfout vcc gnd combiner cmain={cout_main+csense} caux1={cout_aux1}
-+ caux2={cout_aux2} cabs={15f+csense}
+Xcomb main_c_p main_c_n a1_p a1_n a2_p a2_n rfout vcc gnd combiner cmain={cout_main} caux1={cout_aux1}
++ caux2={cout_aux2} csense={csense}
 
 * BIAS, with a probe on the Main output replica feed (five times the PTAT core current)
 Xbias en ib_md ib_mo_src ib_ref ib_a1d ib_a2d ib_beta vdd gnd bias_gen

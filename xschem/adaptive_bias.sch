@@ -46,7 +46,7 @@ N 0 460 140 460 {}
 N 180 460 180 430 {}
 N 180 430 260 430 {}
 C {lab_pin.sym} 0 490 0 0 {name=l10 lab=dn}
-T {62 fF over 34 fF: the divider passes 0.62 of the collector swing and loads it with 23 fF} -100 -100 0 0 0.2 0.2 {}
+T {62 fF over 34 fF: the divider passes 0.62 of the collector swing and loads it with 24 fF (AC run at idle, tt)} -100 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -260 0 0 0 {name=Cspb model=cap_cmim w=4.45e-6 l=4.45e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -260 -30 0 0 {name=l322 lab=sense_p}
 C {lab_pin.sym} -260 30 0 0 {name=l323 lab=dp}
@@ -70,7 +70,7 @@ as=2.88p ad=2.88p ps=19.8u pd=19.8u}
 C {lab_pin.sym} 420 170 0 0 {name=l12 lab=vdd}
 C {lab_pin.sym} 380 200 0 1 {name=l13 lab=pt}
 C {lab_pin.sym} 420 200 0 0 {name=l14 lab=vdd}
-T {48 uA: e, with the gain-stage gate on it, recovers 0.1 V in about 0.15 ns} 440 230 0 0 0.2 0.2 {}
+T {48 uA: e, about 70 fF with the 57 fF gain-stage gate, recovers 0.1 V in about 0.15 ns (estimate)} 440 230 0 0 0.2 0.2 {}
 N 260 230 420 230 {}
 T {REPLICA} -140 760 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 160 900 0 0 {name=Mrp l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X

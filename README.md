@@ -132,8 +132,10 @@ fallback; those of tran and turn_on no longer do. Each open row is on the pendin
 figure, and `doc/failures.md` records the attempts.
 
 The back-off step runs 6 ns, because it starts from no drive and holds the whole Aux turn-on from rest. Its last
-two windows differ by 0.004 dB at tt, 0.001 dB at slow_cold and 0.006 dB at fast_hot (read from the tran run
-folders of the same run). Under mismatch PAE at back-off spreads from 13.7 to 17.3% over the 8 samples, and
+two windows differ by 0.004 dB at tt, 0.001 dB at slow_cold and 0.006 dB at fast_hot, and by at most 0.011 dB in
+the 8 mismatch samples (read from the tran run folders of the same run). Its level, 6 dB under OP1dB, comes from
+the sweep steps on either side of the OP1dB input, which settle to 0.01 to 0.13 dB at the three corners, while
+the turn-on steps below them ring by up to 0.79 dB (the settle row). Under mismatch PAE at back-off spreads from 13.7 to 17.3% over the 8 samples, and
 OP1dB from 11.1 to 13.7 dBm. Before this circuit two of the same eight samples read 7.7 and 6.3%: the detector's
 offset and the beta reference's single-unit followers moved the Aux threshold by about 7% (sigma), so the Aux
 came in after Main had compressed. The detector and the beta followers are now sized for it (`doc/blocks.md`,

@@ -174,8 +174,8 @@ was later taken out for the wake-up at slow_cold.
 ## Adaptive bias
 
 The adaptive bias senses both Main collectors through a divider of cap_cmim (62 fF over 34 fF a side, each arm two
-separate unit capacitors, about 23 fF of load on each collector, which the combiner absorbs through `csense` in
-`spice/harka.spice`). Two PMOS followers (3 by 0.13 um) with their bulk on their source pick up the troughs of both
+separate unit capacitors, 24 fF of load on each collector in an AC run of the block alone at idle, tt, 28 GHz,
+whose increase over the earlier divider the combiner's Main choke absorbs through `csense` in `spice/harka.spice`). Two PMOS followers (3 by 0.13 um) with their bulk on their source pick up the troughs of both
 sides, and a matched replica pair sits on `vbr`. The sense followers take their bias from `vb` through 4.2 kohm. Two
 rppd dividers on VCC set the two nodes, `vbr` at 0.44 VCC and `vb` at 0.78 VCC, less 10 kohm times the correction
 current `ib_beta` that the bias generator sinks from `vb`, which is a pin of the block for it. The threshold
@@ -191,7 +191,7 @@ The sizes of the detector are set by mismatch. The Aux turn-on sits about 2 dB o
 point, where Main's swing grows by only 0.3 to 0.8 dB per dB of drive, so each percent of threshold error moves the
 turn-on by several tenths of a dB. The followers give 3.5 mV of offset and the gain pair 1.6 mV (sigma, by the
 kit's mismatch coefficients), the follower current (48 uA from Pt1 and Pt2) lets `e` recover within the envelope
-with the gain pair's 57 fF of gate on it, and the sense divider is sized so that the follower gate stays near a
+with the gain pair's 57 fF of gate on it (hand AC run at tt), and the sense divider is sized so that the follower gate stays near a
 tenth of its shunt. At equal gate
 capacitance an npn13G2 follower would match about as well (2.5 mV at 4.6 fF against 3.5 mV at 3.9 fF, hand AC
 runs at tt), but its emitter would sit about 0.75 V below `vb`, under the gain stage's input range at VDD 1.14 V,

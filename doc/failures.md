@@ -673,11 +673,11 @@ Fifth cut (threshold over temperature and process), from the hot corners of `ben
      -20 dBm gain at -4 dBm before the Aux came in at -2 dBm; its replica node `er` sat 20 mV low (one replica follower with
      its threshold 2.7 sigma low, the other 2 sigma short, and the follower current 14% low through the `ib_ref`
      mirror; operating point of the sample deck). The
-     divider's 14.7 fF more a side had also moved the Main reactance at back-off from 10.6 to -4.4 ohm and the
+     divider's 14.5 fF more a side (AC run of the block alone at idle) had also moved the Main reactance at back-off from 10.6 to -4.4 ohm and the
      Main load change to 9.5% at tt, and the turn-on tracking to 1.97, 1.58 and 1.47 dB at tt, slow_cold and
      fast_hot (from 2.43, 2.88 and 2.68).
-  3. With the combiner taking up that load (`csense` in `spice/harka.spice`, out of TL1's capacitor and into the
-     Main choke, as `cabs`) and the threshold 2% lower (`vbr` from 0.43 to 0.44 VCC): 13.7 to 17.3% and OP1dB
+  3. With the Main choke absorbing that load (`csense`, 14.7 fF from the divider's values, in
+     `spice/harka.spice`) and the threshold 2% lower (`vbr` from 0.43 to 0.44 VCC): 13.7 to 17.3% and OP1dB
      11.1 to 13.7 dBm over the 8 samples; at the nominal tt 12.9 dBm and 15.6%, turn-on tracking 2.32, 1.84 and
      2.35 dB (turn_on bench at tt, slow_cold and fast_hot).
   Fix kept: attempt 3. It costs 84 uA more from VDD in the adaptive bias. At tt the collector peak rose from 1.605
